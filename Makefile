@@ -1,0 +1,55 @@
+# Schmitt-trigger cells for SKY130
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CELLS := $(patsubst cells/%/cell.toml,%,$(wildcard cells/*/cell.toml))
+TOOLS := magic netgen klayout ngspice signoff
+CONFIG := signoff/stcells.toml
+
+.PHONY: all setup tools test cells schematics verilog lef views extract signoff clean
+
+all: setup cells schematics verilog lef extract signoff
+
+# SET-UP
+setup: tools $(VENV)/installed
+
+tools:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool (it must be on PATH)"; exit 1; }; done
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "missing process kit: PDK_ROOT must hold sky130A"; exit 1; }
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+test: setup
+	$(PY) -m pytest -q tests
+
+# VIEWS
+cells: setup
+	@mkdir -p build/gds
+	@for cell in $(CELLS); do echo "layout $$cell"; $(PY) cells/$$cell/layout.py build/gds/$$cell.gds || exit 1; done
+
+schematics: setup
+	$(PY) -m stcells.schematic --out build/cdl
+
+verilog: setup
+	$(PY) -m stcells.verilog --out build/verilog
+
+lef: cells
+	$(PY) -m stcells.lef --gds build/gds --out build/lef
+
+# Copies the rebuilt views over the committed ones, which signoff holds equal
+views: schematics verilog lef
+	@for cell in $(CELLS); do \
+	  cp build/cdl/$$cell.cdl build/verilog/$$cell.v build/lef/$$cell.lef cells/$$cell/; done
+
+extract: cells
+	signoff extract $(CONFIG)
+
+# SIGN-OFF
+signoff: setup
+	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,211 @@
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+NMOS = "sky130_fd_pr__nfet_01v8_lvt"
+PMOS = "sky130_fd_pr__pfet_01v8"
+MIN_WIDTH = 0.42  # um, the smallest nfet_01v8_lvt the kit models
+KINDS = ("schmitt", "static", "tap")
+
+
+class CircuitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kind: str
+    function: str = ""
+    inputs: tuple[str, ...] = ()
+    output: str = ""
+    pulldown: str | tuple | None = None  # pin name, or ("&" series | "|" parallel, part, part, ...)
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+
+# PARSING
+
+def parse(text, cell, inputs, operators="&|"):
+    """Tree of (operator, operand, ...) tuples over pin names, binding as in C and Verilog.
+
+    Operands of one operator are merged, so "A & (B & C)" gives ("&", "A", "B", "C").
+    """
+    what = "pull-down network" if operators == "&|" else "function"
+    tokens = re.findall(r"[A-Za-z_]\w*|\S", text)
+    levels = [op for op in "|^&" if op in operators]
+    position = 0
+
+    def fail(reason):
+        raise CircuitError(f"{cell}: {what} {text!r}: {reason}")
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        if position == len(tokens):
+            fail("ends early")
+        position += 1
+        return tokens[position - 1]
+
+    def operand():
+        token = take()
+        if token == "!" and "!" in operators:
+            return ("!", operand())
+        if token == "(":
+            tree = level(0)
+            if peek() != ")":
+                fail("unbalanced parentheses")
+            take()
+            return tree
+        if not re.fullmatch(r"[A-Za-z_]\w*", token):
+            fail(f"unexpected {token!r}")
+        if token not in inputs:
+            fail(f"pin {token} is not among the inputs {', '.join(inputs)}")
+        return token
+
+    def level(depth):
+        if depth == len(levels):
+            return operand()
+        op = levels[depth]
+        parts = [level(depth + 1)]
+        while peek() == op:
+            take()
+            parts.append(level(depth + 1))
+        if len(parts) == 1:
+            return parts[0]
+        merged = []
+        for part in parts:
+            merged.extend(part[1:] if isinstance(part, tuple) and part[0] == op else [part])
+        return (op, *merged)
+
+    if not tokens:
+        fail("empty")
+    tree = level(0)
+    if position < len(tokens):
+        fail(f"unexpected {tokens[position]!r}" if tokens[position] != ")" else "unbalanced parentheses")
+    return tree
+
+
+def pins(tree):
+    if isinstance(tree, str):
+        return [tree]
+    return [pin for part in tree[1:] for pin in pins(part)]
+
+
+def dual(tree):
+    if isinstance(tree, str):
+        return tree
+    return ({"&": "|", "|": "&"}[tree[0]], *map(dual, tree[1:]))
+
+
+# CELLS
+
+def cell_names(root):
+    return sorted(path.name for path in (Path(root) / "cells").iterdir() if path.is_dir())
+
+
+def load_cell(name, root="."):
+    path = Path(root) / "cells" / name / "cell.toml"
+    if not path.is_file():
+        raise CircuitError(f"{name}: no {path}")
+    with open(path, "rb") as file:
+        table = tomllib.load(file)
+
+    kind = table.get("kind")
+    if kind not in KINDS:
+        raise CircuitError(f"{name}: kind {kind!r} is not one of {', '.join(KINDS)}")
+    if kind == "tap":
+        return Cell(name, kind)
+
+    for key in ("function", "inputs", "output", "pulldown"):
+        if key not in table:
+            raise CircuitError(f"{name}: cell.toml has no {key}")
+    inputs = tuple(table["inputs"])
+    pulldown = parse(table["pulldown"], name, inputs)
+    used = pins(pulldown)
+    for pin in inputs:
+        if used.count(pin) != 1:
+            raise CircuitError(f"{name}: input {pin} appears {used.count(pin)} times in the pull-down network")
+    parse(table["function"], name, inputs, "!&^|")
+    return Cell(name, kind, table["function"], inputs, table["output"], pulldown)
+
+
+# TOPOLOGY
+
+def place(tree, out, rail, prefix, model, body, count=None):
+    """Devices of a network between out and rail, drains towards out.
+
+    Series parts run in the written order from out to rail, and their inner nodes are
+    numbered in that order (prefix N0 gives n0_1, n0_2, ...).
+    """
+    count = count or itertools.count(1)
+    if isinstance(tree, str):
+        return [Device(f"{prefix}_{tree}", model, out, tree, rail, body)]
+    op, *parts = tree
+    if op == "|":
+        ends = [(out, rail)] * len(parts)
+    else:
+        nodes = [out] + [f"{prefix.lower()}_{next(count)}" for _ in parts[1:]] + [rail]
+        ends = list(zip(nodes, nodes[1:]))
+    return [device for part, (upper, lower) in zip(parts, ends)
+            for device in place(part, upper, lower, prefix, model, body, count)]
+
+
+def devices(cell):
+    if cell.kind == "tap":
+        return []
+    y, pulldown, pullup = cell.output, cell.pulldown, dual(cell.pulldown)
+    if cell.kind == "static":
+        return place(pulldown, y, "VGND", "N", NMOS, "VNB") + place(pullup, y, "VPWR", "P", PMOS, "VPB")
+    return (place(pulldown, "mn", "VGND", "N0", NMOS, "VNB")
+            + place(pulldown, y, "mn", "N1", NMOS, "VNB")
+            + [Device("N2", NMOS, "VPWR", y, "mn", "VNB")]
+            + place(pullup, "mp", "VPWR", "P0", PMOS, "VPB")
+            + place(pullup, y, "mp", "P1", PMOS, "VPB")
+            + [Device("P2", PMOS, "VGND", y, "mp", "VPB")])
+
+
+# SIZES
+
+def load_sizes(root="."):
+    with open(Path(root) / "cells" / "sizes.toml", "rb") as file:
+        sizes = tomllib.load(file)
+    if not isinstance(sizes.get("length"), float):
+        raise CircuitError("sizes.toml: length must be given in um")
+    return sizes
+
+
+def widths(cell, sizes):
+    """Width in um of every device of the cell, checked against the topology."""
+    names = [device.name for device in devices(cell)]
+    if not names:
+        return {}
+    table = sizes.get(cell.name)
+    if table is None:
+        raise CircuitError(f"{cell.name}: sizes.toml has no table for the cell")
+    for name in names:
+        if name not in table:
+            raise CircuitError(f"{cell.name}: sizes.toml has no width for device {name}")
+        width = table[name]
+        if not isinstance(width, (int, float)):
+            raise CircuitError(f"{cell.name}: device {name} has width {width!r}, not a number in um")
+        if width < MIN_WIDTH - 1e-9:
+            raise CircuitError(f"{cell.name}: device {name} is {width} um wide, under the {MIN_WIDTH} um minimum")
+        if abs(width * 100 - round(width * 100)) > 1e-6:
+            raise CircuitError(f"{cell.name}: device {name} is {width} um wide, off the 0.01 um grid")
+    for name in table:
+        if name not in names:
+            raise CircuitError(f"{cell.name}: sizes.toml sizes device {name}, which the cell does not have")
+    return {name: round(table[name], 2) for name in names}

@@ -1,0 +1,5 @@
+kind = "schmitt"
+function = "!(A | B)"
+inputs = ["A", "B"]
+output = "Y"
+pulldown = "A | B"

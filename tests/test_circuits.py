@@ -1,0 +1,78 @@
+from pathlib import Path
+
+import pytest
+
+from stcells.circuits import CircuitError, devices, load_cell, widths
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+
+# drain gate source of every device, from the 4m+2 construction
+EXPECTED = {
+    "st_inv_1": """
+        N0_A mn A VGND
+        N1_A Y A mn
+        N2 VPWR Y mn
+        P0_A mp A VPWR
+        P1_A Y A mp
+        P2 VGND Y mp""",
+    "st_nand2_1": """
+        N0_A mn A n0_1
+        N0_B n0_1 B VGND
+        N1_A Y A n1_1
+        N1_B n1_1 B mn
+        N2 VPWR Y mn
+        P0_A mp A VPWR
+        P0_B mp B VPWR
+        P1_A Y A mp
+        P1_B Y B mp
+        P2 VGND Y mp""",
+    "st_nor2_1": """
+        N0_A mn A VGND
+        N0_B mn B VGND
+        N1_A Y A mn
+        N1_B Y B mn
+        N2 VPWR Y mn
+        P0_A mp A p0_1
+        P0_B p0_1 B VPWR
+        P1_A Y A p1_1
+        P1_B p1_1 B mp
+        P2 VGND Y mp""",
+}
+
+
+@pytest.mark.parametrize("name", EXPECTED)
+def test_topology(name):
+    cell = load_cell(name, ROOT if name == "st_inv_1" else CASES)
+    found = devices(cell)
+    assert len(found) == 4 * len(cell.inputs) + 2
+    expected = [tuple(line.split()) for line in EXPECTED[name].strip().splitlines()]
+    assert [(d.name, d.drain, d.gate, d.source) for d in found] == expected
+    for copy in ("N0", "N1", "P0", "P1"):
+        assert sorted(d.gate for d in found if d.name.startswith(copy + "_")) == sorted(cell.inputs)
+    assert {d.body for d in found if d.name.startswith("N")} == {"VNB"}
+    assert {d.body for d in found if d.name.startswith("P")} == {"VPB"}
+
+
+@pytest.mark.parametrize("pulldown, words", [
+    ("", []),
+    ("A & (B", []),
+    ("A &", []),
+    ("A & C", ["pin C"]),
+])
+def test_bad_network(tmp_path, pulldown, words):
+    folder = tmp_path / "cells" / "st_bad_1"
+    folder.mkdir(parents=True)
+    (folder / "cell.toml").write_text(
+        f'kind = "schmitt"\nfunction = "!(A & B)"\ninputs = ["A", "B"]\noutput = "Y"\npulldown = "{pulldown}"\n')
+    with pytest.raises(CircuitError) as error:
+        load_cell("st_bad_1", tmp_path)
+    assert all(word in str(error.value) for word in ["st_bad_1", *words])
+
+
+def test_narrow_device():
+    cell = load_cell("st_inv_1", ROOT)
+    sizes = {"length": 0.18, "st_inv_1": {"N0_A": 0.42, "N1_A": 0.42, "N2": 0.41,
+                                          "P0_A": 0.42, "P1_A": 0.42, "P2": 0.42}}
+    with pytest.raises(CircuitError, match="st_inv_1: device N2 .* under the 0.42 um minimum"):
+        widths(cell, sizes)
