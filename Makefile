@@ -5,6 +5,7 @@ PY := $(VENV)/bin/python
 CELLS := $(patsubst cells/%/cell.toml,%,$(wildcard cells/*/cell.toml))
 TOOLS := magic netgen klayout ngspice signoff
 CONFIG := signoff/stcells.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup tools test cells schematics verilog lef views extract signoff clean
 
@@ -48,8 +49,10 @@ extract: cells
 	signoff extract $(CONFIG)
 
 # SIGN-OFF
+# Every configuration in signoff/ is run, so none can drop out of the sign-off unseen
 signoff: setup
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,124 @@
+import runpy
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from stcells import tech
+from stcells.circuits import CircuitError, cell_names
+from stcells.pcells import DrawError, draw_stacked_fet, place
+from stcells.template import Frame
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def build(name, root=ROOT):
+    return runpy.run_path(str(root / "cells" / name / "layout.py"))["build"]()
+
+
+def region(frame, layer):
+    frame.cell.flatten(True)
+    return db.Region(frame.cell.begin_shapes_rec(frame.layout.layer(*tech.LAYERS[layer])))
+
+
+def fresh():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    return layout, layout.create_cell("t")
+
+
+# FINGERS
+
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+def test_finger_at_limit_is_drawn(device):
+    layout, cell = fresh()
+    draw_stacked_fet(layout, cell, device, 0.18, [tech.FINGER_LIMIT[device]], [])
+    diff = db.Region(cell.shapes(layout.layer(*tech.LAYERS["diff"])))
+    assert diff.bbox().height() * layout.dbu == pytest.approx(tech.FINGER_LIMIT[device])
+
+
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+def test_finger_past_limit_is_refused(device):
+    layout, cell = fresh()
+    with pytest.raises(DrawError, match="wider than"):
+        draw_stacked_fet(layout, cell, device, 0.18, [tech.FINGER_LIMIT[device] + 0.01], [])
+
+
+@pytest.mark.parametrize("name", [n for n in cell_names(ROOT)])
+def test_every_finger_fits(name):
+    frame = build(name)
+    nwell = region(frame, "nwell")
+    diff = region(frame, "diff")
+    for part, kind in ((diff & nwell, "pfet"), (diff - nwell, "nfet")):
+        for polygon in part.each():
+            assert polygon.bbox().height() * tech.DBU <= tech.FINGER_LIMIT[kind] + 1e-6, (name, kind)
+
+
+# PCELL PARAMETERS
+
+def test_narrow_width_is_refused():
+    layout, cell = fresh()
+    params = dict(device="nfet", length=0.18, widths=[0.41], contacts=[], fingers=1, align="bottom")
+    with pytest.raises(DrawError, match="0.410 um is under"):
+        place(layout, cell, "stacked_fet", params)
+
+
+def test_missing_parameter_is_refused():
+    layout, cell = fresh()
+    with pytest.raises(DrawError, match="parameter wp is missing"):
+        place(layout, cell, "feedback_pair", dict(length=0.18, wn=0.42, n_bottom=1.83, fingers=1, split=False))
+
+
+def test_tap_strip_needs_a_well():
+    layout, cell = fresh()
+    with pytest.raises(DrawError, match="well must be n or p"):
+        place(layout, cell, "tap_strip", dict(height=0.5, well="x"))
+
+
+def test_split_gate_cuts_the_poly():
+    layout, cell = fresh()
+    params = dict(length=0.18, wn=0.42, wp=0.42, n_bottom=1.83, fingers=1)
+    place(layout, cell, "feedback_pair", dict(params, split=False))
+    place(layout, cell, "feedback_pair", dict(params, split=True), x=5)
+    cell.flatten(True)
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["poly"]))).merged()
+    assert poly.count() == 3
+
+
+# TEMPLATE
+
+@pytest.mark.parametrize("name", [n for n in cell_names(ROOT)])
+def test_frame(name):
+    frame = build(name)
+    box = region(frame, "boundary").bbox().to_dtype(tech.DBU)
+    assert (box.left, box.bottom, box.height()) == (0, 0, pytest.approx(5.44))
+    assert round(box.width() / tech.SITE_WIDTH, 6) == int(round(box.width() / tech.SITE_WIDTH))
+    met1 = region(frame, "met1")
+    for y in (0.0, 2.72, 5.44):
+        rail = db.DBox(0, y - 0.24, box.width(), y + 0.24).to_itype(tech.DBU)
+        assert (db.Region(rail) - met1).is_empty(), (name, y)
+    nwell = region(frame, "nwell").bbox().to_dtype(tech.DBU)
+    assert (nwell.bottom, nwell.top) == (pytest.approx(1.305), pytest.approx(4.135))
+    assert (nwell.left, nwell.right) == (pytest.approx(-0.19), pytest.approx(box.width() + 0.19))
+
+
+def test_frame_needs_a_site():
+    with pytest.raises(DrawError, match="at least one site"):
+        Frame("empty", 0)
+
+
+# SIZES
+
+def test_missing_size_stops_the_build(tmp_path):
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    sizes = tmp_path / "cells" / "sizes.toml"
+    sizes.write_text("".join(line for line in sizes.read_text().splitlines(True) if not line.startswith("P2 ")))
+    out = tmp_path / "st_inv_1.gds"
+    run = subprocess.run([sys.executable, str(tmp_path / "cells" / "st_inv_1" / "layout.py"), str(out)],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "st_inv_1: sizes.toml has no width for device P2" in run.stderr
+    assert not out.exists()
