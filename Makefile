@@ -7,9 +7,9 @@ TOOLS := magic netgen klayout ngspice signoff
 CONFIG := signoff/stcells.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tools test cells schematics verilog lef views extract signoff clean
+.PHONY: all setup tools test cells schematics verilog lef views checks extract signoff clean
 
-all: setup cells schematics verilog lef extract signoff
+all: setup cells schematics verilog lef checks extract signoff
 
 # SET-UP
 setup: tools $(VENV)/installed
@@ -44,6 +44,11 @@ lef: cells
 views: schematics verilog lef
 	@for cell in $(CELLS); do \
 	  cp build/cdl/$$cell.cdl build/verilog/$$cell.v build/lef/$$cell.lef cells/$$cell/; done
+
+# What signoff does not judge here: flipped double rows, and the tap cell's ties to its wells
+checks: cells
+	$(PY) -m stcells.checks.flipped_rows --gds build/gds
+	$(PY) -m stcells.checks.tap_ties build/gds/st_tapvpwrvgnd_1.gds
 
 extract: cells
 	signoff extract $(CONFIG)

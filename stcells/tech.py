@@ -34,8 +34,9 @@ MIN_WIDTH = 0.42  # no nfet_01v8_lvt model below this
 MIN_LENGTH = 0.15
 LENGTHS = (0.15, 0.18, 0.20, 0.25, 0.35)  # candidates of the channel-length study
 
-# Widest finger the template holds, per device type
-FINGER_LIMIT = {"nfet": 0.65, "pfet": 1.00}
+# Widest finger the template holds, per device type: an n-channel finger runs from NDIFF_BOTTOM to 0.19 um
+# short of the poly contacts, and a p-channel one from PDIFF_TOP to 0.18 um inside the n-well
+FINGER_LIMIT = {"nfet": 0.51, "pfet": 1.00}
 
 # TEMPLATE
 SITE = "st_dbl"
@@ -49,7 +50,7 @@ NSDM_BAND = (-0.19, 1.015)
 PSDM_BAND = (1.355, 2.91)
 NPC_BAND = (0.975, 1.345)
 # Diffusion rows of the bottom half; the top half mirrors them
-NDIFF_BOTTOM = 0.235  # n-diffusion grows up from here
+NDIFF_BOTTOM = 0.37  # n-diffusion grows up from here; lvtn around it then stays 0.19 um off the cell's edge
 PDIFF_TOP = 2.485  # p-diffusion grows down from here
 LI_TRACK_X = (0.23, 0.46)  # offset, pitch
 LI_TRACK_Y = (0.17, 0.34)
@@ -77,6 +78,7 @@ IMPLANT_ENC = 0.125
 IMPLANT_WIDTH = 0.38
 LVTN_ENC = 0.18
 LVTN_WIDTH = 0.38
+LVTN_SPACE = 0.38
 NWELL_PDIFF_ENC = 0.18
 NWELL_NDIFF_SPACE = 0.34
 LI_WIDTH = 0.17

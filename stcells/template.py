@@ -121,18 +121,7 @@ class Frame:
 
     # OUTPUT
 
-    def lvtn_bands(self):
-        """Widen lvtn to full-width bands from each outer edge, so it merges with the same band in any stacked row."""
-        layer = self.layout.layer(*tech.LAYERS["lvtn"])
-        for polygon in db.Region(self.cell.begin_shapes_rec(layer)).each():
-            area = polygon.bbox().to_dtype(self.layout.dbu)
-            if area.top < MID:
-                self.box("lvtn", 0, 0, self.width, area.top)
-            else:
-                self.box("lvtn", 0, area.bottom, self.width, H)
-
     def write(self, path):
-        self.lvtn_bands()
         self.cell.flatten(True)
         for index in [c.cell_index() for c in self.layout.each_cell() if c.cell_index() != self.cell.cell_index()]:
             if self.layout.is_valid_cell_index(index):

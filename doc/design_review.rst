@@ -1,0 +1,137 @@
+Design review
+=============
+
+Each row is a case that would have failed, with its severity, the fix (or the reason there is none) and the
+test or run that covers it. R rows come from the review of the architecture before any design work. S rows
+come from the second review of the plan, which read the plan and simulated nothing. A row whose part is not
+built yet names its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - A fault patch that changed only the topology left N2's gate on Y in the layout, so the faulted copy
+       failed LVS and the hysteresis row never ran. A function derived from the topology would have swapped
+       with an input swap and hidden it.
+     - feedback_pair has a split-gate option. Each fault patch edits layout.py and the topology together.
+       The function is written by hand in cell.toml and is read only by the Liberty and Verilog writers.
+     - tests/test_layout.py (the split gate gives two poly pieces). The faults are not built yet:
+       todo:fault:st_nand2_1_n2_gate_cut, todo:fault:st_aoi21_1_a1_b1_swap.
+   * - R2
+     - high
+     - A p-tap under an outer VGND rail leaves 0.335 um of room for the first n-channel device beside a kit
+       cell in the next row, under the 0.42 um minimum of nfet_01v8_lvt.
+     - Logic cells are tapless. st_tapvpwrvgnd_1 ties the substrate above both VGND rails and the n-well
+       under VPWR. signoff judges every cell between two of our taps and beside kit inv_1, nand2_1 and
+       tapvpwrvgnd_1.
+     - ``signoff run`` drc and abutment, both passing for st_inv_1 and st_tapvpwrvgnd_1. The tap's own ties:
+       ``python -m stcells.checks.tap_ties`` (pending row todo:tap_ties).
+   * - R3
+     - high
+     - At ss, 0.5 V a kit mux2_1 and dfxtp_1 are slower than the rings they read, so the block read nothing at
+       0.5 V.
+     - No kit cell in a ring's signal path: our own merge tree, st_dfxtp_1 and st_inv_2.
+     - Not built: todo:block, todo:block:readout_bench, todo:cell:st_dfxtp_1.
+   * - R4
+     - high
+     - One Verilog view with 1.8 V specify delays lies outside the 0.5 V tables by two to three orders of
+       magnitude.
+     - The first characterisation run checks liberty on st_inv_1 at all four corners. If one view cannot
+       serve, the 0.5 V corners move to a configuration of their own (see S1).
+     - Not built: todo:characterisation, todo:specify.
+   * - R5
+     - high
+     - The first block needed about 1,150 um2 of cells against a slot of a few hundred.
+     - Merge tree instead of per-ring flops and a mux, divide by 16, an 8-stage chain, and a binding core-area
+       goal of 900 um2.
+     - Not built: todo:block.
+   * - R6
+     - high
+     - Loading the combined models through sky130.lib.spice costs about 8 s a session, and one session per
+       arc took 19 minutes in loading alone.
+     - Decks include a corner's model files directly. One session per cell and corner. Studies stay out of
+       ``make`` and CI.
+     - The CI step times in the README. Characterisation is not built: todo:characterisation.
+   * - R7
+     - medium
+     - The mismatch row ran each cell's whole deck, ring search included, 30 times.
+     - benches/mismatch.sp holds the DC sweeps of every ST cell in one session and runs no ring.
+     - Not built: stcells:spec:st_inv_1_* (no bench yet).
+   * - R8
+     - medium
+     - A 2.0 um PMOS on one feedback gate does not fit a half cell, which holds about 1.0 um of PMOS finger.
+     - The finger limits live in stcells/tech.py, the PCells refuse a wider finger, and feedback_pair takes a
+       fingers parameter.
+     - tests/test_layout.py: a finger at the limit is drawn, one 0.01 um past it is refused, and every
+       diffusion finger of every built cell is checked against the limit.
+   * - R9
+     - medium
+     - Fixed transient windows scaled from 1.8 V miss crossings at 0.5 V, where a rising edge can be 3,000 to
+       124,000 times slower.
+     - Index ranges and stop times come from a short pre-run of each arc, and the transient runs on until
+       every output has crossed.
+     - Not built: todo:characterisation.
+   * - R10
+     - high
+     - The ring search stepped on below the first non-start and voided the whole run, DC figures included.
+     - Stop at the first non-start, 40 periods a transient, ring measures in ``may_fail``.
+     - Not built: stcells:spec:st_inv_1_* (no bench yet).
+   * - R11
+     - medium
+     - A butterfly from one hysteretic sweep gives st_inv_1 less margin than an inverter, although each held
+       state sits on its own branch.
+     - snm_keep0_mv and snm_keep1_mv, each from the branch the loop is on.
+     - Not built: stcells:spec:st_inv_1_* and todo:study:noise_margin.
+   * - R12
+     - medium
+     - Taking the lowest VT+ and highest VT- over all inputs mixes inputs and misreports both hysteresis and
+       centre.
+     - VT+ and VT- are paired within each input.
+     - Not built: stcells:spec:st_inv_1_* (no bench yet).
+   * - S1
+     - high
+     - Once the 0.5 V corners move to signoff/stcells_0v50.toml, a target that runs only stcells.toml stays
+       green while a cell loses its hysteresis at ss.
+     - ``make signoff`` runs every configuration in signoff/ (all but the limits files) and fails if any run
+       fails. .ci/run calls that target.
+     - The Makefile's signoff target. The split itself is not made yet: todo:signoff_configs.
+   * - S2
+     - high
+     - Each DUT output reaches the pins through a digital ebufn_1, so the sense line shows one bit and the
+       silicon cannot tell a gain of 3 from a gain of 20, which is the noise-margin question itself.
+     - The array must carry each DUT's output voltage to a pin. The block is not built, so the rule stands in
+       the pending row.
+     - Not built: todo:block:array_readout.
+   * - S3
+     - high
+     - The flow buffers ports and high-fanout nets with kit cells, which would give every DUT a full-swing
+       step and hide its trip points, and LVS of the block would still pass.
+     - Port buffering off, the measured nets left untouched by repair, and a check of the routed netlist that
+       each port meets our cells directly.
+     - Not built: todo:block:port_buffers.
+   * - S4
+     - high
+     - An ST merge stage and flip-flop are several times slower than a static reference stage, so they cannot
+       follow a reference ring at 0.5 V, and a read-out bench run on one ST ring would not show it.
+     - The merge tree and first divider stage must follow the fastest reference ring at ss, 0.5 V, and the
+       read-out bench runs all nine rings.
+     - Not built: todo:block, todo:block:readout_bench.
+   * - S5
+     - high
+     - st_inv_2 at 0.5 V can drive about 30 fF at the ring frequency, far short of a pad, and the read-out
+       bench states no load.
+     - Each output port gets a stated load and logic level, and the read-out bench carries that load.
+     - Not built: todo:block:output_level, todo:block:readout_bench.
+   * - S6
+     - medium
+     - A chain alternating NAND and AOI stages gives two measurements, 4(Fn + Ra) and 4(Rn + Fa), for four
+       unknown delays, so rise cannot be split from fall.
+     - One chain per gate type with an odd number of identical stages (nine give 5F + 4R and 5R + 4F).
+     - Not built: todo:block:delay_chain.
