@@ -135,3 +135,12 @@ built yet names its row in signoff/pending.
        unknown delays, so rise cannot be split from fall.
      - One chain per gate type with an odd number of identical stages (nine give 5F + 4R and 5R + 4F).
      - Not built: todo:block:delay_chain.
+   * - D1
+     - high
+     - Found by our own flipped-row check, which steps a flipped cell across an upright one a site at a
+       time. lvtn carried out to the top and bottom edges overlapped a flipped neighbour's by 0.08 um at a
+       shift of four sites, and touched it corner to corner at five (lvtn.1a and lvtn.2). No band width
+       avoids both, because shifts come in steps of 0.46 um and the rules need 0.38 um either way.
+     - lvtn stays 0.19 um off every outer edge. The n-channel row starts at 0.37 um instead of the kit's
+       0.235 um, which lowers the widest n-channel finger from 0.65 um to 0.51 um (stcells/tech.py).
+     - ``make checks`` and tests/test_checks.py (flipped rows over every cell pair and shift, no marker).
