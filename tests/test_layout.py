@@ -122,3 +122,11 @@ def test_missing_size_stops_the_build(tmp_path):
     assert run.returncode != 0
     assert "st_inv_1: sizes.toml has no width for device P2" in run.stderr
     assert not out.exists()
+
+
+def test_stack_of_four_contacts_only_where_asked():
+    layout, cell = fresh()
+    draw_stacked_fet(layout, cell, "nfet", 0.18, [0.42] * 4, [False, True, False])
+    licons = db.Region(cell.shapes(layout.layer(*tech.LAYERS["licon"])))
+    poly = db.Region(cell.shapes(layout.layer(*tech.LAYERS["poly"]))).merged()
+    assert (licons.count(), poly.count()) == (3, 4)
