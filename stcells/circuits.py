@@ -1,12 +1,12 @@
+import argparse
 import itertools
 import re
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-NMOS = "sky130_fd_pr__nfet_01v8_lvt"
-PMOS = "sky130_fd_pr__pfet_01v8"
-MIN_WIDTH = 0.42  # um, the smallest nfet_01v8_lvt the kit models
+from stcells import tech
 KINDS = ("schmitt", "static", "tap")
 
 
@@ -116,6 +116,31 @@ def cell_names(root):
     return sorted(path.name for path in (Path(root) / "cells").iterdir() if path.is_dir())
 
 
+def write_views(root, out, extension, render):
+    """Write one view a cell (to cells/CELL/, or all to out), or none if any cell fails."""
+    root = Path(root)
+    texts = {}
+    for name in cell_names(root):
+        folder = Path(out) if out else root / "cells" / name
+        texts[folder / f"{name}.{extension}"] = render(load_cell(name, root))
+    for path, text in texts.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return list(texts)
+
+
+def writer_main(module, noun, write_all, argv=None):
+    parser = argparse.ArgumentParser(prog=f"python -m {module}", description=f"Write each cell's {noun}.")
+    parser.add_argument("--root", default=".", help="repository root (default: the current folder)")
+    parser.add_argument("--out", help=f"folder for every {noun} (default: each cell's own folder)")
+    args = parser.parse_args(argv)
+    try:
+        for path in write_all(args.root, args.out):
+            print(path)
+    except CircuitError as error:
+        sys.exit(f"{module}: {error}; no file written")
+
+
 def load_cell(name, root="."):
     path = Path(root) / "cells" / name / "cell.toml"
     if not path.is_file():
@@ -168,13 +193,13 @@ def devices(cell):
         return []
     y, pulldown, pullup = cell.output, cell.pulldown, dual(cell.pulldown)
     if cell.kind == "static":
-        return place(pulldown, y, "VGND", "N", NMOS, "VNB") + place(pullup, y, "VPWR", "P", PMOS, "VPB")
-    return (place(pulldown, "mn", "VGND", "N0", NMOS, "VNB")
-            + place(pulldown, y, "mn", "N1", NMOS, "VNB")
-            + [Device("N2", NMOS, "VPWR", y, "mn", "VNB")]
-            + place(pullup, "mp", "VPWR", "P0", PMOS, "VPB")
-            + place(pullup, y, "mp", "P1", PMOS, "VPB")
-            + [Device("P2", PMOS, "VGND", y, "mp", "VPB")])
+        return place(pulldown, y, "VGND", "N", tech.NFET, "VNB") + place(pullup, y, "VPWR", "P", tech.PFET, "VPB")
+    return (place(pulldown, "mn", "VGND", "N0", tech.NFET, "VNB")
+            + place(pulldown, y, "mn", "N1", tech.NFET, "VNB")
+            + [Device("N2", tech.NFET, "VPWR", y, "mn", "VNB")]
+            + place(pullup, "mp", "VPWR", "P0", tech.PFET, "VPB")
+            + place(pullup, y, "mp", "P1", tech.PFET, "VPB")
+            + [Device("P2", tech.PFET, "VGND", y, "mp", "VPB")])
 
 
 # SIZES
@@ -201,8 +226,8 @@ def widths(cell, sizes):
         width = table[name]
         if not isinstance(width, (int, float)):
             raise CircuitError(f"{cell.name}: device {name} has width {width!r}, not a number in um")
-        if width < MIN_WIDTH - 1e-9:
-            raise CircuitError(f"{cell.name}: device {name} is {width} um wide, under the {MIN_WIDTH} um minimum")
+        if width < tech.MIN_WIDTH - 1e-9:
+            raise CircuitError(f"{cell.name}: device {name} is {width} um wide, under the {tech.MIN_WIDTH} um minimum")
         if abs(width * 100 - round(width * 100)) > 1e-6:
             raise CircuitError(f"{cell.name}: device {name} is {width} um wide, off the 0.01 um grid")
     for name in table:

@@ -1,8 +1,4 @@
-import argparse
-import sys
-from pathlib import Path
-
-from stcells.circuits import CircuitError, cell_names, devices, load_cell, load_sizes, widths
+from stcells.circuits import devices, load_sizes, widths, write_views, writer_main
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
@@ -33,29 +29,12 @@ def netlist(cell, sizes):
 
 
 def write_all(root=".", out=None):
-    """Write every cell's CDL (to cells/CELL/, or all to out), or none if any cell fails."""
-    root = Path(root)
     sizes = load_sizes(root)
-    texts = {}
-    for name in cell_names(root):
-        folder = Path(out) if out else root / "cells" / name
-        texts[folder / f"{name}.cdl"] = netlist(load_cell(name, root), sizes)
-    for path, text in texts.items():
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-    return list(texts)
+    return write_views(root, out, "cdl", lambda cell: netlist(cell, sizes))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m stcells.schematic", description="Write cells/CELL/CELL.cdl.")
-    parser.add_argument("--root", default=".", help="repository root (default: the current folder)")
-    parser.add_argument("--out", help="folder for every netlist (default: each cell's own folder)")
-    args = parser.parse_args(argv)
-    try:
-        for path in write_all(args.root, args.out):
-            print(path)
-    except CircuitError as error:
-        sys.exit(f"stcells.schematic: {error}; no file written")
+    writer_main("stcells.schematic", "netlist", write_all, argv)
 
 
 if __name__ == "__main__":

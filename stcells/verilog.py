@@ -1,9 +1,6 @@
-import argparse
 import re
-import sys
-from pathlib import Path
 
-from stcells.circuits import CircuitError, cell_names, load_cell
+from stcells.circuits import write_views, writer_main
 
 SUPPLIES = (("VPWR", "supply1"), ("VGND", "supply0"), ("VPB", "supply1"), ("VNB", "supply0"))
 
@@ -37,26 +34,11 @@ def model(cell):
 
 
 def write_all(root=".", out=None):
-    """Write every cell's Verilog model (to cells/CELL/, or all to out), or none if any cell fails."""
-    root = Path(root)
-    texts = {(Path(out) if out else root / "cells" / name) / f"{name}.v": model(load_cell(name, root))
-             for name in cell_names(root)}
-    for path, text in texts.items():
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-    return list(texts)
+    return write_views(root, out, "v", model)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m stcells.verilog", description="Write cells/CELL/CELL.v.")
-    parser.add_argument("--root", default=".", help="repository root (default: the current folder)")
-    parser.add_argument("--out", help="folder for every model (default: each cell's own folder)")
-    args = parser.parse_args(argv)
-    try:
-        for path in write_all(args.root, args.out):
-            print(path)
-    except CircuitError as error:
-        sys.exit(f"stcells.verilog: {error}; no file written")
+    writer_main("stcells.verilog", "model", write_all, argv)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from stcells import tech
-from stcells.circuits import CircuitError, cell_names
+from stcells.circuits import cell_names
 from stcells.pcells import DrawError, draw_stacked_fet, place
 from stcells.template import Frame
 

@@ -1,5 +1,6 @@
 """Own checks of what signoff does not judge, each run as python -m stcells.checks.NAME."""
 
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -27,3 +28,13 @@ def read_cell(path, name):
 def library_cells(root="."):
     """The cells that `make cells` builds, one for each cells/CELL/cell.toml."""
     return sorted(path.parent.name for path in Path(root).glob("cells/*/cell.toml"))
+
+
+def report(check):
+    """Run a check for a command line: print its result, or the failure and 1."""
+    try:
+        print(check())
+    except CheckFailed as error:
+        print(f"FAIL {error}", file=sys.stderr)
+        return 1
+    return 0

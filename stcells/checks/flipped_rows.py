@@ -13,7 +13,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from stcells import tech
-from stcells.checks import CheckFailed, library_cells, read_cell
+from stcells.checks import CheckFailed, library_cells, read_cell, report
 
 TOP = "flipped_rows"
 DECK = "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"  # under PDK_ROOT
@@ -163,12 +163,7 @@ def main(argv=None):
     parser.add_argument("--timeout", type=float, default=900, help="seconds")
     args = parser.parse_args(argv)
     names = args.cells or sorted({path.stem for path in Path(args.gds).glob("*.gds")} | set(library_cells()))
-    try:
-        print(check(args.gds, names, args.work, args.deck, args.timeout))
-    except CheckFailed as error:
-        print(f"FAIL {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report(lambda: check(args.gds, names, args.work, args.deck, args.timeout))
 
 
 if __name__ == "__main__":

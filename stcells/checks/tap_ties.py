@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 from stcells import tech
-from stcells.checks import CheckFailed, read_cell
+from stcells.checks import CheckFailed, read_cell, report
 
 CELL = "st_tapvpwrvgnd_1"
 RAILS = (("VGND", 0.0, "p"), ("VPWR", tech.CELL_HEIGHT / 2, "n"), ("VGND", tech.CELL_HEIGHT, "p"))
@@ -68,12 +68,7 @@ def main(argv=None):
     parser.add_argument("gds", nargs="?", default=f"build/gds/{CELL}.gds")
     parser.add_argument("--cell", default=CELL)
     args = parser.parse_args(argv)
-    try:
-        print(check(args.gds, args.cell))
-    except CheckFailed as error:
-        print(f"FAIL {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report(lambda: check(args.gds, args.cell))
 
 
 if __name__ == "__main__":
