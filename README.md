@@ -48,8 +48,8 @@ Two things are ours to check, because signoff does not judge them for this libra
 
 | figure | st_inv_1 | kit | run |
 |---|---|---|---|
-| area | 12.51 um2 (5 sites) | 3.75 um2 (sky130_fd_sc_hd__inv_1) | `signoff run` in CI on commit f15d3b9 (lvs figure) |
-| extracted wiring capacitance | 4.81 fF | | the same run (pex figure) |
+| area | 12.51 um2 (5 sites) | 3.75 um2 (sky130_fd_sc_hd__inv_1) | `signoff run` in .ci/run on commit f157272 (lvs figure) |
+| extracted wiring capacitance | 4.68 fF | | the same run (pex figure) |
 | area of st_tapvpwrvgnd_1 | 2.50 um2 (1 site, double height) | 1.25 um2 (sky130_fd_sc_hd__tapvpwrvgnd_1, single height) | the same run |
 
 st_inv_1 is double height and five sites wide. Its li1 crossings of the middle rail keep 0.26 um from the cell's sides, clear of a neighbour's li1 rail, and these two columns set the width.
@@ -60,14 +60,15 @@ st_inv_1 is double height and five sites wide. Its li1 crossings of the middle r
 
 | step | budget on 2 cores | measured |
 |---|---|---|
-| set-up and pytest | 4 min | 36 s |
-| cells, schematics, LEF | 3 min (with extraction) | 3 s |
+| set-up and pytest | 4 min | 38 s |
+| cells, schematics, LEF | 3 min (with own checks and extraction) | 3 s |
+| own checks | | 7 s |
 | extraction | | 2 s |
 | characterisation | 10 min | not built |
 | block | 6 min | not built |
-| signoff run | 27 min | 11 s |
+| signoff run | 27 min | 14 s |
 
-The measured column is from .ci/run on a clean clone of commit f15d3b9 under `taskset -c 0,1`, with an empty HOME. That run predates the own-checks step, which `make checks` runs in about 10 s.
+The measured column is from .ci/run on a clean clone of commit f157272 under `taskset -c 0,1`, with an empty HOME.
 
 ## Documents
 
