@@ -3,8 +3,8 @@ import sys
 from pathlib import Path
 
 from stcells import tech
-from stcells.pcells.geometry import DrawError, contact_rows, stack
 from stcells.circuits import load_cell, load_sizes, widths
+from stcells.pcells.geometry import DrawError, contact_rows, stack
 from stcells.template import Frame, top
 
 NAME = "st_inv_1"
@@ -15,8 +15,7 @@ PITCH = tech.LI_WIDTH + tech.LI_SPACE  # li1 wire to wire
 def build():
     sizes = load_sizes(ROOT)
     length, size = sizes["length"], widths(load_cell(NAME, ROOT), sizes)
-    stack_n = stack(length, [size["N0_A"], size["N1_A"]], [True])
-    stack_p = stack(length, [size["P0_A"], size["P1_A"]], [True])
+    stack_n = stack(length, [size["N0_A"], size["N1_A"]], [True])  # the p-channel stack shares its columns
     pair = stack(length, [size["P2"]], [])
 
     # COLUMNS
@@ -74,7 +73,7 @@ def build():
     n2_bottom = top(tech.NDIFF_BOTTOM) - size["N2"]
     frame.place("feedback_pair", dict(length=length, wn=size["N2"], wp=size["P2"], n_bottom=round(n2_bottom - p2_bottom, 3),
                                       fingers=1, split=False), mid_col, p2_bottom)
-    gate_left, gate_right = (mid_col + x for x in pair.gates[0])
+    gate_left = mid_col + pair.gates[0][0]
     left_col, right_col = (mid_col + x for x in pair.nodes)
     p2_pad = pad(p2_bottom, size["P2"])
     n2_pad = pad(n2_bottom, size["N2"])

@@ -190,10 +190,12 @@ def place(layout, parent, pcell, params, x=0.0, y=0.0, mirror=False):
     unknown = sorted(set(params) - wanted)
     if unknown:
         raise DrawError(f"{pcell}: unknown parameter {', '.join(unknown)}")
-    checked = {key: value for key, value in params.items()}
+    checked = dict(params)
     if pcell == "stacked_fet":
         checked["widths"] = [str(w) for w in params["widths"]]
         checked["contacts"] = ["1" if c else "0" for c in params["contacts"]]
+
+    # KLayout keeps going when produce_impl raises, leaving an empty variant, so each PCell is drawn once here first
     trial = db.Layout()
     trial.dbu = layout.dbu
     draw = {"stacked_fet": lambda c: draw_stacked_fet(trial, c, params["device"], params["length"], list(params["widths"]),
