@@ -1,15 +1,15 @@
 import runpy
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from stcells import tech
 from stcells.checks import CheckFailed, flipped_rows, library_cells, tap_ties
-from stcells.pcells import box
 
 ROOT = Path(__file__).resolve().parents[1]
 TAP = tap_ties.CELL
+PLANTED = runpy.run_path(str(ROOT / "tests" / "cases" / "planted.py"))
+frame_cell, changed_tap = PLANTED["frame_cell"], PLANTED["changed_tap"]
+without_licon, p_type_well_tap = PLANTED["without_licon"], PLANTED["p_type_well_tap"]
 
 
 @pytest.fixture(scope="session")
@@ -21,32 +21,11 @@ def gds(tmp_path_factory):
     return folder
 
 
-def frame_cell(folder, name, stub=False):
-    """An empty one-site frame; the stub is poly 0.1 um below the top edge, so two flipped stubs are 0.2 um apart."""
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    cell = layout.create_cell(name)
-    box(layout, cell, "boundary", 0, 0, tech.SITE_WIDTH, tech.CELL_HEIGHT)
-    if stub:
-        box(layout, cell, "poly", 0.155, 4.9, 0.305, tech.CELL_HEIGHT - 0.1)
-    layout.write(str(folder / f"{name}.gds"))
-
-
 @pytest.fixture
 def planted(tmp_path):
     frame_cell(tmp_path, "clear")
     frame_cell(tmp_path, "stub", stub=True)
     return tmp_path
-
-
-def changed_tap(gds, folder, change):
-    layout = db.Layout()
-    layout.read(str(gds / f"{TAP}.gds"))
-    cell = layout.cell(TAP)
-    change(lambda name: cell.shapes(layout.layer(*tech.LAYERS[name])))
-    path = folder / f"{TAP}.gds"
-    layout.write(str(path))
-    return path
 
 
 # FLIPPED ROWS
@@ -106,7 +85,7 @@ def test_tap_ties_pass(gds):
 
 
 def test_tap_ties_without_licon(gds, tmp_path):
-    path = changed_tap(gds, tmp_path, lambda shapes: shapes("licon").clear())
+    path = changed_tap(gds, tmp_path, without_licon)
     with pytest.raises(CheckFailed) as failure:
         tap_ties.check(path)
     problems = str(failure.value).splitlines()[1:]
@@ -115,15 +94,8 @@ def test_tap_ties_without_licon(gds, tmp_path):
 
 
 def test_tap_ties_p_type_well_tap(gds, tmp_path):
-    def p_type(shapes):
-        well_tie = db.Region(shapes("nsdm")).overlapping(db.Region(shapes("nwell")))
-        rest = db.Region(shapes("nsdm")) - well_tie
-        shapes("nsdm").clear()
-        shapes("nsdm").insert(rest)
-        shapes("psdm").insert(well_tie)
-
     with pytest.raises(CheckFailed) as failure:
-        tap_ties.check(changed_tap(gds, tmp_path, p_type))
+        tap_ties.check(changed_tap(gds, tmp_path, p_type_well_tap))
     problems = str(failure.value).splitlines()[1:]
     assert [problem.split(":")[0].strip() for problem in problems] == ["VPWR rail at y = 2.72"] * 2
     assert "reaches tap diffusion but no n-tap" in problems[0]
