@@ -144,3 +144,44 @@ built yet names its row in signoff/pending.
      - lvtn stays 0.19 um off every outer edge. The n-channel row starts at 0.37 um instead of the kit's
        0.235 um, which lowers the widest n-channel finger from 0.65 um to 0.51 um (stcells/tech.py).
      - ``make checks`` and tests/test_checks.py (flipped rows over every cell pair and shift, no marker).
+   * - D2
+     - high
+     - From the review of D1, on schematic netlists at tt, 25 C, 0.5 V. At L = 0.18 um the best single
+       n-channel finger of 0.51 um centres st_inv_1 at 258.4 mV, inside the 10 mV target by 1.6 mV, and at
+       L = 0.15 um even two fingers of 0.51 um give 258.5 mV. A second finger adds two sites to a five-site
+       cell, which would take the block's core past its 900 um2 goal.
+     - The sizing sweep searches finger counts as well as widths, and the channel-length table gives each
+       L's cell width in sites, so the area is weighed in the choice of L.
+     - Not built: todo:study:sizing, todo:study:channel_length.
+   * - D3
+     - medium
+     - From the same review. st_aoi21_1 at L = 0.18 um with its pull-down devices at 0.51 um centres A1 at
+       261.2 mV, just outside the target, and st_inv_2's twelve drawn devices assume one n-finger in st_inv_1.
+     - st_inv_2 and the three-input gates are sized from st_inv_1's finger count, and the finger test
+       already checks every built cell.
+     - Not built: todo:cell:st_inv_2, todo:cell:st_aoi21_1, todo:cell:st_oai21_1.
+   * - D4
+     - medium
+     - From the same review. stacked_fet gives every device of a stack one finger count, and feedback_pair
+       puts N2 under every P2 gate, so the thesis's current ratios cannot all be drawn once fingers are
+       needed (fingering P2 moved the centre from 254.4 mV to 258.8 mV).
+     - Fingers per device in stacked_fet, and separate N2 and P2 finger counts in feedback_pair, come with
+       the sizing, which is the first user of them.
+     - Not built: todo:study:sizing.
+   * - D5
+     - medium
+     - From the same review. The CDL writes one device of the total width, while the layout draws fingers.
+       LVS merges them and passes, but the schematic simulates differently (N0 = N1 = 0.84 um at L = 0.18 um
+       centres at 246.5 mV as one device and 249.8 mV as two fingers), so a sweep on the schematic would
+       size a cell that is not drawn.
+     - cells/sizes.toml holds finger counts and the CDL writes one device a finger. Every device is one
+       finger today, so the two agree.
+     - Not built: todo:study:sizing.
+   * - D6
+     - low
+     - From the same review. signoff's KLayout deck has no lvtn.9 (lvtn to hvtp, 0.38 um) and Magic holds
+       only gate to gate (0.74 um), so an outer n-channel gate near a cell side could bring lvtn within
+       0.38 um of a kit neighbour's hvtp unseen. st_inv_1's lvtn is 0.65 um from its sides and clear.
+     - The template refuses lvtn within 0.38 um of the hvtp band of a kit cell beside it (stcells/template.py).
+     - tests/test_layout.py (0.37 um refused, 0.38 um drawn), run on every cell build. Pending row
+       todo:lvtn_hvtp.

@@ -49,6 +49,7 @@ NWELL_OVERHANG = 0.19  # past both cell sides, as the kit's cells draw it
 NSDM_BAND = (-0.19, 1.015)
 PSDM_BAND = (1.355, 2.91)
 NPC_BAND = (0.975, 1.345)
+KIT_HVTP_BAND = (1.25, 4.19)  # hvtp of kit cells beside us, both rows, up to their sides
 # Diffusion rows of the bottom half; the top half mirrors them
 NDIFF_BOTTOM = 0.37  # n-diffusion grows up from here; lvtn around it then stays 0.19 um off the cell's edge
 PDIFF_TOP = 2.485  # p-diffusion grows down from here
@@ -79,6 +80,7 @@ IMPLANT_WIDTH = 0.38
 LVTN_ENC = 0.18
 LVTN_WIDTH = 0.38
 LVTN_SPACE = 0.38
+LVTN_HVTP_SPACE = 0.38  # lvtn.9, in the kit's full deck only
 NWELL_PDIFF_ENC = 0.18
 NWELL_NDIFF_SPACE = 0.34
 LI_WIDTH = 0.17

@@ -121,7 +121,19 @@ class Frame:
 
     # OUTPUT
 
+    def check_lvtn(self):
+        """lvtn must clear the hvtp of a kit cell beside us. signoff's decks do not hold it to lvtn.9, so this does."""
+        lvtn = db.Region(self.cell.begin_shapes_rec(self.layout.layer(*tech.LAYERS["lvtn"])))
+        low, high = tech.KIT_HVTP_BAND
+        beside = db.Region()
+        for x1, x2 in ((-1.0, 0.0), (self.width, self.width + 1.0)):
+            beside.insert(db.DBox(x1, low, x2, high).to_itype(self.layout.dbu))
+        space = round(tech.LVTN_HVTP_SPACE / self.layout.dbu)
+        if not lvtn.separation_check(beside, space).is_empty():
+            raise DrawError(f"{self.name}: lvtn comes within {tech.LVTN_HVTP_SPACE} um of a kit neighbour's hvtp")
+
     def write(self, path):
+        self.check_lvtn()
         self.cell.flatten(True)
         for index in [c.cell_index() for c in self.layout.each_cell() if c.cell_index() != self.cell.cell_index()]:
             if self.layout.is_valid_cell_index(index):

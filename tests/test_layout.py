@@ -130,3 +130,13 @@ def test_stack_of_four_contacts_only_where_asked():
     licons = db.Region(cell.shapes(layout.layer(*tech.LAYERS["licon"])))
     poly = db.Region(cell.shapes(layout.layer(*tech.LAYERS["poly"]))).merged()
     assert (licons.count(), poly.count()) == (3, 4)
+
+
+def test_lvtn_near_a_side_is_refused(tmp_path):
+    frame = Frame("edge", 4)
+    frame.box("lvtn", 0.37, 0.19, 1.0, 1.3)
+    with pytest.raises(DrawError, match="within 0.38 um of a kit neighbour's hvtp"):
+        frame.write(tmp_path / "edge.gds")
+    clear = Frame("clear", 4)
+    clear.box("lvtn", 0.38, 0.19, 1.0, 1.3)
+    assert clear.write(tmp_path / "clear.gds").exists()
