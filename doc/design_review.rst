@@ -3,8 +3,10 @@ Design review
 
 Each row is a case that would have failed, with its severity, the fix (or the reason there is none) and the
 test or run that covers it. R rows come from the review of the architecture before any design work. S rows
-come from the second review of the plan, which read the plan and simulated nothing. A row whose part is not
-built yet names its row in signoff/pending.
+come from the second review of the plan, which read the plan and simulated nothing. D rows were found while
+building: D1 by our own flipped-row check, D2 to D6 by a fresh review of the fix for D1, whose figures are
+the reviewer's own ngspice runs on schematic netlists and are not kept in the repository. A row whose part
+is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1

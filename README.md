@@ -4,7 +4,7 @@ We are building a small SKY130 standard-cell library of Schmitt-trigger (ST) log
 
 Each ST gate follows the six-transistor Schmitt trigger of the thesis on the CMOS Schmitt trigger in weak inversion (Section 1.4 for the inverter, Section 4.2 for the gates). The pull-down network is drawn twice, from VGND to the inner node `mn` and from `mn` to Y, and the pull-up network twice through `mp`. The feedback devices N2 (`mn` to VPWR) and P2 (`mp` to VGND) are driven by Y, so a gate of m inputs has 4m + 2 devices. Every NMOS is nfet_01v8_lvt and every PMOS is pfet_01v8, all at one channel length.
 
-Cells are double height (5.44 um, site `st_dbl` in lef/st_dbl_site.lef) and sit over two rows of sky130_fd_sc_hd cells: VGND on met1 at the bottom and top edges, VPWR in the middle, one n-well band across both halves. Logic cells are tapless. Our own st_tapvpwrvgnd_1 ties the substrate and the well.
+Cells are double height (5.44 um, site `st_dbl` in lef/st_dbl_site.lef) and sit over two rows of sky130_fd_sc_hd cells: VGND on met1 at the bottom and top edges, VPWR in the middle, one n-well band across both halves. Logic cells are tapless. Our own st_tapvpwrvgnd_1 ties the substrate and the well. The n-channel rows start 0.37 um from the outer rails, so that lvtn stays clear of a stacked or flipped neighbour's, and an n-channel finger is at most 0.51 um wide (doc/design_review.rst, D1).
 
 Each cell is drawn by its own generator (cells/CELL/layout.py) from three PCells of the `stcells` package (stacked_fet, feedback_pair, tap_strip). The schematic is written from the topology and cells/sizes.toml, never from the layout, and the function is written by hand in cells/CELL/cell.toml. So LVS and the logic check compare independent descriptions.
 
