@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from stcells import tech
+
 KINDS = ("schmitt", "static", "tap")
 
 

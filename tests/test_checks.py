@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from stcells.checks import CheckFailed, flipped_rows, library_cells, tap_ties
+from stcells.checks import CheckFailed, flipped_rows, tap_ties
+from stcells.circuits import cell_names
 
 ROOT = Path(__file__).resolve().parents[1]
 TAP = tap_ties.CELL
@@ -15,7 +16,7 @@ without_licon, p_type_well_tap = PLANTED["without_licon"], PLANTED["p_type_well_
 @pytest.fixture(scope="session")
 def gds(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    for name in library_cells(ROOT):
+    for name in cell_names(ROOT):
         build = runpy.run_path(str(ROOT / "cells" / name / "layout.py"))["build"]
         build().write(folder / f"{name}.gds")
     return folder
@@ -31,7 +32,7 @@ def planted(tmp_path):
 # FLIPPED ROWS
 
 def test_flipped_rows_pass(gds, tmp_path):
-    names = library_cells(ROOT)
+    names = cell_names(ROOT)
     result = flipped_rows.check(gds, names, tmp_path)
     assert result.startswith("flipped rows: ") and result.endswith(f"of {len(names)} cells, no DRC markers")
 

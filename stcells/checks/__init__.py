@@ -25,11 +25,6 @@ def read_cell(path, name):
     return layout, cell
 
 
-def library_cells(root="."):
-    """The cells that `make cells` builds, one for each cells/CELL/cell.toml."""
-    return sorted(path.parent.name for path in Path(root).glob("cells/*/cell.toml"))
-
-
 def report(check):
     """Run a check for a command line: print its result, or the failure and 1."""
     try:

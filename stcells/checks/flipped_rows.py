@@ -13,7 +13,8 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from stcells import tech
-from stcells.checks import CheckFailed, library_cells, read_cell, report
+from stcells.checks import CheckFailed, read_cell, report
+from stcells.circuits import cell_names
 
 TOP = "flipped_rows"
 DECK = "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"  # under PDK_ROOT
@@ -162,7 +163,7 @@ def main(argv=None):
     parser.add_argument("--deck", help="default: the kit's sky130A_mr.drc under PDK_ROOT")
     parser.add_argument("--timeout", type=float, default=900, help="seconds")
     args = parser.parse_args(argv)
-    names = args.cells or sorted({path.stem for path in Path(args.gds).glob("*.gds")} | set(library_cells()))
+    names = args.cells or sorted({path.stem for path in Path(args.gds).glob("*.gds")} | set(cell_names(".")))
     return report(lambda: check(args.gds, names, args.work, args.deck, args.timeout))
 
 
