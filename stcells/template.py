@@ -1,11 +1,14 @@
 """The double-height frame that every cell is drawn in, and the wiring pieces that cells share."""
 
+import math
 from pathlib import Path
 
 import klayout.db as db
 
 from stcells import tech
+from stcells.circuits import load_cell, load_sizes, widths
 from stcells.pcells import DrawError, box, place
+from stcells.pcells.geometry import contact_rows, snap, stack
 
 H = tech.CELL_HEIGHT
 MID = H / 2
@@ -26,6 +29,7 @@ class Frame:
         self.layout = db.Layout()
         self.layout.dbu = tech.DBU
         self.cell = self.layout.create_cell(name)
+        self.cuts = {}  # layer name: boxes taken out of it when the cell is written
         w = self.width
 
         self.box("boundary", 0, 0, w, H)
@@ -63,6 +67,10 @@ class Frame:
 
     def box(self, layer, x1, y1, x2, y2):
         box(self.layout, self.cell, layer, x1, y1, x2, y2)
+
+    def cut(self, layer, x1, y1, x2, y2):
+        """Leave a hole in a layer, such as an implant band, whatever else draws it."""
+        self.cuts.setdefault(layer, []).append(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def text(self, name, layer, x, y):
         self.cell.shapes(self.layout.layer(*tech.LAYERS[layer])).insert(db.DText(name, x, y))
@@ -111,6 +119,12 @@ class Frame:
         else:
             self.box("met1", x - half - end, y - half - side, x + half + end, y + half + side)
 
+    def rail_mcon(self, x, y):
+        """mcon on a rail at the site column nearest x, where a kit neighbour's rail mcons also sit."""
+        offset, pitch = tech.LI_TRACK_X
+        column = min(max(round((x - offset) / pitch), 0), self.sites - 1)
+        self.mcon(round(offset + column * pitch, 3), y)
+
     def met1(self, x, y1, y2):
         """Vertical met1 as wide as an mcon's landing."""
         half = tech.MCON / 2 + tech.MET1_MCON_ENC
@@ -138,11 +152,14 @@ class Frame:
         for index in [c.cell_index() for c in self.layout.each_cell() if c.cell_index() != self.cell.cell_index()]:
             if self.layout.is_valid_cell_index(index):
                 self.layout.delete_cell(index)
+        holes = {self.layout.layer(*tech.LAYERS[name]): boxes for name, boxes in self.cuts.items()}
         for layer in self.layout.layer_indexes():
             shapes = self.cell.shapes(layer)
             region = db.Region(shapes)
             if region.is_empty():
                 continue
+            for hole in holes.get(layer, []):
+                region -= db.Region(hole.to_itype(self.layout.dbu))
             texts = [s.dtext for s in shapes.each() if s.is_text()]
             shapes.clear()
             shapes.insert(region.merged())
@@ -153,3 +170,193 @@ class Frame:
         self.layout.write(str(path))
         return path
 
+
+
+def pad_span(base, width, sign=1):
+    """(low, high) of the li1 over a contact column, on a diffusion growing from base up (sign 1) or down (-1)."""
+    rows = contact_rows(width)
+    ends = (rows[0] - tech.LICON / 2 - tech.LI_LICON_ENC_END, rows[-1] + tech.LICON / 2 + tech.LI_LICON_ENC_END)
+    return tuple(sorted(round(base + sign * end, 3) for end in ends))
+
+
+# TWO-INPUT GATES
+
+ROWS = {  # diffusion edge the row grows from, direction, device
+    "bottom_n": (tech.NDIFF_BOTTOM, 1, "nfet"),
+    "bottom_p": (tech.PDIFF_TOP, -1, "pfet"),
+    "top_p": (top(tech.PDIFF_TOP), 1, "pfet"),
+    "top_n": (top(tech.NDIFF_BOTTOM), -1, "nfet"),
+}
+SIGNALS = ("VGND", "VPWR", "mn", "mp", "Y")
+SUPPLY_ROW = {"VGND": "bottom_n", "VPWR": "bottom_p"}
+CROSSING_MARGIN = tech.LI_WIDTH / 2 + 0.26  # li1 across the middle rail stays clear of a neighbour's li1 rail
+PITCH = tech.LI_WIDTH + tech.LI_SPACE
+
+
+def two_input_gate(name, root, inputs, nets, devices):
+    """A two-input ST gate: four rows of two devices on the same two gates, and the feedback pair on the left.
+
+    inputs names the left and the right gate. nets gives, for each row of ROWS, the net at each of its three
+    contact columns, and devices the left and the right device. Nets other than SIGNALS are inner nodes of a
+    series pair, contacted only because the parallel pair in the other rows needs the column.
+
+    The feedback pair has P2 under N2, mp and VPWR in its left column, VGND and mn in its right one, and a split
+    gate, so N2's part of the poly has a contact of its own (at the right column, in the upper npc band).
+    """
+    sizes = load_sizes(root)
+    length, size = sizes["length"], widths(load_cell(name, root), sizes)
+    check_nets(name, nets)
+    w = {row: [size[device] for device in devices[row]] for row in ROWS}
+    columns = stack(length, [tech.MIN_WIDTH] * 2, [True])  # the same gates and contact columns in all four rows
+    pair = stack(length, [size["P2"]], [])
+    end = tech.LICON / 2 + tech.LICON_DIFF_ENC
+
+    # COLUMNS, left to right: feedback pair, the rows' three, then mn across the middle rail
+    right = CROSSING_MARGIN + pair.nodes[1] + 2 * end + tech.DIFF_SPACE + columns.nodes[2] + PITCH + CROSSING_MARGIN
+    sites = math.ceil(round(right / tech.SITE_WIDTH, 6))
+    first = round(CROSSING_MARGIN + pair.nodes[1] + 2 * end + tech.DIFF_SPACE, 3)
+    shift = (tech.LI_TRACK_X[0] - first) % tech.LI_TRACK_X[1]  # inputs on li1 tracks where the slack allows it
+    shift = round(shift if shift <= sites * tech.SITE_WIDTH - right + 1e-9 else 0, 3)
+    f0 = round(CROSSING_MARGIN + shift, 3)
+    f1 = round(f0 + pair.nodes[1], 3)
+    x0 = round(first + shift, 3)
+    cols = [round(x0 + x, 3) for x in columns.nodes]
+    x_mn = round(cols[2] + PITCH, 3)
+    gates = [(round(x0 + left, 3), round(x0 + right_edge, 3)) for left, right_edge in columns.gates]
+    frame = Frame(name, sites)
+    frame.li_rails(middle=False)
+    half = tech.LI_WIDTH / 2
+
+    # ROWS
+    pads, reach = {}, {}
+    for row, (base, sign, device) in ROWS.items():
+        frame.place("stacked_fet", dict(device=device, length=length, widths=w[row], contacts=[True], fingers=1,
+                                        align="bottom" if sign > 0 else "top"), x0, base)
+        narrow = (w[row][0], min(w[row]), w[row][1])
+        pads[row] = [pad_span(base, width, sign) for width in narrow]
+        reach[row] = round(base + sign * max(w[row]), 3)
+    for left, right_edge in gates:
+        for low, high in ((reach["bottom_n"], reach["bottom_p"]), (tech.PDIFF_TOP, top(tech.PDIFF_TOP)),
+                          (reach["top_p"], reach["top_n"])):
+            frame.box("poly", left, low, right_edge, high)
+
+    # FEEDBACK PAIR
+    p2_bottom = top(tech.PDIFF_TOP)
+    n2_bottom = round(top(tech.NDIFF_BOTTOM) - size["N2"], 3)
+    frame.place("feedback_pair", dict(length=length, wn=size["N2"], wp=size["P2"], n_bottom=round(n2_bottom - p2_bottom, 3),
+                                      fingers=1, split=True), f0, p2_bottom)
+    p2_pad = pad_span(p2_bottom, size["P2"])
+    n2_pad = pad_span(n2_bottom, size["N2"])
+    split = p2_bottom + snap(size["P2"] + (n2_bottom - p2_bottom - size["P2"]) / 2)  # as feedback_pair cuts its poly
+
+    # INPUTS: one contact each in the lower npc band, left of the left gate and right of the right gate
+    y_in = round(tech.NSDM_BAND[1] + 0.06 + tech.LICON / 2, 3)
+    contact = tech.LICON / 2
+    pad_half = contact + tech.LICON_POLY_ENC
+    if (y_in - contact - tech.POLY_LICON_DIFF_SPACE < reach["bottom_n"]
+            or y_in + contact + tech.POLY_LICON_PDIFF_SPACE > reach["bottom_p"]
+            or y_in - contact - tech.LI_LICON_ENC_END - tech.LI_SPACE < max(high for _, high in pads["bottom_n"])
+            or y_in + contact + tech.LI_LICON_ENC_END + tech.LI_SPACE > min(low for low, _ in pads["bottom_p"])):
+        raise DrawError(f"{name}: no room for the input contacts between the lower rows")
+    bar_half = contact + tech.LICON_POLY_ENC_END  # as tall as the upright pad, so no notch is left beside the gate
+    for pin, x, bar in ((inputs[0], cols[0], (cols[0] - pad_half, gates[0][1])),
+                        (inputs[1], cols[2], (gates[1][0], cols[2] + pad_half))):
+        frame.box("poly", bar[0], y_in - bar_half, bar[1], y_in + bar_half)
+        frame.poly_contact(x, y_in, upright=True)
+        reach_y = contact + tech.LI_LICON_ENC_END
+        frame.pin(pin, "li1", x - half, y_in - reach_y, x + half, y_in + reach_y)
+
+    # Y: P2's contact above P2 in a hole of the p implant, N2's on a bar to the right column in the upper npc band
+    gate_x = round(f0 + sum(pair.gates[0]) / 2, 3)
+    y_p2 = round(p2_bottom + size["P2"] + tech.POLY_LICON_PDIFF_SPACE + contact, 3)
+    y_n2 = top(y_in)
+    bar_half = contact + tech.LICON_POLY_ENC
+    band = (round(y_p2 - contact, 3), round(y_p2 + contact, 3))
+    if (y_p2 + bar_half > split - tech.POLY_SPACE / 2 or y_n2 - bar_half < split + tech.POLY_SPACE / 2
+            or y_n2 + contact + tech.POLY_LICON_DIFF_SPACE > reach["top_n"]
+            or band[0] - tech.LI_SPACE < max(high for _, high in pads["top_p"] + [p2_pad])
+            or band[1] + tech.LI_SPACE > min(low for low, _ in pads["top_n"] + [n2_pad])):
+        raise DrawError(f"{name}: no room for the feedback gate's two contacts between the upper rows")
+    frame.poly_contact(gate_x, y_p2)
+    hole = contact + 0.11  # licon.9, poly contact to psdm
+    frame.cut("psdm", gate_x - hole, y_p2 - hole, gate_x + hole, top(tech.PSDM_BAND[0]))
+    frame.box("npc", gate_x - contact - tech.NPC_ENC, y_p2 - contact - tech.NPC_ENC, gate_x + contact + tech.NPC_ENC,
+              top(tech.NPC_BAND[1]))
+    frame.box("poly", f0 + pair.gates[0][0], y_n2 - bar_half, f1 + contact + tech.LICON_POLY_ENC_END, y_n2 + bar_half)
+    frame.poly_contact(f1, y_n2)
+    frame.wire(f1, y_p2, y_n2)
+    y_right = max(x for row in ("top_p", "top_n") for x, net in zip(cols, nets[row]) if net == "Y")
+    frame.pin("Y", "li1", gate_x - contact - tech.LI_LICON_ENC_END, band[0], y_right + half, band[1])
+    for x, net, (low, high) in zip(cols, nets["top_p"], pads["top_p"]):
+        if net == "Y":
+            frame.wire(x, high, y_p2)
+    for x, net, (low, high) in zip(cols, nets["top_n"], pads["top_n"]):
+        if net == "Y":
+            frame.wire(x, y_p2, low)
+
+    # mp: down from the upper p-channel row and up from the lower one to a jog under the middle rail
+    mid = tech.CELL_HEIGHT / 2
+    drops = [(f0, p2_pad[0])]
+    drops += [(x, low) for x, net, (low, high) in zip(cols, nets["top_p"], pads["top_p"]) if net == "mp"]
+    drops += [(x, high) for x, net, (low, high) in zip(cols, nets["bottom_p"], pads["bottom_p"]) if net == "mp"]
+    for x, y in drops:
+        frame.wire(x, mid, y)
+    frame.li(f0 - half, mid - half, max(x for x, _ in drops) + half, mid + half)
+
+    # SUPPLIES: N2 down to VPWR and P2 up to VGND on met1, the lower rows straight to their rails
+    centre = round(sum(n2_pad) / 2, 3)
+    frame.mcon(f0, centre)
+    frame.met1(f0, centre, mid)
+    clear = round(mid + tech.RAIL_WIDTH / 2 + tech.MET1_SPACE + tech.MET1_MCON_ENC_END + tech.MCON / 2, 3)
+    ground = max(round(sum(p2_pad) / 2, 3), clear)  # P2's met1 keeps its spacing to the VPWR rail
+    frame.wire(f1, p2_pad[0], max(p2_pad[1], ground + tech.MCON / 2))
+    frame.mcon(f1, ground)
+    frame.met1(f1, ground, tech.CELL_HEIGHT)
+    frame.rail_mcon(f1, tech.CELL_HEIGHT)
+    for x, net, (low, high) in zip(cols, nets["bottom_n"], pads["bottom_n"]):
+        if net == "VGND":
+            frame.wire(x, -half, high)
+            frame.rail_mcon(x, 0)
+    for x, net, (low, high) in zip(cols, nets["bottom_p"], pads["bottom_p"]):
+        if net == "VPWR":
+            centre = round((low + high) / 2, 3)
+            frame.mcon(x, centre)
+            frame.met1(x, centre, mid)
+    frame.substrate_pin(f0, sum(pads["bottom_n"][0]) / 2)
+
+    # mn: to its own column right of the rows, li1 up that column across the middle. The right column joins it on
+    # li1, because two mcons one li1 pitch apart are too close; the others reach it on met1.
+    ends = []
+    for row in ("bottom_n", "top_n"):
+        found = [(x, low, high) for x, net, (low, high) in zip(cols, nets[row], pads[row]) if net == "mn"]
+        y = round((found[-1][1] + found[-1][2]) / 2, 3)
+        if found[-1][0] == cols[2]:
+            frame.li(cols[2] - half, found[-1][1], x_mn + half, found[-1][2])
+            found.pop()
+        if found:
+            if any(y - tech.MCON / 2 < low or y + tech.MCON / 2 > high for _, low, high in found):
+                raise DrawError(f"{name}: the mn contacts of the {row} row do not line up for one met1 strap")
+            for x, _, _ in found + [(x_mn, 0, 0)]:
+                frame.mcon(x, y, upright=False)
+            met1_half = tech.MCON / 2 + tech.MET1_MCON_ENC
+            frame.box("met1", found[0][0], y - met1_half, x_mn, y + met1_half)
+        ends.append(y)
+    frame.wire(x_mn, ends[0] - tech.MCON / 2, ends[1] + tech.MCON / 2)
+    low = max(n2_pad[0], pads["top_n"][0][0])
+    high = min(n2_pad[1], pads["top_n"][0][1])
+    frame.li(f1 - half, low, cols[0] + half, high)
+    return frame
+
+
+def check_nets(name, nets):
+    if set(nets) != set(ROWS):
+        raise DrawError(f"{name}: nets must be given for the rows {', '.join(ROWS)}")
+    if nets["top_n"][0] != "mn":
+        raise DrawError(f"{name}: the upper n-channel row must start with mn, which the feedback pair shares")
+    for row, names in nets.items():
+        for net in names:
+            if net in SUPPLY_ROW and SUPPLY_ROW[net] != row:
+                raise DrawError(f"{name}: {net} can reach its rail only from the {SUPPLY_ROW[net]} row, not {row}")
+    for net, rows in (("mn", ("bottom_n", "top_n")), ("Y", ("top_p", "top_n"))):
+        if not all(net in nets[row] for row in rows):
+            raise DrawError(f"{name}: {net} must appear in the rows {' and '.join(rows)}")

@@ -2,10 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from stcells.circuits import CircuitError, devices, load_cell, widths
+from stcells.circuits import CircuitError, devices, dual, load_cell, pins, widths
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
 
 # drain gate source of every device, from the 4m+2 construction
 EXPECTED = {
@@ -43,7 +42,7 @@ EXPECTED = {
 
 @pytest.mark.parametrize("name", EXPECTED)
 def test_topology(name):
-    cell = load_cell(name, ROOT if name == "st_inv_1" else CASES)
+    cell = load_cell(name, ROOT)
     found = devices(cell)
     assert len(found) == 4 * len(cell.inputs) + 2
     expected = [tuple(line.split()) for line in EXPECTED[name].strip().splitlines()]
@@ -52,6 +51,30 @@ def test_topology(name):
         assert sorted(d.gate for d in found if d.name.startswith(copy + "_")) == sorted(cell.inputs)
     assert {d.body for d in found if d.name.startswith("N")} == {"VNB"}
     assert {d.body for d in found if d.name.startswith("P")} == {"VPB"}
+
+
+@pytest.mark.parametrize("name, pulldown, pullup", [
+    ("st_nand2_1", ("&", "A", "B"), ("|", "A", "B")),
+    ("st_nor2_1", ("|", "A", "B"), ("&", "A", "B")),
+])
+def test_dual_networks(name, pulldown, pullup):
+    cell = load_cell(name, ROOT)
+    assert cell.pulldown == pulldown
+    assert dual(cell.pulldown) == pullup
+    assert dual(dual(cell.pulldown)) == pulldown
+    found = devices(cell)
+    for copy in ("N0", "N1", "P0", "P1"):
+        assert sorted(d.gate for d in found if d.name.startswith(copy + "_")) == ["A", "B"], copy
+    assert sorted(pins(pullup)) == sorted(cell.inputs)
+
+
+def test_unlisted_pin_is_named(tmp_path):
+    folder = tmp_path / "cells" / "st_nand2_1"
+    folder.mkdir(parents=True)
+    text = (ROOT / "cells" / "st_nand2_1" / "cell.toml").read_text()
+    (folder / "cell.toml").write_text(text.replace('pulldown = "A & B"', 'pulldown = "A & C"'))
+    with pytest.raises(CircuitError, match=r"^st_nand2_1: pull-down network 'A & C': pin C is not among the inputs A, B$"):
+        load_cell("st_nand2_1", tmp_path)
 
 
 @pytest.mark.parametrize("pulldown, words", [

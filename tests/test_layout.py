@@ -10,7 +10,7 @@ import pytest
 from stcells import tech
 from stcells.circuits import cell_names
 from stcells.pcells import DrawError, draw_stacked_fet, place
-from stcells.template import Frame
+from stcells.template import Frame, two_input_gate
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -140,3 +140,46 @@ def test_lvtn_near_a_side_is_refused(tmp_path):
     clear = Frame("clear", 4)
     clear.box("lvtn", 0.38, 0.19, 1.0, 1.3)
     assert clear.write(tmp_path / "clear.gds").exists()
+
+
+# TWO-INPUT GATES
+
+def sized_copy(tmp_path, cell, device, width):
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    sizes = tmp_path / "cells" / "sizes.toml"
+    head, table = sizes.read_text().split(f"[{cell}]")
+    sizes.write_text(head + f"[{cell}]" + table.replace(f"{device} = 0.42", f"{device} = {width}", 1))
+    return tmp_path
+
+
+@pytest.mark.parametrize("width, fits", [(0.62, True), (0.63, False)])
+def test_upper_p_row_leaves_room_for_the_feedback_contacts(tmp_path, width, fits):
+    root = sized_copy(tmp_path, "st_nand2_1", "P1_A", width)
+    if fits:
+        assert build("st_nand2_1", root).sites == 7
+    else:
+        with pytest.raises(DrawError, match="st_nand2_1: no room for the feedback gate's two contacts"):
+            build("st_nand2_1", root)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"top_n": ("n1_1", "mn", "Y")}, "upper n-channel row must start with mn"),
+    ({"top_p": ("VGND", "Y", "mp")}, "VGND can reach its rail only from the bottom_n row, not top_p"),
+    ({"top_n": ("mn", "n1_1", "n1_2")}, "Y must appear in the rows top_p and top_n"),
+])
+def test_two_input_nets_are_checked(change, message):
+    layout = runpy.run_path(str(ROOT / "cells" / "st_nand2_1" / "layout.py"))
+    nets = dict(layout["NETS"], **change)
+    with pytest.raises(DrawError, match=message):
+        two_input_gate("st_nand2_1", ROOT, ("B", "A"), nets, layout["DEVICES"])
+
+
+def test_rail_contacts_sit_on_the_kit_columns():
+    for name in ("st_nand2_1", "st_nor2_1"):
+        frame = build(name)
+        mcon = region(frame, "mcon")
+        for y in (0.0, tech.CELL_HEIGHT):
+            line = db.Region(db.DBox(0, y - 0.01, frame.width, y + 0.01).to_itype(tech.DBU))
+            for polygon in mcon.interacting(line).each():
+                centre = polygon.bbox().center().x * tech.DBU
+                assert round((centre - 0.23) / 0.46, 6) == round((centre - 0.23) / 0.46), (name, y, centre)

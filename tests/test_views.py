@@ -18,10 +18,9 @@ def test_cdl():
 def test_missing_size_writes_nothing(tmp_path):
     cells = tmp_path / "cells"
     shutil.copytree(ROOT / "cells", cells, ignore=shutil.ignore_patterns("*.cdl", "*.v"))
-    shutil.copytree(CASES / "cells" / "st_nand2_1", cells / "st_nand2_1")
-    with open(cells / "sizes.toml", "a") as file:
-        file.write("\n[st_nand2_1]\n" + "".join(f"{name} = 0.42\n" for name in
-                   ["N0_A", "N0_B", "N1_A", "N1_B", "N2", "P0_A", "P0_B", "P1_A", "P2"]))
+    sizes = (cells / "sizes.toml").read_text()
+    head, nand2 = sizes.split("[st_nand2_1]")
+    (cells / "sizes.toml").write_text(head + "[st_nand2_1]" + nand2.replace("P1_B = 0.42\n", "", 1))
 
     with pytest.raises(SystemExit, match="st_nand2_1: sizes.toml has no width for device P1_B"):
         schematic.main(["--root", str(tmp_path)])
@@ -29,5 +28,5 @@ def test_missing_size_writes_nothing(tmp_path):
 
 
 def test_verilog_function():
-    cell = load_cell("st_nand2_1", CASES)
-    assert "    assign Y = ~(A & B);" in verilog.model(cell).splitlines()
+    for name, function in (("st_nand2_1", "~(A & B)"), ("st_nor2_1", "~(A | B)")):
+        assert f"    assign Y = {function};" in verilog.model(load_cell(name, ROOT)).splitlines()

@@ -1,0 +1,30 @@
+import sys
+from pathlib import Path
+
+from stcells.template import two_input_gate
+
+NAME = "st_nand2_1"
+ROOT = Path(__file__).resolve().parents[2]
+
+# Gates B and A, left to right, in all four rows. The series stacks run VGND-B-A-mn and mn-B-A-Y, the
+# parallel pairs share mp in the lower row and Y in the upper one.
+NETS = {
+    "bottom_n": ("VGND", "n0_1", "mn"),
+    "bottom_p": ("VPWR", "mp", "VPWR"),
+    "top_p": ("mp", "Y", "mp"),
+    "top_n": ("mn", "n1_1", "Y"),
+}
+DEVICES = {
+    "bottom_n": ("N0_B", "N0_A"),
+    "bottom_p": ("P0_B", "P0_A"),
+    "top_p": ("P1_B", "P1_A"),
+    "top_n": ("N1_B", "N1_A"),
+}
+
+
+def build():
+    return two_input_gate(NAME, ROOT, ("B", "A"), NETS, DEVICES)
+
+
+if __name__ == "__main__":
+    build().write(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "gds" / f"{NAME}.gds")
