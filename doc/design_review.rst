@@ -5,8 +5,8 @@ Each row is a case that would have failed, with its severity, the fix (or the re
 test or run that covers it. R rows come from the review of the architecture before any design work. S rows
 come from the second review of the plan, which read the plan and simulated nothing. D rows were found while
 building: D1 by our own flipped-row check, D2 to D6 by a fresh review of the fix for D1, whose figures are
-the reviewer's own ngspice runs on schematic netlists and are not kept in the repository. A row whose part
-is not built yet names its row in signoff/pending.
+the reviewer's own ngspice runs on schematic netlists and are not kept in the repository, D7 and D8 while
+drawing st_nand2_1 and st_nor2_1. A row whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,10 @@ is not built yet names its row in signoff/pending.
        with an input swap and hidden it.
      - feedback_pair has a split-gate option. Each fault patch edits layout.py and the topology together.
        The function is written by hand in cell.toml and is read only by the Liberty and Verilog writers.
-     - tests/test_layout.py (the split gate gives two poly pieces). The faults are not built yet:
+     - tests/test_layout.py (the split gate gives two poly pieces). st_nand2_1 and st_nor2_1 draw the pair
+       with a split gate and give N2's part its own contact on the right column, joined to Y by one li1
+       link. A copy with that link replaced by an mcon onto P2's VGND met1, and N2's gate set to VGND in
+       the topology, passed ``signoff run --only drc,lvs``. The faults are not built yet:
        todo:fault:st_nand2_1_n2_gate_cut, todo:fault:st_aoi21_1_a1_b1_swap.
    * - R2
      - high
@@ -187,3 +190,23 @@ is not built yet names its row in signoff/pending.
      - The template refuses lvtn within 0.38 um of the hvtp band of a kit cell beside it (stcells/template.py).
      - tests/test_layout.py (0.37 um refused, 0.38 um drawn), run on every cell build. Pending row
        todo:lvtn_hvtp.
+   * - D7
+     - medium
+     - In st_nand2_1 and st_nor2_1 both feedback contacts sit between the upper rows: P2's just above P2 in a
+       hole of the p implant, N2's in the upper npc band, with the poly split at the midpoint between P2 and
+       N2 as feedback_pair cuts it. A P2 wider than 0.47 um pushes its contact into the cut, and an upper
+       p-channel device of 0.63 um or more takes a second contact row, whose li1 meets the Y wire. A sizing
+       that widens P2 to lower VT- would get a cell that cannot be drawn.
+     - The generator refuses both with a DrawError naming the cell. A copy with P2 at 0.47 um, the upper
+       p-channel devices at 0.62 um and every n-channel device at 0.51 um passed ``signoff run --only
+       drc,lvs,abutment`` and the flipped-row check. A wider P2 needs the split moved or a finger, which is
+       the sizing's choice.
+     - tests/test_layout.py (0.62 um drawn, 0.63 um refused). Open: todo:study:sizing.
+   * - D8
+     - medium
+     - Found by ``signoff run --only abutment``. The mcon that ties the upper li1 rail to met1 sat over P2's
+       source column, 0.06 um off the kit's rail contact columns, so it overlapped a kit neighbour's rail
+       mcon into one contact longer than 0.17 um (ct.1_b).
+     - Rail mcons are placed on the site column nearest their wire, where the kit's cells put theirs.
+     - ``signoff run`` abutment on all four cells; tests/test_layout.py (every rail mcon of the two-input
+       cells on a kit column).

@@ -187,7 +187,6 @@ ROWS = {  # diffusion edge the row grows from, direction, device
     "top_p": (top(tech.PDIFF_TOP), 1, "pfet"),
     "top_n": (top(tech.NDIFF_BOTTOM), -1, "nfet"),
 }
-SIGNALS = ("VGND", "VPWR", "mn", "mp", "Y")
 SUPPLY_ROW = {"VGND": "bottom_n", "VPWR": "bottom_p"}
 CROSSING_MARGIN = tech.LI_WIDTH / 2 + 0.26  # li1 across the middle rail stays clear of a neighbour's li1 rail
 PITCH = tech.LI_WIDTH + tech.LI_SPACE
@@ -197,8 +196,8 @@ def two_input_gate(name, root, inputs, nets, devices):
     """A two-input ST gate: four rows of two devices on the same two gates, and the feedback pair on the left.
 
     inputs names the left and the right gate. nets gives, for each row of ROWS, the net at each of its three
-    contact columns, and devices the left and the right device. Nets other than SIGNALS are inner nodes of a
-    series pair, contacted only because the parallel pair in the other rows needs the column.
+    contact columns, and devices the left and the right device. Nets other than VGND, VPWR, mn, mp and Y are
+    inner nodes of a series pair, contacted only because the parallel pair in the other rows needs the column.
 
     The feedback pair has P2 under N2, mp and VPWR in its left column, VGND and mn in its right one, and a split
     gate, so N2's part of the poly has a contact of its own (at the right column, in the upper npc band).
