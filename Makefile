@@ -7,7 +7,7 @@ TOOLS := magic netgen klayout ngspice signoff
 CONFIG := signoff/stcells.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tools test cells schematics verilog lef views checks extract signoff clean
+.PHONY: all setup tools test cells schematics verilog lef views checks extract signoff studies clean
 
 all: setup cells schematics verilog lef checks extract signoff
 
@@ -58,6 +58,11 @@ extract: cells
 signoff: setup
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$status
+
+# STUDIES
+# Not part of all: each table in doc/ is committed with the run that made it. JOBS sets the ngspice sessions at once.
+studies: setup
+	$(PY) -m stcells.studies.channel_length $(if $(JOBS),--jobs $(JOBS))
 
 clean:
 	rm -rf build
