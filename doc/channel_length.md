@@ -33,7 +33,7 @@ For each candidate channel length we re-size st_inv_1 so that its schematic cent
 | item | value |
 |---|---|
 | command | `python -m stcells.studies.channel_length --jobs 4` |
-| commit | ead69acc2f2f6a6e88a8f7b5585cc0109217e1a8, with uncommitted changes |
+| commit | 5691fd927756c75f4487a86d939a09c4bea02f85, clean tree |
 | ngspice | ngspice-45 |
-| date | 2026-12-20 22:56 UTC |
-| wall time | 39 s with 4 ngspice workers |
+| date | 2026-12-20 22:59 UTC |
+| wall time | 41 s with 4 ngspice workers |
