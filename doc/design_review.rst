@@ -6,7 +6,8 @@ test or run that covers it. R rows come from the review of the architecture befo
 come from the second review of the plan, which read the plan and simulated nothing. D rows were found while
 building: D1 by our own flipped-row check, D2 to D6 by a fresh review of the fix for D1, whose figures are
 the reviewer's own ngspice runs on schematic netlists and are not kept in the repository, D7 and D8 while
-drawing st_nand2_1 and st_nor2_1. A row whose part is not built yet names its row in signoff/pending.
+drawing st_nand2_1 and st_nor2_1, D9 by the channel-length study. A row whose part is not built yet names its
+row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +201,8 @@ drawing st_nand2_1 and st_nor2_1. A row whose part is not built yet names its ro
      - The generator refuses both with a DrawError naming the cell. A copy with P2 at 0.47 um, the upper
        p-channel devices at 0.62 um and every n-channel device at 0.51 um passed ``signoff run --only
        drc,lvs,abutment`` and the flipped-row check. A wider P2 needs the split moved or a finger, which is
-       the sizing's choice.
+       the sizing's choice. The channel-length study centred st_inv_1 at L = 0.18 um with P2 at 0.62 um, so
+       the same centring cannot yet be drawn in the two-input cells.
      - tests/test_layout.py (0.62 um drawn, 0.63 um refused). Open: todo:study:sizing.
    * - D8
      - medium
@@ -210,3 +212,13 @@ drawing st_nand2_1 and st_nor2_1. A row whose part is not built yet names its ro
      - Rail mcons are placed on the site column nearest their wire, where the kit's cells put theirs.
      - ``signoff run`` abutment on all four cells; tests/test_layout.py (every rail mcon of the two-input
        cells on a kit column).
+   * - D9
+     - medium
+     - From the channel-length study. The plan sizes by expected directions, the down-going trip point being
+       set by P0 against P2, so that a wider P2 lowers VT-. For pfet_01v8 at 0.5 V that holds only at short
+       channels: at L = 0.25 um, tt, widening P2 from 0.42 um to 1.00 um raised VT- by 19 mV. A search that
+       assumed the direction would walk away from the centre.
+     - The study's centring search assumes no direction. It tries every width both ways in whole grid steps,
+       coarse to fine, and the sizing is to do the same.
+     - tests/test_channel_length.py runs that pair of decks and holds the rise above 10 mV, and drives the
+       search on a rough model that needs widths moved both ways.
