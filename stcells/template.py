@@ -284,8 +284,8 @@ def two_input_gate(name, root, inputs, nets, devices):
     frame.box("poly", f0 + pair.gates[0][0], y_n2 - bar_half, f1 + contact + tech.LICON_POLY_ENC_END, y_n2 + bar_half)
     frame.poly_contact(f1, y_n2)
     frame.wire(f1, y_p2, y_n2)
-    y_right = max(x for row in ("top_p", "top_n") for x, net in zip(cols, nets[row]) if net == "Y")
-    frame.pin("Y", "li1", gate_x - contact - tech.LI_LICON_ENC_END, band[0], y_right + half, band[1])
+    last = max(x for row in ("top_p", "top_n") for x, net in zip(cols, nets[row]) if net == "Y")
+    frame.pin("Y", "li1", gate_x - contact - tech.LI_LICON_ENC_END, band[0], last + half, band[1])
     for x, net, (low, high) in zip(cols, nets["top_p"], pads["top_p"]):
         if net == "Y":
             frame.wire(x, high, y_p2)
@@ -351,7 +351,7 @@ def check_nets(name, nets):
     if set(nets) != set(ROWS):
         raise DrawError(f"{name}: nets must be given for the rows {', '.join(ROWS)}")
     if nets["top_n"][0] != "mn":
-        raise DrawError(f"{name}: the upper n-channel row must start with mn, which the feedback pair shares")
+        raise DrawError(f"{name}: the upper n-channel row must start with mn, which a li1 strap joins to N2 beside it")
     for row, names in nets.items():
         for net in names:
             if net in SUPPLY_ROW and SUPPLY_ROW[net] != row:

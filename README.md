@@ -29,28 +29,48 @@ The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice and `sign
 | `checks` | our stand-ins for what signoff does not judge here (below) |
 | `extract` | build/extracted/CELL.spice from `signoff extract` |
 | `signoff` | build/signoff/stcells/report.json |
+| `studies` | doc/channel_length.md, not part of `make` (set `JOBS=N` for N ngspice sessions at once) |
 
 ## Where the library stands
 
 | cell | devices | drawn checks | status |
 |---|---|---|---|
 | st_inv_1 | 6 | drc, abutment, lvs, pex, lef, original and logic pass | no bench, Liberty or block yet |
+| st_nand2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | no bench, Liberty or block yet |
+| st_nor2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | no bench, Liberty or block yet |
 | st_tapvpwrvgnd_1 | 0 | drc, abutment, lvs, pex and lef pass (original does not apply) | |
 
-Every other cell of the specification, the test block, the faults, the studies and characterisation are still to come, each with its row in signoff/pending. Sizes are provisional: every device is 0.42 um wide at L = 0.18 um, the planning point of the architecture. The channel-length study has not run yet, so no L is chosen.
+Every other cell of the specification, the test block, the faults, the sizing and the remaining studies and characterisation are still to come, each with its row in signoff/pending. Sizes are provisional: every device is 0.42 um wide at L = 0.18 um until the sizing replaces them.
+
+st_nand2_1 and st_nor2_1 share one floorplan (`two_input_gate` in stcells/template.py), and each cell's layout.py writes by hand which net sits at each contact column. Gates B and A run straight through all four rows. The feedback pair has its own diffusion on the left and a split gate, so N2's part of the poly has a contact of its own, which the planned N2 fault can move to VGND. The cells are seven sites wide: two columns of the feedback pair, the gap to the rows' diffusion, the rows' three columns and one more on the right, where mn crosses the middle rail on li1. The floorplan holds P2 to 0.47 um and an upper p-channel device to 0.62 um (doc/design_review.rst, D7).
 
 Two things are ours to check, because signoff does not judge them for this library. Both are listed in signoff/pending with a reason starting 'tool:'.
 
 - signoff's abutment check lays every double-height row upright, so no top edge of ours meets another. `python -m stcells.checks.flipped_rows` runs the kit's KLayout deck on every ordered pair of our cells with the upper one flipped onto the shared VGND rail, stepped across the lower one a site at a time, and fails on any marker.
 - signoff does not judge a tap cell's ties in the cell itself. `python -m stcells.checks.tap_ties` follows each rail of st_tapvpwrvgnd_1 through mcon, li1 and licon and fails unless both VGND rails reach p-tap outside the well and VPWR reaches n-tap inside it.
 
+## Channel length
+
+Every device of every cell has L = 0.18 um. The channel-length study (doc/channel_length.md, made by `make studies` on commit 5691fd9) re-sized st_inv_1's schematic at each candidate L to centre at 250 mV (tt, 25 C, 0.5 V) with drawable single-finger widths, and measured it:
+
+| L (um) | centre error (mV) | hysteresis tt / ss (mV) | sigma VT+ / VT- (mV) | least hysteresis of 30 samples (mV) | width (sites) | FO1 rise / fall (ns) |
+|---|---|---|---|---|---|---|
+| 0.15 | +23.1, not centred | 116.2 / 118.1 | 14.49 / 15.10 | 88.6 | 5 | 160 / 134 |
+| 0.18 | +7.8 | 117.6 / 112.9 | 13.59 / 14.46 | 90.3 | 5 | 334 / 258 |
+| 0.20 | +0.0 | 117.2 / 111.9 | 13.44 / 14.33 | 91.3 | 6 | 469 / 338 |
+| 0.25 | -8.5 | 99.7 / 90.6 | 12.12 / 12.24 | 78.7 | 6 | 962 / 680 |
+| 0.35 | -49.8, not centred | 93.0 / 78.0 | 9.30 / 9.90 | 81.6 | 6 | 3575 / 1974 |
+
+At 0.15 um no drawable sizes come within 10 mV of the centre, and at 0.35 um the hysteresis at ss falls under the 80 mV of the specification, so both are out. The spread of the trip points hardly changes from 0.15 to 0.20 um (sigma 13.4 to 15.1 mV), so a longer channel buys no margin against mismatch there. At 0.25 um the spread falls by about 2 mV, but the hysteresis falls by 18 mV, so the worst of 30 samples keeps 18.7 mV above the 60 mV row instead of 30.3 mV, and the delay nearly triples. Between 0.18 and 0.20 um the spread differs by 0.15 mV and the worst sample by 1 mV, while 0.20 um costs a sixth site and 30 to 40% more delay. So we take 0.18 um, where the centre is 7.8 mV off (inside the 10 mV target) and the worst sample keeps 90.3 mV. The study's sizes at 0.18 um (N0 and N1 at 0.51 um, P2 at 0.62 um) are where the sizing starts, though that P2 is wider than the two-input floorplan can draw yet (D7). Its search assumes no direction of a width's effect, because at 0.25 um a wider P2 raises VT- (doc/design_review.rst, D9).
+
 ## Figures
 
-| figure | st_inv_1 | kit | run |
-|---|---|---|---|
-| area | 12.51 um2 (5 sites) | 3.75 um2 (sky130_fd_sc_hd__inv_1) | `signoff run` in .ci/run on commit f157272 (lvs figure) |
-| extracted wiring capacitance | 4.68 fF | | the same run (pex figure) |
-| area of st_tapvpwrvgnd_1 | 2.50 um2 (1 site, double height) | 1.25 um2 (sky130_fd_sc_hd__tapvpwrvgnd_1, single height) | the same run |
+| figure | st_inv_1 | st_nand2_1 | st_nor2_1 | kit | run |
+|---|---|---|---|---|---|
+| area | 12.51 um2 (5 sites) | 17.52 um2 (7 sites) | 17.52 um2 (7 sites) | 3.75 um2 each (sky130_fd_sc_hd__inv_1, __nand2_1, __nor2_1) | `signoff run` in .ci/run on commit 0fe4842 (lvs figure) |
+| extracted wiring capacitance | 4.68 fF | 6.39 fF | 6.48 fF | | the same run (pex figure) |
+
+st_tapvpwrvgnd_1 is 2.50 um2 (1 site, double height) against 1.25 um2 for the single-height sky130_fd_sc_hd__tapvpwrvgnd_1, from the same run.
 
 st_inv_1 is double height and five sites wide. Its li1 crossings of the middle rail keep 0.26 um from the cell's sides, clear of a neighbour's li1 rail, and these two columns set the width.
 
@@ -60,16 +80,17 @@ st_inv_1 is double height and five sites wide. Its li1 crossings of the middle r
 
 | step | budget on 2 cores | measured |
 |---|---|---|
-| set-up and pytest | 4 min | 38 s |
+| set-up and pytest | 4 min | 57 s |
 | cells, schematics, LEF | 3 min (with own checks and extraction) | 3 s |
-| own checks | | 7 s |
-| extraction | | 2 s |
+| own checks | | 6 s |
+| extraction | | 3 s |
 | characterisation | 10 min | not built |
 | block | 6 min | not built |
 | signoff run | 27 min | 14 s |
 
-The measured column is from .ci/run on a clean clone of commit f157272 under `taskset -c 0,1`, with an empty HOME.
+The measured column is from .ci/run on a clean clone of commit 0fe4842 under `taskset -c 0,1`, with an empty HOME. The tests include one reduced point of the channel-length study (L = 0.18 um, three samples). The whole study is not part of CI: it took 41 s with four ngspice workers on an eight-core machine.
 
 ## Documents
 
 - doc/design_review.rst: the review table, with the test or run that covers each case.
+- doc/channel_length.md: the channel-length study's table, written by `make studies`.
