@@ -181,23 +181,24 @@ def pad_span(base, width, sign=1):
 
 # TWO-INPUT GATES
 
-ROWS = {  # diffusion edge the row grows from, direction, device
-    "bottom_n": (tech.NDIFF_BOTTOM, 1, "nfet"),
-    "bottom_p": (tech.PDIFF_TOP, -1, "pfet"),
-    "top_p": (top(tech.PDIFF_TOP), 1, "pfet"),
-    "top_n": (top(tech.NDIFF_BOTTOM), -1, "nfet"),
+ROWS = {  # diffusion edge the row grows from, direction, device, copy of the network
+    "bottom_n": (tech.NDIFF_BOTTOM, 1, "nfet", "N0"),
+    "bottom_p": (tech.PDIFF_TOP, -1, "pfet", "P0"),
+    "top_p": (top(tech.PDIFF_TOP), 1, "pfet", "P1"),
+    "top_n": (top(tech.NDIFF_BOTTOM), -1, "nfet", "N1"),
 }
 SUPPLY_ROW = {"VGND": "bottom_n", "VPWR": "bottom_p"}
 CROSSING_MARGIN = tech.LI_WIDTH / 2 + 0.26  # li1 across the middle rail stays clear of a neighbour's li1 rail
 PITCH = tech.LI_WIDTH + tech.LI_SPACE
 
 
-def two_input_gate(name, root, inputs, nets, devices):
+def two_input_gate(name, root, inputs, nets):
     """A two-input ST gate: four rows of two devices on the same two gates, and the feedback pair on the left.
 
-    inputs names the left and the right gate. nets gives, for each row of ROWS, the net at each of its three
-    contact columns, and devices the left and the right device. Nets other than VGND, VPWR, mn, mp and Y are
-    inner nodes of a series pair, contacted only because the parallel pair in the other rows needs the column.
+    inputs names the left and the right gate, and a row's devices are its copy of the network on each (N0_B and
+    N0_A for gates B and A in the lower n-channel row). nets gives, for each row of ROWS, the net at each of its
+    three contact columns. Nets other than VGND, VPWR, mn, mp and Y are inner nodes of a series pair, contacted
+    only because the parallel pair in the other rows needs the column.
 
     The feedback pair has P2 under N2, mp and VPWR in its left column, VGND and mn in its right one, and a split
     gate, so N2's part of the poly has a contact of its own (at the right column, in the upper npc band).
@@ -205,7 +206,7 @@ def two_input_gate(name, root, inputs, nets, devices):
     sizes = load_sizes(root)
     length, size = sizes["length"], widths(load_cell(name, root), sizes)
     check_nets(name, nets)
-    w = {row: [size[device] for device in devices[row]] for row in ROWS}
+    w = {row: [size[f"{copy}_{pin}"] for pin in inputs] for row, (*_, copy) in ROWS.items()}
     columns = stack(length, [tech.MIN_WIDTH] * 2, [True])  # the same gates and contact columns in all four rows
     pair = stack(length, [size["P2"]], [])
     end = tech.LICON / 2 + tech.LICON_DIFF_ENC
@@ -228,7 +229,7 @@ def two_input_gate(name, root, inputs, nets, devices):
 
     # ROWS
     pads, reach = {}, {}
-    for row, (base, sign, device) in ROWS.items():
+    for row, (base, sign, device, _) in ROWS.items():
         frame.place("stacked_fet", dict(device=device, length=length, widths=w[row], contacts=[True], fingers=1,
                                         align="bottom" if sign > 0 else "top"), x0, base)
         narrow = (w[row][0], min(w[row]), w[row][1])

@@ -171,7 +171,7 @@ def test_two_input_nets_are_checked(change, message):
     layout = runpy.run_path(str(ROOT / "cells" / "st_nand2_1" / "layout.py"))
     nets = dict(layout["NETS"], **change)
     with pytest.raises(DrawError, match=message):
-        two_input_gate("st_nand2_1", ROOT, ("B", "A"), nets, layout["DEVICES"])
+        two_input_gate("st_nand2_1", ROOT, ("B", "A"), nets)
 
 
 def test_rail_contacts_sit_on_the_kit_columns():

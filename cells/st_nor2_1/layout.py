@@ -14,16 +14,10 @@ NETS = {
     "top_p": ("mp", "p1_1", "Y"),
     "top_n": ("mn", "Y", "mn"),
 }
-DEVICES = {
-    "bottom_n": ("N0_B", "N0_A"),
-    "bottom_p": ("P0_B", "P0_A"),
-    "top_p": ("P1_B", "P1_A"),
-    "top_n": ("N1_B", "N1_A"),
-}
 
 
 def build():
-    return two_input_gate(NAME, ROOT, ("B", "A"), NETS, DEVICES)
+    return two_input_gate(NAME, ROOT, ("B", "A"), NETS)
 
 
 if __name__ == "__main__":
