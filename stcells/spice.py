@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import threading
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -42,12 +43,24 @@ class Corner:
     temp: float
 
 
-CORNERS = {corner.name: corner for corner in (
-    Corner("tt_025C_1v80", "tt", 1.8, 25),
-    Corner("ss_100C_1v60", "ss", 1.6, 100),
-    Corner("tt_025C_0v50", "tt", 0.5, 25),
-    Corner("ss_025C_0v50", "ss", 0.5, 25),
-)}
+def load_corners(path):
+    """{name: Corner} of the specification's [[corner]] tables."""
+    try:
+        with open(path, "rb") as file:
+            tables = tomllib.load(file).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"cannot read the corners of {path}: {error}") from None
+    try:
+        found = {table["name"]: Corner(table["name"], table["process"], float(table["vdd"]), float(table["temp"]))
+                 for table in tables}
+    except (KeyError, TypeError, ValueError) as error:
+        raise SpiceError(f"{path}: a [[corner]] lacks a name, process, vdd or temp ({error})") from None
+    if not found:
+        raise SpiceError(f"{path} holds no [[corner]]")
+    return found
+
+
+CORNERS = load_corners(Path(__file__).resolve().parents[1] / "signoff" / "stcells.limits.toml")
 
 
 # DECKS

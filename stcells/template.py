@@ -12,11 +12,21 @@ from stcells.pcells.geometry import contact_rows, snap, stack
 
 H = tech.CELL_HEIGHT
 MID = H / 2
+INPUT_Y = round(tech.NSDM_BAND[1] + 0.06 + tech.LICON / 2, 3)  # poly contacts in the lower npc band
+# Lowest mcon whose met1 keeps its spacing to the VPWR rail
+ABOVE_VPWR = round(MID + tech.RAIL_WIDTH / 2 + tech.MET1_SPACE + tech.MET1_MCON_ENC_END + tech.MCON / 2, 3)
 
 
 def top(y):
     """The top half's mirror of a bottom-half y."""
     return round(H - y, 3)
+
+
+def pad_span(base, width, sign=1):
+    """(low, high) of the li1 over a contact column, on a diffusion growing from base up (sign 1) or down (-1)."""
+    rows = contact_rows(width)
+    ends = (rows[0] - tech.LICON / 2 - tech.LI_LICON_ENC_END, rows[-1] + tech.LICON / 2 + tech.LI_LICON_ENC_END)
+    return tuple(sorted(round(base + sign * end, 3) for end in ends))
 
 
 class Frame:
@@ -172,12 +182,6 @@ class Frame:
 
 
 
-def pad_span(base, width, sign=1):
-    """(low, high) of the li1 over a contact column, on a diffusion growing from base up (sign 1) or down (-1)."""
-    rows = contact_rows(width)
-    ends = (rows[0] - tech.LICON / 2 - tech.LI_LICON_ENC_END, rows[-1] + tech.LICON / 2 + tech.LI_LICON_ENC_END)
-    return tuple(sorted(round(base + sign * end, 3) for end in ends))
-
 
 # TWO-INPUT GATES
 
@@ -250,7 +254,7 @@ def two_input_gate(name, root, inputs, nets):
     split = p2_bottom + snap(size["P2"] + (n2_bottom - p2_bottom - size["P2"]) / 2)  # as feedback_pair cuts its poly
 
     # INPUTS: one contact each in the lower npc band, left of the left gate and right of the right gate
-    y_in = round(tech.NSDM_BAND[1] + 0.06 + tech.LICON / 2, 3)
+    y_in = INPUT_Y
     contact = tech.LICON / 2
     pad_half = contact + tech.LICON_POLY_ENC
     if (y_in - contact - tech.POLY_LICON_DIFF_SPACE < reach["bottom_n"]
@@ -307,8 +311,7 @@ def two_input_gate(name, root, inputs, nets):
     centre = round(sum(n2_pad) / 2, 3)
     frame.mcon(f0, centre)
     frame.met1(f0, centre, mid)
-    clear = round(mid + tech.RAIL_WIDTH / 2 + tech.MET1_SPACE + tech.MET1_MCON_ENC_END + tech.MCON / 2, 3)
-    ground = max(round(sum(p2_pad) / 2, 3), clear)  # P2's met1 keeps its spacing to the VPWR rail
+    ground = max(round(sum(p2_pad) / 2, 3), ABOVE_VPWR)
     frame.wire(f1, p2_pad[0], max(p2_pad[1], ground + tech.MCON / 2))
     frame.mcon(f1, ground)
     frame.met1(f1, ground, tech.CELL_HEIGHT)

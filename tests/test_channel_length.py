@@ -169,6 +169,25 @@ def test_failed_measure_fails():
         spice.measures(log, ("vt_up", "vt_down"), "deck.sp")
 
 
+def test_corners_come_from_the_specification():
+    assert spice.CORNERS["ss_025C_0v50"] == spice.Corner("ss_025C_0v50", "ss", 0.5, 25)
+    assert set(spice.CORNERS) == {"tt_025C_1v80", "ss_100C_1v60", "tt_025C_0v50", "ss_025C_0v50"}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the corners"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n', "lacks a name, process, vdd or temp"),
+    ('[[corner]\nname = "tt"\n', "cannot read the corners"),
+    ('kind = "cells"\n', "holds no \\[\\[corner\\]\\]"),
+])
+def test_missing_or_garbled_corners_fail(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.load_corners(path)
+
+
 def test_synthetic_output_that_never_crosses_fails(simulator):
     dut = f"vy y 0 pwl(0 0.5 {spice.RAMP} 0.26 {2 * spice.RAMP} 0.45)\n"  # dips towards VDD/2 without reaching it
     with pytest.raises(spice.SpiceError, match=r"deck.sp: measure vt_up failed"):

@@ -4,8 +4,8 @@ from pathlib import Path
 
 from stcells import tech
 from stcells.circuits import load_cell, load_sizes, widths
-from stcells.pcells.geometry import DrawError, contact_rows, stack
-from stcells.template import Frame, top
+from stcells.pcells.geometry import DrawError, stack
+from stcells.template import ABOVE_VPWR, INPUT_Y, Frame, pad_span, top
 
 NAME = "st_inv_1"
 ROOT = Path(__file__).resolve().parents[2]
@@ -39,16 +39,11 @@ def build():
     for left, right in stack_n.gates:
         frame.box("poly", x0 + left, n_high, x0 + right, p_low)
 
-    def pad(bottom, width, sign=1):
-        rows = contact_rows(width)
-        ends = (rows[0] - tech.LICON / 2 - tech.LI_LICON_ENC_END, rows[-1] + tech.LICON / 2 + tech.LI_LICON_ENC_END)
-        return sorted(bottom + sign * e for e in ends)
-
-    n_pad = pad(n_bottom, min(size["N0_A"], size["N1_A"]))
-    p_pad = pad(p_top, min(size["P0_A"], size["P1_A"]), -1)
+    n_pad = pad_span(n_bottom, min(size["N0_A"], size["N1_A"]))
+    p_pad = pad_span(p_top, min(size["P0_A"], size["P1_A"]), -1)
 
     # A: one contact on a poly bar across both gates, in the gap between the implants
-    a_y = round(tech.NSDM_BAND[1] + 0.06 + tech.LICON / 2, 3)
+    a_y = INPUT_Y
     if a_y - tech.LICON / 2 - tech.POLY_LICON_DIFF_SPACE < n_high or a_y - tech.LICON / 2 - tech.LI_SPACE < n_pad[1]:
         raise DrawError(f"{NAME}: no room for the input contact above the n-channel devices")
     bar = tech.LICON / 2 + tech.LICON_POLY_ENC
@@ -75,8 +70,8 @@ def build():
                                       fingers=1, split=False), mid_col, p2_bottom)
     gate_left = mid_col + pair.gates[0][0]
     left_col, right_col = (mid_col + x for x in pair.nodes)
-    p2_pad = pad(p2_bottom, size["P2"])
-    n2_pad = pad(n2_bottom, size["N2"])
+    p2_pad = pad_span(p2_bottom, size["P2"])
+    n2_pad = pad_span(n2_bottom, size["N2"])
 
     y_gate = top(a_y)
     if y_gate - tech.LICON / 2 - tech.POLY_LICON_DIFF_SPACE < p2_bottom + size["P2"] or y_gate + tech.LICON / 2 + tech.POLY_LICON_DIFF_SPACE > n2_bottom:
@@ -89,7 +84,7 @@ def build():
     frame.wire(mid_col, p_pad[0], p2_pad[1])
 
     # P2 source to the top VGND rail on met1, clear of the VPWR rail
-    ground_y = round(tech.CELL_HEIGHT / 2 + tech.RAIL_WIDTH / 2 + tech.MET1_SPACE + tech.MET1_MCON_ENC_END + tech.MCON / 2, 3)
+    ground_y = ABOVE_VPWR
     ground_top = max(p2_pad[1], ground_y + tech.MCON / 2)
     frame.wire(right_col, p2_pad[0], ground_top)
     frame.mcon(right_col, ground_y)
