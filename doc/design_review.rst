@@ -3,7 +3,8 @@ Design review
 
 Each row is a case that would have failed, with its severity, the fix (or the reason there is none) and the
 test or run that covers it. R rows come from the review of the architecture before any design work. S rows
-come from the second review of the plan, which read the plan and simulated nothing. D rows were found while
+come from the second review of the plan, which read the plan and simulated nothing, and T rows from the
+review of the revised test block that followed it, which worked by reading and hand calculation. D rows were found while
 building: D1 by our own flipped-row check, D2 to D6 by a fresh review of the fix for D1, whose figures are
 the reviewer's own ngspice runs on schematic netlists and are not kept in the repository, D7 and D8 while
 drawing st_nand2_1 and st_nor2_1, D9 by the channel-length study. A row whose part is not built yet names its
@@ -127,7 +128,8 @@ row in signoff/pending.
      - An ST merge stage and flip-flop are several times slower than a static reference stage, so they cannot
        follow a reference ring at 0.5 V, and a read-out bench run on one ST ring would not show it.
      - The merge tree and first divider stage must follow the fastest reference ring at ss, 0.5 V, and the
-       read-out bench runs all nine rings.
+       read-out bench runs all nine rings. Since T2 and T4 the read-out is in VDDH kit cells behind ls_lh_1,
+       so it is the shifter that must follow the fastest ring at each corner.
      - Not built: todo:block, todo:block:readout_bench.
    * - S5
      - high
@@ -139,8 +141,44 @@ row in signoff/pending.
      - medium
      - A chain alternating NAND and AOI stages gives two measurements, 4(Fn + Ra) and 4(Rn + Fa), for four
        unknown delays, so rise cannot be split from fall.
-     - One chain per gate type with an odd number of identical stages (nine give 5F + 4R and 5R + 4F).
+     - One chain per gate type with an odd number of identical stages (nine give 5F + 4R and 5R + 4F),
+       replaced since by 2k+2 stages tapped twice (T3).
      - Not built: todo:block:delay_chain.
+   * - T1
+     - high
+     - With the array's switch gates at the swept supply, the selected switch at VDDL = 0.5 V has 0.25 V of
+       overdrive, and a 10 GOhm meter and the unselected switches' leakage move sense by 7 mV to 110 mV
+       against a 2 mV limit.
+     - A second supply, VDDH at 1.8 V, powers the decoder, so tgate_1's select pair swings to 1.8 V. The block
+       has two voltage domains.
+     - Not built: todo:cell:tgate_1, todo:block:array_readout.
+   * - T2
+     - high
+     - A read-out in VDDL of pfet_01v8 must drive 5 pF within 10% of div_out's half period, about 190 um2 of
+       divider and driver, which breaks the 900 um2 goal.
+     - ls_lh_1 takes each ring out of VDDL, and the merge, divider and output buffer are 1.8 V kit cells in
+       VDDH. div_out is a 1.8 V level.
+     - Not built: todo:cell:ls_lh_1, todo:block, todo:block:readout_bench.
+   * - T3
+     - medium
+     - With 2k+1 stages the difference of the two port delays is F - R for every k, so an edge-dependent
+       error of the output driver lands undivided on F and R.
+     - 2k+2 identical stages tapped after 2k+1 and 2k+2 with equal loads, each tap through an identical
+       shifter and buffer, so the read-out delay cancels.
+     - Not built: todo:block:delay_chain.
+   * - T4
+     - medium
+     - No cell that the plan allowed could be the first divider stage when the first block is built.
+     - The divider is in VDDH kit cells after ls_lh_1, which comes before the block. st_dfxtp_1 divides one
+       ring inside VDDL as a measured cell.
+     - Not built: todo:cell:ls_lh_1, todo:cell:st_dfxtp_1, todo:block.
+   * - T5
+     - medium
+     - A port check requiring every port to meet our cells directly fails on every correct block, because
+       addr feeds the synthesised decoder.
+     - The port check has rules per port: en, in_a, in_b, in_c and chain_in meet only our cells, sense only
+       tgate_1 outputs, addr only decoder cells, div_out and the taps only their buffers behind ls_lh_1.
+     - Not built: todo:block:port_buffers.
    * - D1
      - high
      - Found by our own flipped-row check, which steps a flipped cell across an upright one a site at a
