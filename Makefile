@@ -63,6 +63,7 @@ signoff: setup
 # Not part of all: each table in doc/ is committed with the run that made it. JOBS sets the ngspice sessions at once.
 studies: setup
 	$(PY) -m stcells.studies.channel_length $(if $(JOBS),--jobs $(JOBS))
+	$(PY) -m stcells.sizing $(if $(JOBS),--jobs $(JOBS))
 
 clean:
 	rm -rf build

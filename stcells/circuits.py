@@ -213,25 +213,52 @@ def load_sizes(root="."):
     return sizes
 
 
-def widths(cell, sizes):
-    """Width in um of every device of the cell, checked against the topology."""
+@dataclass(frozen=True)
+class Size:
+    width: float  # um, of one finger
+    fingers: int
+
+
+def sizes_of(cell, sizes):
+    """{device: Size} of the cell, checked against the topology. Each device is { width, fingers } in sizes.toml."""
     names = [device.name for device in devices(cell)]
     if not names:
         return {}
     table = sizes.get(cell.name)
     if table is None:
         raise CircuitError(f"{cell.name}: sizes.toml has no table for the cell")
+    found = {}
     for name in names:
         if name not in table:
             raise CircuitError(f"{cell.name}: sizes.toml has no width for device {name}")
-        width = table[name]
-        if not isinstance(width, (int, float)):
+        entry = table[name]
+        if not isinstance(entry, dict) or set(entry) != {"width", "fingers"}:
+            raise CircuitError(f"{cell.name}: device {name} is {entry!r}, not {{ width = um, fingers = count }}")
+        width, fingers = entry["width"], entry["fingers"]
+        if isinstance(width, bool) or not isinstance(width, (int, float)):
             raise CircuitError(f"{cell.name}: device {name} has width {width!r}, not a number in um")
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise CircuitError(f"{cell.name}: device {name} has {fingers!r} fingers, not a whole number of 1 or more")
         if width < tech.MIN_WIDTH - 1e-9:
             raise CircuitError(f"{cell.name}: device {name} is {width} um wide, under the {tech.MIN_WIDTH} um minimum")
         if abs(width * 100 - round(width * 100)) > 1e-6:
             raise CircuitError(f"{cell.name}: device {name} is {width} um wide, off the 0.01 um grid")
+        found[name] = Size(round(width, 2), fingers)
     for name in table:
         if name not in names:
             raise CircuitError(f"{cell.name}: sizes.toml sizes device {name}, which the cell does not have")
-    return {name: round(table[name], 2) for name in names}
+    return found
+
+
+def widths(cell, sizes):
+    """Width in um of one finger of every device of the cell."""
+    return {name: size.width for name, size in sizes_of(cell, sizes).items()}
+
+
+def fingers(cell, sizes):
+    return {name: size.fingers for name, size in sizes_of(cell, sizes).items()}
+
+
+def sizes_table(entries):
+    """sizes.toml's table of one cell from {device: (width, fingers)}."""
+    return {name: {"width": width, "fingers": count} for name, (width, count) in entries.items()}

@@ -214,18 +214,18 @@ class Simulator:
 
 # TRIP POINTS
 
-def ramp_body(dut, ramp=RAMP):
-    """Input a ramped up and back down on dut, whose output is y and supply vpwr.
+def ramp_body(dut, ramp=RAMP, outputs=(("", "y"),)):
+    """Input a ramped up and back down on dut, whose supply is vpwr.
 
-    A DC sweep cannot be used here: under the kit's HSPICE start-up it loses the branch a hysteretic cell is on.
+    outputs lists (suffix, node) pairs, each measured as vt_up and vt_down with the suffix added. A DC sweep
+    cannot be used here: under the kit's HSPICE start-up it loses the branch a hysteretic cell is on.
     """
-    return f"""{dut.rstrip()}
-vpwr vpwr 0 {{vdd}}
-va a 0 pwl(0 0 {ramp:g} {{vdd}} {2 * ramp:g} 0)
-.tran {ramp / RAMP_STEPS:g} {2 * ramp:g}
-.meas tran vt_up find v(a) when v(y)={{vdd/2}} fall=1 from=0 to={ramp:g}
-.meas tran vt_down find v(a) when v(y)={{vdd/2}} rise=1 from={ramp:g} to={2 * ramp:g}
-"""
+    lines = [dut.rstrip(), "vpwr vpwr 0 {vdd}", f"va a 0 pwl(0 0 {ramp:g} {{vdd}} {2 * ramp:g} 0)",
+             f".tran {ramp / RAMP_STEPS:g} {2 * ramp:g}"]
+    for suffix, node in outputs:
+        lines += [f".meas tran vt_up{suffix} find v(a) when v({node})={{vdd/2}} fall=1 from=0 to={ramp:g}",
+                  f".meas tran vt_down{suffix} find v(a) when v({node})={{vdd/2}} rise=1 from={ramp:g} to={2 * ramp:g}"]
+    return "\n".join(lines) + "\n"
 
 
 def trip_points(simulator, name, corner, dut, seed=None, ramp=RAMP):

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from stcells import tech
-from stcells.circuits import load_cell, load_sizes, widths
+from stcells.circuits import load_cell, load_sizes, sizes_of
 from stcells.pcells import DrawError, box, place
 from stcells.pcells.geometry import contact_rows, snap, stack
 
@@ -196,7 +196,7 @@ CROSSING_MARGIN = tech.LI_WIDTH / 2 + 0.26  # li1 across the middle rail stays c
 PITCH = tech.LI_WIDTH + tech.LI_SPACE
 
 
-def two_input_gate(name, root, inputs, nets):
+def two_input_gate(name, root, inputs, nets, sizes=None):
     """A two-input ST gate: four rows of two devices on the same two gates, and the feedback pair on the left.
 
     inputs names the left and the right gate, and a row's devices are its copy of the network on each (N0_B and
@@ -204,21 +204,29 @@ def two_input_gate(name, root, inputs, nets):
     three contact columns. Nets other than VGND, VPWR, mn, mp and Y are inner nodes of a series pair, contacted
     only because the parallel pair in the other rows needs the column.
 
-    The feedback pair has P2 under N2, mp and VPWR in its left column, VGND and mn in its right one, and a split
-    gate, so N2's part of the poly has a contact of its own (at the right column, in the upper npc band).
+    The feedback pair has P2 under N2, mp and VPWR in its left column, VGND and mn in the next one, and a split
+    gate, so N2's part of the poly has a contact of its own (at that column, in the upper npc band). P2 may have
+    a second finger, whose column to the right is mp again. Every other device is one finger. sizes defaults
+    to cells/sizes.toml.
     """
-    sizes = load_sizes(root)
-    length, size = sizes["length"], widths(load_cell(name, root), sizes)
+    sizes = load_sizes(root) if sizes is None else sizes
+    length, found = sizes["length"], sizes_of(load_cell(name, root), sizes)
+    size = {device: entry.width for device, entry in found.items()}
+    p2_fingers = found["P2"].fingers
+    for device, entry in found.items():
+        if entry.fingers > (2 if device == "P2" else 1):
+            raise DrawError(f"{name}: the floorplan draws {device} with {'at most two fingers' if device == 'P2' else 'one finger'}, "
+                            f"not {entry.fingers}")
     check_nets(name, nets)
     w = {row: [size[f"{copy}_{pin}"] for pin in inputs] for row, (*_, copy) in ROWS.items()}
     columns = stack(length, [tech.MIN_WIDTH] * 2, [True])  # the same gates and contact columns in all four rows
-    pair = stack(length, [size["P2"]], [])
+    pair = stack(length, [size["P2"]] * p2_fingers, [True] * (p2_fingers - 1))
     end = tech.LICON / 2 + tech.LICON_DIFF_ENC
 
     # COLUMNS, left to right: feedback pair, the rows' three, then mn across the middle rail
-    right = CROSSING_MARGIN + pair.nodes[1] + 2 * end + tech.DIFF_SPACE + columns.nodes[2] + PITCH + CROSSING_MARGIN
+    right = CROSSING_MARGIN + pair.nodes[-1] + 2 * end + tech.DIFF_SPACE + columns.nodes[2] + PITCH + CROSSING_MARGIN
     sites = math.ceil(round(right / tech.SITE_WIDTH, 6))
-    first = round(CROSSING_MARGIN + pair.nodes[1] + 2 * end + tech.DIFF_SPACE, 3)
+    first = round(CROSSING_MARGIN + pair.nodes[-1] + 2 * end + tech.DIFF_SPACE, 3)
     shift = (tech.LI_TRACK_X[0] - first) % tech.LI_TRACK_X[1]  # inputs on li1 tracks where the slack allows it
     shift = round(shift if shift <= sites * tech.SITE_WIDTH - right + 1e-9 else 0, 3)
     f0 = round(CROSSING_MARGIN + shift, 3)
@@ -234,7 +242,7 @@ def two_input_gate(name, root, inputs, nets):
     # ROWS
     pads, reach = {}, {}
     for row, (base, sign, device, _) in ROWS.items():
-        frame.place("stacked_fet", dict(device=device, length=length, widths=w[row], contacts=[True], fingers=1,
+        frame.place("stacked_fet", dict(device=device, length=length, widths=w[row], contacts=[True], fingers=[1, 1],
                                         align="bottom" if sign > 0 else "top"), x0, base)
         narrow = (w[row][0], min(w[row]), w[row][1])
         pads[row] = [pad_span(base, width, sign) for width in narrow]
@@ -248,7 +256,7 @@ def two_input_gate(name, root, inputs, nets):
     p2_bottom = top(tech.PDIFF_TOP)
     n2_bottom = round(top(tech.NDIFF_BOTTOM) - size["N2"], 3)
     frame.place("feedback_pair", dict(length=length, wn=size["N2"], wp=size["P2"], n_bottom=round(n2_bottom - p2_bottom, 3),
-                                      fingers=1, split=True), f0, p2_bottom)
+                                      n_fingers=1, p_fingers=p2_fingers, split=True), f0, p2_bottom)
     p2_pad = pad_span(p2_bottom, size["P2"])
     n2_pad = pad_span(n2_bottom, size["N2"])
     split = p2_bottom + snap(size["P2"] + (n2_bottom - p2_bottom - size["P2"]) / 2)  # as feedback_pair cuts its poly
@@ -282,6 +290,8 @@ def two_input_gate(name, root, inputs, nets):
             or band[1] + tech.LI_SPACE > min(low for low, _ in pads["top_n"] + [n2_pad])):
         raise DrawError(f"{name}: no room for the feedback gate's two contacts between the upper rows")
     frame.poly_contact(gate_x, y_p2)
+    if p2_fingers > 1:
+        frame.box("poly", f0 + pair.gates[0][0], y_p2 - bar_half, f0 + pair.gates[-1][1], y_p2 + bar_half)
     hole = contact + 0.11  # licon.9, poly contact to psdm
     frame.cut("psdm", gate_x - hole, y_p2 - hole, gate_x + hole, top(tech.PSDM_BAND[0]))
     frame.box("npc", gate_x - contact - tech.NPC_ENC, y_p2 - contact - tech.NPC_ENC, gate_x + contact + tech.NPC_ENC,
@@ -300,7 +310,7 @@ def two_input_gate(name, root, inputs, nets):
 
     # mp: down from the upper p-channel row and up from the lower one to a jog under the middle rail
     mid = tech.CELL_HEIGHT / 2
-    drops = [(f0, p2_pad[0])]
+    drops = [(round(f0 + x, 3), p2_pad[0]) for x in pair.nodes[::2]]
     drops += [(x, low) for x, net, (low, high) in zip(cols, nets["top_p"], pads["top_p"]) if net == "mp"]
     drops += [(x, high) for x, net, (low, high) in zip(cols, nets["bottom_p"], pads["bottom_p"]) if net == "mp"]
     for x, y in drops:

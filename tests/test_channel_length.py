@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 CELL = load_cell("st_inv_1", ROOT)
 NAMES = [device.name for device in devices(CELL)]
-PLANNING = {"length": 0.18, "st_inv_1": dict.fromkeys(NAMES, 0.42)}  # the architecture's planning point
+PLANNING = study.single_fingers(0.18, dict.fromkeys(NAMES, 0.42))  # the architecture's planning point
 TT = study.TT
 LIMITS = study.bounds(CELL)
 
@@ -50,7 +50,7 @@ def drawable(widths):
 def candidate(error_mv, hysteresis_mv):
     centre = 0.25 + error_mv / 1e3
     half = hysteresis_mv / 2e3
-    return study.Candidate((), centre + half, centre - half, 0.25)
+    return study.Candidate((), (("A", centre + half, centre - half),), 0.25)
 
 
 # CENTRING SEARCH
@@ -344,7 +344,7 @@ def test_fo1_delays_against_a_ring(simulator):
 
 
 def test_width_in_sites_at_the_planning_point(tmp_path):
-    widths = tuple(PLANNING["st_inv_1"].items())
+    widths = tuple(dict.fromkeys(NAMES, 0.42).items())
     assert study.sites(ROOT, 0.18, widths, tmp_path) == 5
 
 
@@ -396,8 +396,8 @@ def header_of(text, index):
 
 def test_wider_p2_raises_the_down_going_trip_point_at_long_channels(simulator):
     # The sizing cannot assume that a wider P2 lowers VT-: at L = 0.25 um it raises it
-    sizes = {"length": 0.25, "st_inv_1": dict.fromkeys(NAMES, 0.42)}
-    _, narrow = spice.trip_points(simulator, "p2_narrow", TT, study.dut(CELL, sizes))
-    sizes["st_inv_1"]["P2"] = 1.0
+    widths = dict.fromkeys(NAMES, 0.42)
+    _, narrow = spice.trip_points(simulator, "p2_narrow", TT, study.dut(CELL, study.single_fingers(0.25, widths)))
+    sizes = study.single_fingers(0.25, dict(widths, P2=1.0))
     _, wide = spice.trip_points(simulator, "p2_wide", TT, study.dut(CELL, sizes))
     assert wide > narrow + 0.010

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from stcells.circuits import CircuitError, devices, dual, load_cell, pins, widths
+from stcells.circuits import CircuitError, devices, dual, fingers, load_cell, pins, widths
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -93,9 +93,29 @@ def test_bad_network(tmp_path, pulldown, words):
     assert all(word in str(error.value) for word in ["st_bad_1", *words])
 
 
-def test_narrow_device():
+def inverter_sizes(**changes):
+    table = {name: {"width": 0.42, "fingers": 1} for name in ("N0_A", "N1_A", "N2", "P0_A", "P1_A", "P2")}
+    table.update(changes)
+    return {"length": 0.18, "st_inv_1": table}
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({"width": 0.41, "fingers": 1}, "device N2 is 0.41 um wide, under the 0.42 um minimum"),
+    ({"width": 0.425, "fingers": 1}, "device N2 is 0.425 um wide, off the 0.01 um grid"),
+    ({"width": 0.42, "fingers": 0}, "device N2 has 0 fingers"),
+    ({"width": 0.42, "fingers": 1.5}, "device N2 has 1.5 fingers"),
+    ({"width": 0.42, "fingers": True}, "device N2 has True fingers"),
+    ({"width": "wide", "fingers": 1}, "device N2 has width 'wide'"),
+    ({"width": 0.42}, "device N2 is .*, not { width = um, fingers = count }"),
+    (0.42, "device N2 is 0.42, not { width = um, fingers = count }"),
+])
+def test_bad_size(entry, message):
+    with pytest.raises(CircuitError, match="^st_inv_1: " + message):
+        widths(load_cell("st_inv_1", ROOT), inverter_sizes(N2=entry))
+
+
+def test_fingers_are_read():
     cell = load_cell("st_inv_1", ROOT)
-    sizes = {"length": 0.18, "st_inv_1": {"N0_A": 0.42, "N1_A": 0.42, "N2": 0.41,
-                                          "P0_A": 0.42, "P1_A": 0.42, "P2": 0.42}}
-    with pytest.raises(CircuitError, match="st_inv_1: device N2 .* under the 0.42 um minimum"):
-        widths(cell, sizes)
+    sizes = inverter_sizes(P2={"width": 0.47, "fingers": 2})
+    assert widths(cell, sizes)["P2"] == 0.47
+    assert fingers(cell, sizes) == {"N0_A": 1, "N1_A": 1, "N2": 1, "P0_A": 1, "P1_A": 1, "P2": 2}

@@ -61,7 +61,7 @@ def test_every_finger_fits(name):
 
 def test_narrow_width_is_refused():
     layout, cell = fresh()
-    params = dict(device="nfet", length=0.18, widths=[0.41], contacts=[], fingers=1, align="bottom")
+    params = dict(device="nfet", length=0.18, widths=[0.41], contacts=[], fingers=[1], align="bottom")
     with pytest.raises(DrawError, match="0.410 um is under"):
         place(layout, cell, "stacked_fet", params)
 
@@ -69,7 +69,8 @@ def test_narrow_width_is_refused():
 def test_missing_parameter_is_refused():
     layout, cell = fresh()
     with pytest.raises(DrawError, match="parameter wp is missing"):
-        place(layout, cell, "feedback_pair", dict(length=0.18, wn=0.42, n_bottom=1.83, fingers=1, split=False))
+        place(layout, cell, "feedback_pair", dict(length=0.18, wn=0.42, n_bottom=1.83, n_fingers=1, p_fingers=1,
+                                                      split=False))
 
 
 def test_tap_strip_needs_a_well():
@@ -80,7 +81,7 @@ def test_tap_strip_needs_a_well():
 
 def test_split_gate_cuts_the_poly():
     layout, cell = fresh()
-    params = dict(length=0.18, wn=0.42, wp=0.42, n_bottom=1.83, fingers=1)
+    params = dict(length=0.18, wn=0.42, wp=0.42, n_bottom=1.83, n_fingers=1, p_fingers=1)
     place(layout, cell, "feedback_pair", dict(params, split=False))
     place(layout, cell, "feedback_pair", dict(params, split=True), x=5)
     cell.flatten(True)
@@ -132,6 +133,43 @@ def test_stack_of_four_contacts_only_where_asked():
     assert (licons.count(), poly.count()) == (3, 4)
 
 
+@pytest.mark.parametrize("fingers, chain, gates", [
+    ([1, 1], [0, 1, 2], 2),
+    ([2, 1], [1, 0, 1, 2], 3),
+    ([1, 2], [0, 1, 2, 1], 3),
+    ([2, 2], [0, 1, 2, 1, 0], 4),
+])
+def test_fingers_per_device(fingers, chain, gates):
+    layout, cell = fresh()
+    geometry = draw_stacked_fet(layout, cell, "nfet", 0.18, [0.51, 0.42], [False], fingers)
+    assert geometry.chain == chain
+    assert [geometry.devices.count(k) for k in (0, 1)] == fingers
+    poly = db.Region(cell.shapes(layout.layer(*tech.LAYERS["poly"]))).merged()
+    assert poly.count() == gates
+    # The middle node is contacted wherever it is met twice, so the cell can join its columns
+    assert geometry.contacted == [node != 1 or chain.count(1) > 1 for node in chain]
+    for index, device in enumerate(geometry.devices):
+        assert geometry.widths[index] == [0.51, 0.42][device]
+
+
+def test_fingers_that_need_two_diffusions_are_refused():
+    layout, cell = fresh()
+    with pytest.raises(DrawError, match=r"fingers \[1, 2, 1\] cannot be drawn on one diffusion"):
+        draw_stacked_fet(layout, cell, "nfet", 0.18, [0.42] * 3, [True, True], [1, 2, 1])
+
+
+def test_feedback_pair_fingers_apart():
+    layout, cell = fresh()
+    params = dict(length=0.18, wn=0.42, wp=0.47, n_bottom=1.83, n_fingers=1, p_fingers=2, split=True)
+    place(layout, cell, "feedback_pair", params)
+    cell.flatten(True)
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["poly"]))).merged()
+    diff = sorted((box.bbox().bottom, box.bbox().width()) for box in
+                  db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["diff"]))).merged().each())
+    assert poly.count() == 3  # two P2 gates below the cut, one N2 gate above
+    assert diff[0][1] - diff[1][1] == round(0.46 / tech.DBU)  # P2 one column wider than N2
+
+
 def test_lvtn_near_a_side_is_refused(tmp_path):
     frame = Frame("edge", 4)
     frame.box("lvtn", 0.37, 0.19, 1.0, 1.3)
@@ -144,11 +182,14 @@ def test_lvtn_near_a_side_is_refused(tmp_path):
 
 # TWO-INPUT GATES
 
-def sized_copy(tmp_path, cell, device, width):
+def sized_copy(tmp_path, cell, device, width, fingers=1):
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     sizes = tmp_path / "cells" / "sizes.toml"
     head, table = sizes.read_text().split(f"[{cell}]")
-    sizes.write_text(head + f"[{cell}]" + table.replace(f"{device} = 0.42", f"{device} = {width}", 1))
+    table, rest = table.split("\n[", 1) if "\n[" in table else (table, None)
+    lines = [f"{device} = {{ width = {width}, fingers = {fingers} }}" if line.startswith(f"{device} = ") else line
+             for line in table.splitlines()]
+    sizes.write_text(head + f"[{cell}]" + "\n".join(lines) + "\n" + (f"\n[{rest}" if rest else ""))
     return tmp_path
 
 

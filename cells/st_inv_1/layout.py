@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from stcells import tech
-from stcells.circuits import load_cell, load_sizes, widths
+from stcells.circuits import load_cell, load_sizes, sizes_of
 from stcells.pcells.geometry import DrawError, stack
 from stcells.template import ABOVE_VPWR, INPUT_Y, Frame, pad_span, top
 
@@ -12,9 +12,13 @@ ROOT = Path(__file__).resolve().parents[2]
 PITCH = tech.LI_WIDTH + tech.LI_SPACE  # li1 wire to wire
 
 
-def build():
-    sizes = load_sizes(ROOT)
-    length, size = sizes["length"], widths(load_cell(NAME, ROOT), sizes)
+def build(sizes=None):
+    sizes = load_sizes(ROOT) if sizes is None else sizes
+    length, found = sizes["length"], sizes_of(load_cell(NAME, ROOT), sizes)
+    for device, entry in found.items():
+        if entry.fingers != 1:
+            raise DrawError(f"{NAME}: the floorplan draws every device as one finger, not {device} as {entry.fingers}")
+    size = {device: entry.width for device, entry in found.items()}
     stack_n = stack(length, [size["N0_A"], size["N1_A"]], [True])  # the p-channel stack shares its columns
     pair = stack(length, [size["P2"]], [])
 
@@ -31,9 +35,9 @@ def build():
     n_bottom = tech.NDIFF_BOTTOM
     p_top = tech.PDIFF_TOP
     frame.place("stacked_fet", dict(device="nfet", length=length, widths=[size["N0_A"], size["N1_A"]],
-                                    contacts=[True], fingers=1, align="bottom"), x0, n_bottom)
+                                    contacts=[True], fingers=[1, 1], align="bottom"), x0, n_bottom)
     frame.place("stacked_fet", dict(device="pfet", length=length, widths=[size["P0_A"], size["P1_A"]],
-                                    contacts=[True], fingers=1, align="top"), x0, p_top)
+                                    contacts=[True], fingers=[1, 1], align="top"), x0, p_top)
     n_high = n_bottom + max(size["N0_A"], size["N1_A"])
     p_low = p_top - max(size["P0_A"], size["P1_A"])
     for left, right in stack_n.gates:
@@ -67,7 +71,7 @@ def build():
     p2_bottom = top(tech.PDIFF_TOP)
     n2_bottom = top(tech.NDIFF_BOTTOM) - size["N2"]
     frame.place("feedback_pair", dict(length=length, wn=size["N2"], wp=size["P2"], n_bottom=round(n2_bottom - p2_bottom, 3),
-                                      fingers=1, split=False), mid_col, p2_bottom)
+                                      n_fingers=1, p_fingers=1, split=False), mid_col, p2_bottom)
     gate_left = mid_col + pair.gates[0][0]
     left_col, right_col = (mid_col + x for x in pair.nodes)
     p2_pad = pad_span(p2_bottom, size["P2"])

@@ -16,8 +16,8 @@ NETS = {
 }
 
 
-def build():
-    return two_input_gate(NAME, ROOT, ("B", "A"), NETS)
+def build(sizes=None):
+    return two_input_gate(NAME, ROOT, ("B", "A"), NETS, sizes)
 
 
 if __name__ == "__main__":

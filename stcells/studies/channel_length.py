@@ -11,22 +11,18 @@ from pathlib import Path
 
 import klayout.db as db
 
-from stcells import spice, tech
-from stcells.circuits import CircuitError, devices, load_cell
+from stcells import sizing, spice, tech
+from stcells.circuits import CircuitError, load_cell, sizes_table
 
 COMMAND = "python -m stcells.studies.channel_length"
 CELL = "st_inv_1"
 TT = spice.CORNERS["tt_025C_0v50"]
 SS = spice.CORNERS["ss_025C_0v50"]
-TOLERANCE = 0.010  # V, of the centre from VDD/2
-HYSTERESIS_MIN = 0.080  # V, at tt and ss
-SAMPLE_HYSTERESIS_MIN = 0.060  # V, in every mismatch sample
+HYSTERESIS_MIN = sizing.HYSTERESIS_MIN
+SAMPLE_HYSTERESIS_MIN = sizing.SAMPLE_HYSTERESIS_MIN
 SAMPLES = 30
-SLACK = 1e-9  # V; float rounding of a centre error, far below any figure we report
-
-GRID = 100  # grid steps a um
-STEPS = (16, 8, 4, 2, 1)  # grid steps of the search, coarse to fine
-EVALUATIONS = 600  # most sizes one search may simulate
+GRID, STEPS, EVALUATIONS = sizing.GRID, sizing.STEPS, sizing.EVALUATIONS
+Candidate, Search, neighbours, provenance = sizing.Candidate, sizing.Search, sizing.neighbours, sizing.provenance
 
 FIRST_HALF = 2e-3  # s between the chain's two input edges before the delays are known
 SETTLE = 20  # the chain waits this many of its slower delays before the next edge
@@ -40,102 +36,21 @@ class StudyError(Exception):
 
 # CENTRING SEARCH
 
-@dataclass(frozen=True)
-class Candidate:
-    widths: tuple  # (device, um) pairs
-    vt_up: float
-    vt_down: float
-    target: float
-
-    @property
-    def centre(self):
-        return (self.vt_up + self.vt_down) / 2
-
-    @property
-    def error(self):
-        return self.centre - self.target
-
-    @property
-    def hysteresis(self):
-        return self.vt_up - self.vt_down
-
-    @property
-    def centred(self):
-        return abs(self.error) <= TOLERANCE + SLACK
-
-
-def rank(candidate):
-    """Centred first, then those with hysteresis to spare, then the nearer centre, then the wider hysteresis."""
-    return (not candidate.centred, candidate.hysteresis < HYSTERESIS_MIN, abs(candidate.error), -candidate.hysteresis)
-
-
-def best(candidates):
-    return min(candidates, key=rank)
-
-
-@dataclass(frozen=True)
-class Search:
-    best: Candidate
-    tried: int
-    stopped: bool  # by the count of EVALUATIONS, before the finest step had settled
-
-
 def bounds(cell):
     """{device: (narrowest, widest)} in grid steps for a single finger."""
-    kinds = {tech.NFET: "nfet", tech.PFET: "pfet"}
-    return {device.name: (round(tech.MIN_WIDTH * GRID), round(tech.FINGER_LIMIT[kinds[device.model]] * GRID))
-            for device in devices(cell)}
-
-
-def neighbours(point, step, limits):
-    found = []
-    for index, (low, high) in enumerate(limits):
-        for sign in (1, -1):
-            units = min(max(point[index] + sign * step, low), high)
-            if units != point[index]:
-                found.append(point[:index] + (units,) + point[index + 1:])
-    return list(dict.fromkeys(found))
+    return sizing.limits(cell)
 
 
 def centre(measure, widths, target, mapper=map, steps=STEPS, budget=EVALUATIONS):
-    """Coordinate search for drawable widths that centre the trip points on target.
+    """The sizing's coordinate search on one input, measure taking {device: um} and returning (VT+, VT-)."""
+    def batch(points):
+        return [{"A": trips} for trips in mapper(measure, points)]
 
-    measure takes {device: um} and returns (VT+, VT-) in volts. widths is {device: (narrowest, widest)} in grid
-    steps, and the search starts from the narrowest of all. Every width it proposes is a whole number of grid
-    steps within those limits.
-    """
-    names, limits = list(widths), list(widths.values())
-    tried = {}
+    return sizing.search(batch, widths, target, steps=steps, budget=budget, aim=HYSTERESIS_MIN)
 
-    def sizes(point):
-        return tuple((name, units / GRID) for name, units in zip(names, point))
 
-    def evaluate(points):
-        fresh = [point for point in dict.fromkeys(points) if point not in tried]
-        for point in fresh:
-            if not all(isinstance(units, int) and low <= units <= high for units, (low, high) in zip(point, limits)):
-                raise StudyError(f"the search proposed {sizes(point)}, which cannot be drawn")
-        for point, (up, down) in zip(fresh, list(mapper(lambda point: measure(dict(sizes(point))), fresh))):
-            tried[point] = Candidate(sizes(point), up, down, target)
-
-    point = tuple(low for low, _ in limits)
-    evaluate([point])
-    stopped = False
-    for step in steps:
-        while True:
-            moves = neighbours(point, step, limits)
-            room = budget - len(tried)
-            if len([move for move in moves if move not in tried]) > room:
-                stopped = True
-                break
-            evaluate(moves)
-            nearest = min([point, *moves], key=lambda each: rank(tried[each]))
-            if nearest == point:
-                break
-            point = nearest
-        if stopped:
-            break
-    return Search(best(tried.values()), len(tried), stopped)
+def best(candidates):
+    return sizing.best(candidates, aim=HYSTERESIS_MIN)
 
 
 # FIGURES
@@ -190,8 +105,14 @@ def fo1_delays(simulator, name, corner, subcircuit, runs=DELAY_RUNS):
     raise StudyError(f"{name}: the delays had not settled after {runs} runs (rise {rise:g} s, fall {fall:g} s)")
 
 
+def single_fingers(length, widths):
+    """Sizes of st_inv_1 with every device one finger of the given {device: um}."""
+    return {"length": length, CELL: sizes_table({name: (width, 1) for name, width in dict(widths).items()})}
+
+
 def sizes_toml(length, widths):
-    lines = [f"length = {length!r}", "", f"[{CELL}]", *(f"{name} = {width!r}" for name, width in widths)]
+    lines = [f"length = {length!r}", "", f"[{CELL}]",
+             *(f"{name} = {{ width = {width!r}, fingers = 1 }}" for name, width in widths)]
     return "\n".join(lines) + "\n"
 
 
@@ -232,11 +153,11 @@ def study(simulator, root, length, samples, work):
     label = f"L{length:g}"
 
     def measure(widths):
-        return spice.trip_points(simulator, f"{label}_search", TT, dut(cell, {"length": length, CELL: widths}))
+        return spice.trip_points(simulator, f"{label}_search", TT, dut(cell, single_fingers(length, widths)))
 
     search = centre(measure, bounds(cell), TT.vdd / 2, simulator.map)
     widths = search.best.widths
-    sizes = {"length": length, CELL: dict(widths)}
+    sizes = single_fingers(length, widths)
     circuit = dut(cell, sizes)
 
     def mismatch():
@@ -253,19 +174,6 @@ def study(simulator, root, length, samples, work):
 
 
 # REPORT
-
-def provenance(root):
-    def git(*words):
-        done = subprocess.run(["git", "--no-optional-locks", "-C", str(root), *words], capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL)
-        return done.stdout.strip() if done.returncode == 0 else None
-
-    commit = git("rev-parse", "HEAD")
-    if commit is None:
-        return "not a git checkout"
-    changes = git("status", "--porcelain")
-    return f"{commit}, {'with uncommitted changes' if changes else 'clean tree'}"
-
 
 def mv(value):
     return f"{value * 1e3:.1f}"
@@ -286,7 +194,7 @@ def row(point):
     seed, least = least_hysteresis(point.samples)
     verdict = "yes" if found.centred else "no, best found"
     cells = [f"{point.length:.2f}", n_widths, p_widths, mv(found.centre), signed(found.error), verdict,
-             mv(found.vt_up), mv(found.vt_down), mv(found.hysteresis),
+             *map(mv, found.trip("A")), mv(found.hysteresis),
              mv(ss_up), mv(ss_down), mv(ss_up - ss_down), mv((ss_up + ss_down) / 2),
              f"{statistics.stdev(ups) * 1e3:.2f}", f"{statistics.stdev(downs) * 1e3:.2f}", f"{mv(least)} (seed {seed})",
              str(point.sites), f"{point.rise * 1e9:.0f}", f"{point.fall * 1e9:.0f}"]
