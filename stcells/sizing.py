@@ -243,7 +243,20 @@ class Floorplan:
         if not path.is_file():
             raise SizingError(f"{cell.name}: no layout generator {path}")
         self.cell = cell
-        self.build = runpy.run_path(str(path))["build"]
+        generator = runpy.run_path(str(path))
+        for function in ("build", "ties"):
+            if not callable(generator.get(function)):
+                raise SizingError(f"{cell.name}: {path} has no function {function}")
+        self.build, self.generator_ties = generator["build"], generator["ties"]
+
+    def ties(self, fingers):
+        """Groups of devices that share one width, such as those on one diffusion, each device in exactly one."""
+        groups = [tuple(group) for group in self.generator_ties(fingers)]
+        names = [device.name for device in devices(self.cell)]
+        listed = [name for group in groups for name in group]
+        if sorted(listed) != sorted(names):
+            raise SizingError(f"{self.cell.name}: the floorplan's ties {groups} do not hold each device once")
+        return groups
 
     def sites(self, entries):
         """Width in sites of the cell drawn at {device: (um, fingers)}, or the reason it cannot be drawn."""
@@ -253,7 +266,8 @@ class Floorplan:
                 frame = self.build(sizes)
                 frame.check_lvtn()
             except (DrawError, CircuitError) as error:
-                return str(error)
+                reason = str(error)
+                return reason if reason.startswith(f"{self.cell.name}: ") else f"{self.cell.name}: {reason}"
         return frame.sites
 
 
@@ -269,11 +283,26 @@ def finger_counts(cell):
     return found
 
 
-def limits(cell):
-    """{device: (narrowest, widest)} one finger may be, in grid steps."""
+def limits(cell, groups=None):
+    """{device: (narrowest, widest)} one finger may be, in grid steps. With groups of devices that share a width,
+    {"N0_A=N1_A": ...} for each group instead, within the limits of all its devices."""
     kinds = {tech.NFET: "nfet", tech.PFET: "pfet"}
-    return {device.name: (round(tech.MIN_WIDTH * GRID), round(tech.FINGER_LIMIT[kinds[device.model]] * GRID))
-            for device in devices(cell)}
+    single = {device.name: (round(tech.MIN_WIDTH * GRID), round(tech.FINGER_LIMIT[kinds[device.model]] * GRID))
+              for device in devices(cell)}
+    if groups is None:
+        return single
+    found = {}
+    for group in groups:
+        low, high = max(single[name][0] for name in group), min(single[name][1] for name in group)
+        if low > high:
+            raise SizingError(f"{cell.name}: no width fits every device of {'='.join(group)}")
+        found["=".join(group)] = (low, high)
+    return found
+
+
+def expand(widths):
+    """{device: um} from the widths of groups that share them."""
+    return {name: width for key, width in dict(widths).items() for name in key.split("=")}
 
 
 # ONE CELL
@@ -288,8 +317,7 @@ class Option:
 
     @property
     def entries(self):
-        widths = dict(self.search.best.widths)
-        return {name: (widths[name], self.fingers[name]) for name in widths}
+        return {name: (width, self.fingers[name]) for name, width in sorted(expand(self.search.best.widths).items())}
 
     @property
     def least_ss(self):
@@ -335,16 +363,18 @@ def seeds(count):
 
 
 def size_option(simulator, cell, floorplan, fingers, sites, samples):
+    def entries(widths):
+        return {name: (width, fingers[name]) for name, width in expand(widths).items()}
+
     def drawable(widths):
-        return floorplan.sites({name: (width, fingers[name]) for name, width in widths.items()}) == sites
+        return floorplan.sites(entries(widths)) == sites
 
     def measure(batch):
-        entries = [{name: (width, fingers[name]) for name, width in widths.items()} for widths in batch]
-        parts = chunks(entries)
+        parts = chunks([entries(widths) for widths in batch])
         found = simulator.map(lambda part: simulate(simulator, cell, part, TT, f"{cell.name}_search"), parts)
         return [trips for part in found for trips in part]
 
-    found = search(measure, limits(cell), TT.vdd / 2, drawable)
+    found = search(measure, limits(cell, floorplan.ties(fingers)), TT.vdd / 2, drawable)
     option = Option(fingers, sites, found, {}, {})
     if not found.best.centred or short(found.best.hysteresis, HYSTERESIS_MIN):
         return option
@@ -434,8 +464,7 @@ def cell_rows(result):
     for option in result.options:
         found = option.search.best
         chosen = option is result.chosen
-        widths = ", ".join(f"{name} {width:.2f}" + (f" x{option.fingers[name]}" if option.fingers[name] > 1 else "")
-                           for name, width in found.widths)
+        widths = ", ".join(f"{key} {width:.2f}" for key, width in found.widths)
         least = option.least_sample
         cells = [result.cell + (" (chosen)" if chosen else ""), describe(option.fingers), str(option.sites), widths,
                  "; ".join(f"{pin} {mv(up)} / {mv(down)}" for pin, up, down in found.trips),
@@ -481,6 +510,9 @@ def report(results, samples, command, root, seconds, jobs):
         f"- Finger counts go up to {MOST_FINGERS} a device, with at most {EXTRA_FINGERS} fingers a cell beyond one "
         "a device. Each cell's own layout generator decides which counts it can draw and how many sites they take. "
         "Counts are taken in order of sites.",
+        "- Devices drawn on one diffusion share one width, so the search moves them as one: the two devices of each "
+        "row, and P2 with the upper p-channel row of a two-input cell once P2's second finger joins that row. "
+        "The floorplan names these groups, and a width step within one cannot be drawn.",
         "- For each drawable count a coordinate search moves one width of one finger at a time, on the 0.01 um "
         "grid from 0.42 um to the template's finger limit, by "
         f"{', '.join(f'{step / GRID:.2f}' for step in STEPS)} um in turn, both ways, while the ranking improves. "

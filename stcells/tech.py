@@ -64,6 +64,7 @@ POLY_WIDTH = 0.15
 POLY_SPACE = 0.21
 POLY_EXT = 0.13  # past the diffusion (poly.8)
 POLY_DIFF_SPACE = 0.075
+DIFF_EXT = 0.25  # diffusion past a gate (poly.7)
 LICON = 0.17
 LICON_SPACE = 0.17
 LICON_GATE_SPACE = 0.055  # diffusion contact to gate (licon.11)

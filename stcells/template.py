@@ -206,8 +206,9 @@ def two_input_gate(name, root, inputs, nets, sizes=None):
 
     The feedback pair has P2 under N2, mp and VPWR in its left column, VGND and mn in the next one, and a split
     gate, so N2's part of the poly has a contact of its own (at that column, in the upper npc band). P2 may have
-    a second finger, whose column to the right is mp again. Every other device is one finger. sizes defaults
-    to cells/sizes.toml.
+    a second finger, which ends on the upper p-channel row's first column (mp), while N2's diffusion runs on to
+    the upper n-channel row's first column (mn). Every other device is one finger. sizes defaults to
+    cells/sizes.toml.
     """
     sizes = load_sizes(root) if sizes is None else sizes
     length, found = sizes["length"], sizes_of(load_cell(name, root), sizes)
@@ -218,15 +219,17 @@ def two_input_gate(name, root, inputs, nets, sizes=None):
             raise DrawError(f"{name}: the floorplan draws {device} with {'at most two fingers' if device == 'P2' else 'one finger'}, "
                             f"not {entry.fingers}")
     check_nets(name, nets)
+    if p2_fingers > 1 and nets["top_p"][0] != "mp":
+        raise DrawError(f"{name}: P2's second finger ends on the upper p-channel row, which must start with mp")
     w = {row: [size[f"{copy}_{pin}"] for pin in inputs] for row, (*_, copy) in ROWS.items()}
     columns = stack(length, [tech.MIN_WIDTH] * 2, [True])  # the same gates and contact columns in all four rows
     pair = stack(length, [size["P2"]] * p2_fingers, [True] * (p2_fingers - 1))
     end = tech.LICON / 2 + tech.LICON_DIFF_ENC
 
     # COLUMNS, left to right: feedback pair, the rows' three, then mn across the middle rail
-    right = CROSSING_MARGIN + pair.nodes[-1] + 2 * end + tech.DIFF_SPACE + columns.nodes[2] + PITCH + CROSSING_MARGIN
+    first = round(CROSSING_MARGIN + pair.nodes[-1] + (2 * end + tech.DIFF_SPACE if p2_fingers == 1 else 0), 3)
+    right = first + columns.nodes[2] + PITCH + CROSSING_MARGIN
     sites = math.ceil(round(right / tech.SITE_WIDTH, 6))
-    first = round(CROSSING_MARGIN + pair.nodes[-1] + 2 * end + tech.DIFF_SPACE, 3)
     shift = (tech.LI_TRACK_X[0] - first) % tech.LI_TRACK_X[1]  # inputs on li1 tracks where the slack allows it
     shift = round(shift if shift <= sites * tech.SITE_WIDTH - right + 1e-9 else 0, 3)
     f0 = round(CROSSING_MARGIN + shift, 3)
@@ -259,6 +262,14 @@ def two_input_gate(name, root, inputs, nets, sizes=None):
                                       n_fingers=1, p_fingers=p2_fingers, split=True), f0, p2_bottom)
     p2_pad = pad_span(p2_bottom, size["P2"])
     n2_pad = pad_span(n2_bottom, size["N2"])
+    if p2_fingers > 1:
+        # P2's second finger shares the row's contact column, where a width step cannot be drawn
+        if abs(size["P2"] - w["top_p"][0]) > 1e-9:
+            raise DrawError(f"{name}: P2's second finger joins the upper p-channel row, so P2 must be as wide as "
+                            f"P1_{inputs[0]} ({w['top_p'][0]:.2f} um), not {size['P2']:.2f} um")
+        frame.box("diff", f1, n2_bottom, x0, n2_bottom + size["N2"])
+        frame.box("lvtn", f0 + pair.gates[0][1], n2_bottom - tech.LVTN_ENC, gates[0][0],
+                  n2_bottom + size["N2"] + tech.LVTN_ENC)
     split = p2_bottom + snap(size["P2"] + (n2_bottom - p2_bottom - size["P2"]) / 2)  # as feedback_pair cuts its poly
 
     # INPUTS: one contact each in the lower npc band, left of the left gate and right of the right gate
@@ -359,6 +370,17 @@ def two_input_gate(name, root, inputs, nets, sizes=None):
     high = min(n2_pad[1], pads["top_n"][0][1])
     frame.li(f1 - half, low, cols[0] + half, high)
     return frame
+
+
+def two_input_ties(inputs, fingers):
+    """Devices drawn on one diffusion, which must share a width: each row's two, and P2 with the upper p-channel
+    row once its second finger joins that row."""
+    groups = [[f"{copy}_{pin}" for pin in inputs] for *_, copy in ROWS.values()] + [["N2"]]
+    if fingers["P2"] > 1:
+        next(group for group in groups if group[0].startswith("P1_")).append("P2")
+    else:
+        groups.append(["P2"])
+    return groups
 
 
 def check_nets(name, nets):

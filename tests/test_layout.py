@@ -141,15 +141,23 @@ def test_stack_of_four_contacts_only_where_asked():
 ])
 def test_fingers_per_device(fingers, chain, gates):
     layout, cell = fresh()
-    geometry = draw_stacked_fet(layout, cell, "nfet", 0.18, [0.51, 0.42], [False], fingers)
+    geometry = draw_stacked_fet(layout, cell, "nfet", 0.18, [0.51, 0.51], [False], fingers)
     assert geometry.chain == chain
     assert [geometry.devices.count(k) for k in (0, 1)] == fingers
     poly = db.Region(cell.shapes(layout.layer(*tech.LAYERS["poly"]))).merged()
     assert poly.count() == gates
     # The middle node is contacted wherever it is met twice, so the cell can join its columns
     assert geometry.contacted == [node != 1 or chain.count(1) > 1 for node in chain]
-    for index, device in enumerate(geometry.devices):
-        assert geometry.widths[index] == [0.51, 0.42][device]
+
+
+@pytest.mark.parametrize("widths", [[0.51, 0.50], [0.50, 0.51]])
+@pytest.mark.parametrize("contacted", [True, False])
+def test_width_step_in_a_stack_is_refused(widths, contacted):
+    # A step needs 0.25 um of diffusion past the wider gate and 0.075 um to the next gate (poly.7, poly.4)
+    layout, cell = fresh()
+    with pytest.raises(DrawError, match="a width step needs 0.325 um between their gates"):
+        draw_stacked_fet(layout, cell, "nfet", 0.18, widths, [contacted])
+    draw_stacked_fet(layout, cell, "nfet", 0.18, [0.51, 0.51], [contacted])
 
 
 def test_fingers_that_need_two_diffusions_are_refused():
@@ -182,12 +190,12 @@ def test_lvtn_near_a_side_is_refused(tmp_path):
 
 # TWO-INPUT GATES
 
-def sized_copy(tmp_path, cell, device, width, fingers=1):
+def sized_copy(tmp_path, cell, devices, width, fingers=1):
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     sizes = tmp_path / "cells" / "sizes.toml"
     head, table = sizes.read_text().split(f"[{cell}]")
     table, rest = table.split("\n[", 1) if "\n[" in table else (table, None)
-    lines = [f"{device} = {{ width = {width}, fingers = {fingers} }}" if line.startswith(f"{device} = ") else line
+    lines = [f"{line.split()[0]} = {{ width = {width}, fingers = {fingers} }}" if line.split(" ")[0] in devices else line
              for line in table.splitlines()]
     sizes.write_text(head + f"[{cell}]" + "\n".join(lines) + "\n" + (f"\n[{rest}" if rest else ""))
     return tmp_path
@@ -195,7 +203,7 @@ def sized_copy(tmp_path, cell, device, width, fingers=1):
 
 @pytest.mark.parametrize("width, fits", [(0.62, True), (0.63, False)])
 def test_upper_p_row_leaves_room_for_the_feedback_contacts(tmp_path, width, fits):
-    root = sized_copy(tmp_path, "st_nand2_1", "P1_A", width)
+    root = sized_copy(tmp_path, "st_nand2_1", ("P1_A", "P1_B"), width)
     if fits:
         assert build("st_nand2_1", root).sites == 7
     else:

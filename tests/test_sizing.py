@@ -185,20 +185,37 @@ def test_limits_are_the_template_fingers():
         assert LIMITS[device.name] == (42, 51 if device.name.startswith("N") else 100)
 
 
-def nand2(p2_width, p2_fingers=1):
+def nand2(p2_width, p2_fingers=1, **changes):
     entries = {device.name: (0.42, 1) for device in devices(NAND2)}
     entries["P2"] = (p2_width, p2_fingers)
+    entries.update(changes)
     return entries
 
 
-@pytest.mark.parametrize("width, fingers, sites", [(0.47, 1, 7), (0.47, 2, 8), (0.48, 1, None), (0.48, 2, None),
-                                                   (0.42, 3, None)])
-def test_floorplan_decides_what_can_be_drawn(width, fingers, sites):
-    found = sizing.Floorplan(ROOT, NAND2).sites(nand2(width, fingers))
+@pytest.mark.parametrize("entries, sites", [
+    (nand2(0.47), 7),
+    (nand2(0.48), None),  # P2's contact would reach the split of the gate
+    (nand2(0.42, 2), 7),  # the second finger joins the upper p-channel row
+    (nand2(0.47, 2), None),  # as wide as that row, or a width step
+    (nand2(0.47, 2, P1_A=(0.47, 1), P1_B=(0.47, 1)), 7),
+    (nand2(0.42, 3), None),
+    (nand2(0.42, N1_A=(0.43, 1)), None),  # a width step in the upper n-channel row
+])
+def test_floorplan_decides_what_can_be_drawn(entries, sites):
+    found = sizing.Floorplan(ROOT, NAND2).sites(entries)
     if sites is None:
         assert isinstance(found, str) and found.startswith("st_nand2_1: ")
     else:
         assert found == sites
+
+
+def test_ties_follow_the_fingers():
+    floorplan = sizing.Floorplan(ROOT, NAND2)
+    one = dict.fromkeys((device.name for device in devices(NAND2)), 1)
+    assert ("P1_B", "P1_A") in floorplan.ties(one) and ("P2",) in floorplan.ties(one)
+    assert ("P1_B", "P1_A", "P2") in floorplan.ties(dict(one, P2=2))
+    assert sizing.limits(NAND2, floorplan.ties(dict(one, P2=2)))["P1_B=P1_A=P2"] == (42, 100)
+    assert sizing.expand({"P1_B=P1_A=P2": 0.45, "N2": 0.42}) == {"P1_B": 0.45, "P1_A": 0.45, "P2": 0.45, "N2": 0.42}
 
 
 def test_inverter_floorplan_refuses_fingers():

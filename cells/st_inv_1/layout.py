@@ -114,5 +114,10 @@ def build(sizes=None):
     return frame
 
 
+def ties(fingers):
+    """Devices drawn on one diffusion, which must share a width."""
+    return [["N0_A", "N1_A"], ["P0_A", "P1_A"], ["N2"], ["P2"]]
+
+
 if __name__ == "__main__":
     build().write(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "gds" / f"{NAME}.gds")

@@ -99,6 +99,16 @@ def stack(length, widths, contacts, fingers=None):
             nodes.append(snap(right + tech.LICON_GATE_SPACE + half))
         else:
             nodes.append(snap(right + tech.POLY_SPACE / 2))
+    # A width step beside a gate needs the wider diffusion to run DIFF_EXT past its own gate and stay
+    # POLY_DIFF_SPACE from the next, which the stack's pitch does not leave room for
+    for index in range(len(gates) - 1):
+        if abs(gate_widths[index] - gate_widths[index + 1]) > 1e-9:
+            apart = gates[index + 1][0] - gates[index][1]
+            if apart < tech.DIFF_EXT + tech.POLY_DIFF_SPACE - 1e-9:
+                raise DrawError(f"devices {devices[index]} and {devices[index + 1]} of the stack are "
+                                f"{gate_widths[index]:.2f} and {gate_widths[index + 1]:.2f} um wide, but a width step "
+                                f"needs {tech.DIFF_EXT + tech.POLY_DIFF_SPACE:.3f} um between their gates, not "
+                                f"{apart:.3f} um")
     return Stack(nodes, contacted, gates, gate_widths, chain, devices)
 
 

@@ -153,10 +153,11 @@ def study(simulator, root, length, samples, work):
     label = f"L{length:g}"
 
     def measure(widths):
-        return spice.trip_points(simulator, f"{label}_search", TT, dut(cell, single_fingers(length, widths)))
+        return spice.trip_points(simulator, f"{label}_search", TT, dut(cell, single_fingers(length, sizing.expand(widths))))
 
-    search = centre(measure, bounds(cell), TT.vdd / 2, simulator.map)
-    widths = search.best.widths
+    groups = sizing.Floorplan(root, cell).ties(dict.fromkeys(bounds(cell), 1))
+    search = centre(measure, sizing.limits(cell, groups), TT.vdd / 2, simulator.map)
+    widths = tuple(sizing.expand(search.best.widths).items())
     sizes = single_fingers(length, widths)
     circuit = dut(cell, sizes)
 
@@ -185,7 +186,7 @@ def signed(value):
 
 def row(point):
     found = point.search.best
-    widths = dict(found.widths)
+    widths = sizing.expand(found.widths)
     n_widths = ", ".join(f"{widths[name]:.2f}" for name in widths if name.startswith("N"))
     p_widths = ", ".join(f"{widths[name]:.2f}" for name in widths if name.startswith("P"))
     ss_up, ss_down = point.ss
@@ -249,9 +250,10 @@ def report(points, samples, command, root, seconds, jobs):
         "because under the HSPICE start-up it loses the branch the cell is on. At L = 0.18 um with every device at "
         "0.42 um, a ramp ten times slower and a DC sweep outside the HSPICE start-up agree with the ramp within "
         "1 mV (tests/test_channel_length.py).",
-        "- The sizes come from a coordinate search over the six widths, each one finger on the 0.01 um grid, from "
-        "0.42 um up to the template's finger limit (0.51 um for an nfet, 1.00 um for a pfet). It starts with every "
-        f"device at 0.42 um and moves one width at a time by {', '.join(f'{step / GRID:.2f}' for step in STEPS)} um "
+        "- The sizes come from the sizing's coordinate search, each device one finger on the 0.01 um grid, from "
+        "0.42 um up to the template's finger limit (0.51 um for an nfet, 1.00 um for a pfet). N0 and N1 share one "
+        "width, as do P0 and P1, because each pair is drawn on one diffusion, where a width step cannot be drawn. "
+        f"The search starts with every device at 0.42 um and moves one width at a time by {', '.join(f'{step / GRID:.2f}' for step in STEPS)} um "
         "in turn, as long as a move improves the ranking. Centred sizes rank first, then those with at least 80 mV "
         "of hysteresis at tt, then the nearer centre, then the wider hysteresis. "
         f"Sizes simulated by the search: {searches}.",
