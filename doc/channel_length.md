@@ -8,7 +8,7 @@ For each candidate channel length we re-size st_inv_1 so that its schematic cent
 
 - Every electrical figure is an ngspice run of the schematic netlist that stcells.schematic writes for st_inv_1, with the kit's combined models included file by file and signoff's start-up settings (HSPICE compatibility, one thread a session).
 - Trip points come from a transient ramp of the input from 0 to VDD in 5 s and back in as long, the input moving at most 0.5 mV in one time step. VT+ is the input level where Y crosses VDD/2 on the way up, and VT- the level on the way down. A DC sweep is not used, because under the HSPICE start-up it loses the branch the cell is on. At L = 0.18 um with every device at 0.42 um, a ramp ten times slower and a DC sweep outside the HSPICE start-up agree with the ramp within 1 mV (tests/test_channel_length.py).
-- The sizes come from a coordinate search over the six widths, each one finger on the 0.01 um grid, from 0.42 um up to the template's finger limit (0.51 um for an nfet, 1.00 um for a pfet). It starts with every device at 0.42 um and moves one width at a time by 0.16, 0.08, 0.04, 0.02, 0.01 um in turn, as long as a move improves the ranking. Centred sizes rank first, then those with at least 80 mV of hysteresis at tt, then the nearer centre, then the wider hysteresis. Sizes simulated by the search: 75 at L = 0.15 um, 56 at L = 0.18 um, 60 at L = 0.20 um, 62 at L = 0.25 um, 71 at L = 0.35 um.
+- The sizes come from the sizing's coordinate search, each device one finger on the 0.01 um grid, from 0.42 um up to the template's finger limit (0.51 um for an nfet, 1.00 um for a pfet). N0 and N1 share one width, as do P0 and P1, because each pair is drawn on one diffusion, where a width step cannot be drawn. The search starts with every device at 0.42 um and moves one width at a time by 0.16, 0.08, 0.04, 0.02, 0.01 um in turn, as long as a move improves the ranking. Centred sizes rank first, then those with at least 80 mV of hysteresis at tt, then the nearer centre, then the wider hysteresis. Sizes simulated by the search: 46 at L = 0.15 um, 34 at L = 0.18 um, 31 at L = 0.20 um, 37 at L = 0.25 um, 40 at L = 0.35 um.
 - The ss figures are taken with the same sizes at ss, 25 C, 0.5 V.
 - Mismatch uses 30 sessions at tt with seeds 1 to 30 at every L, each drawing every device's threshold from the kit's mismatch model. Sigma is the sample standard deviation, and the least hysteresis is the worst sample's, with its seed. Over seeds 1 to 30 the threshold of a single nfet_01v8_lvt spreads within 20% of the kit's 5.456 mV / sqrt(W L) (tests/test_channel_length.py).
 - The width is that of st_inv_1's layout generator run with these sizes, its boundary over the 0.46 um site.
@@ -20,20 +20,20 @@ For each candidate channel length we re-size st_inv_1 so that its schematic cent
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 0.15 | 0.51, 0.51, 0.42 | 0.42, 0.42, 0.97 | 273.1 | +23.1 | no, best found | 331.2 | 214.9 | 116.2 | 329.2 | 211.1 | 118.1 | 270.2 | 14.49 | 15.10 | 88.6 (seed 16) | 5 | 160 | 134 |
 | 0.18 | 0.51, 0.51, 0.42 | 0.42, 0.42, 0.62 | 257.8 | +7.8 | yes | 316.6 | 199.0 | 117.6 | 312.9 | 200.0 | 112.9 | 256.4 | 13.59 | 14.46 | 90.3 (seed 16) | 5 | 334 | 258 |
-| 0.20 | 0.42, 0.51, 0.42 | 0.42, 0.42, 0.51 | 250.0 | +0.0 | yes | 308.6 | 191.4 | 117.2 | 308.7 | 196.8 | 111.9 | 252.7 | 13.44 | 14.33 | 91.3 (seed 16) | 6 | 469 | 338 |
-| 0.25 | 0.42, 0.46, 0.42 | 0.42, 0.42, 1.00 | 241.5 | -8.5 | yes | 291.4 | 191.7 | 99.7 | 290.2 | 199.7 | 90.6 | 245.0 | 12.12 | 12.24 | 78.7 (seed 16) | 6 | 962 | 680 |
-| 0.35 | 0.43, 0.42, 0.51 | 0.42, 0.42, 1.00 | 200.2 | -49.8 | no, best found | 246.7 | 153.7 | 93.0 | 243.5 | 165.5 | 78.0 | 204.5 | 9.30 | 9.90 | 81.6 (seed 16) | 6 | 3575 | 1974 |
+| 0.20 | 0.51, 0.51, 0.47 | 0.42, 0.42, 0.42 | 250.0 | -0.0 | yes | 307.8 | 192.2 | 115.6 | 307.4 | 196.9 | 110.4 | 252.2 | 12.80 | 14.28 | 89.7 (seed 16) | 6 | 460 | 344 |
+| 0.25 | 0.42, 0.42, 0.42 | 0.42, 0.42, 1.00 | 241.5 | -8.5 | yes | 291.4 | 191.5 | 99.9 | 291.1 | 200.2 | 90.9 | 245.6 | 12.32 | 12.27 | 78.4 (seed 16) | 6 | 934 | 660 |
+| 0.35 | 0.42, 0.42, 0.51 | 0.42, 0.42, 1.00 | 200.2 | -49.8 | no, best found | 246.7 | 153.7 | 93.0 | 243.5 | 165.6 | 77.8 | 204.6 | 9.36 | 9.98 | 81.4 (seed 16) | 6 | 3566 | 1964 |
 
 - At L = 0.15 um no drawable single-finger sizes centre st_inv_1 within 10 mV. The best found centres at 273.1 mV, 23.1 mV off.
 - At L = 0.35 um no drawable single-finger sizes centre st_inv_1 within 10 mV. The best found centres at 200.2 mV, 49.8 mV off.
-- At L = 0.35 um the hysteresis at ss is 78.0 mV, under 80 mV.
+- At L = 0.35 um the hysteresis at ss is 77.8 mV, under 80 mV.
 
 ## Run
 
 | item | value |
 |---|---|
-| command | `python -m stcells.studies.channel_length --jobs 4` |
-| commit | 5691fd927756c75f4487a86d939a09c4bea02f85, clean tree |
+| command | `python -m stcells.studies.channel_length --jobs 6` |
+| commit | 7086e1b9e05688a1b895fbe36c3e99dcea47ee29, clean tree |
 | ngspice | ngspice-45 |
-| date | 2026-12-20 22:59 UTC |
-| wall time | 41 s with 4 ngspice workers |
+| date | 2026-12-20 23:37 UTC |
+| wall time | 22 s with 6 ngspice workers |
