@@ -7,8 +7,9 @@ come from the second review of the plan, which read the plan and simulated nothi
 review of the revised test block that followed it, which worked by reading and hand calculation. D rows were found while
 building: D1 by our own flipped-row check, D2 to D6 by a fresh review of the fix for D1, whose figures are
 the reviewer's own ngspice runs on schematic netlists and are not kept in the repository, D7 and D8 while
-drawing st_nand2_1 and st_nor2_1, D9 by the channel-length study. A row whose part is not built yet names its
-row in signoff/pending.
+drawing st_nand2_1 and st_nor2_1, D9 by the channel-length study, and D10 to D14 by a fresh review of the plan
+for fingers and the sizing, whose figures are the reviewer's own ngspice and signoff runs on copies and are
+not kept either. A row whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -194,9 +195,11 @@ row in signoff/pending.
        n-channel finger of 0.51 um centres st_inv_1 at 258.4 mV, inside the 10 mV target by 1.6 mV, and at
        L = 0.15 um even two fingers of 0.51 um give 258.5 mV. A second finger adds two sites to a five-site
        cell, which would take the block's core past its 900 um2 goal.
-     - The sizing sweep searches finger counts as well as widths, and the channel-length table gives each
-       L's cell width in sites, so the area is weighed in the choice of L.
-     - Not built: todo:study:sizing, todo:study:channel_length.
+     - The sizing searches finger counts as well as widths and takes the fewest sites that meet every target,
+       and the channel-length table gives each L's cell width in sites, so the area is weighed in the choice of
+       L. The sizing kept st_inv_1 at one finger a device and five sites (centre +7.6 mV), and gave
+       st_nand2_1 and st_nor2_1 a second P2 finger at no extra site (D11).
+     - doc/sizing.md (``make studies`` on commit 6393cf6), tests/test_sizing.py, doc/channel_length.md.
    * - D3
      - medium
      - From the same review. st_aoi21_1 at L = 0.18 um with its pull-down devices at 0.51 um centres A1 at
@@ -209,18 +212,20 @@ row in signoff/pending.
      - From the same review. stacked_fet gives every device of a stack one finger count, and feedback_pair
        puts N2 under every P2 gate, so the thesis's current ratios cannot all be drawn once fingers are
        needed (fingering P2 moved the centre from 254.4 mV to 258.8 mV).
-     - Fingers per device in stacked_fet, and separate N2 and P2 finger counts in feedback_pair, come with
-       the sizing, which is the first user of them.
-     - Not built: todo:study:sizing.
+     - stacked_fet takes a finger count per device and draws the stack along one diffusion, joining a node
+       met twice by contacts the cell wires. feedback_pair takes N2's and P2's counts apart. st_nand2_1 and
+       st_nor2_1 draw P2 as two fingers under one N2 finger.
+     - tests/test_layout.py (fingers per device, the pair's counts apart, the kit's KLayout deck on finger
+       stacks); ``signoff run`` drc and lvs on both two-input cells.
    * - D5
      - medium
      - From the same review. The CDL writes one device of the total width, while the layout draws fingers.
        LVS merges them and passes, but the schematic simulates differently (N0 = N1 = 0.84 um at L = 0.18 um
        centres at 246.5 mV as one device and 249.8 mV as two fingers), so a sweep on the schematic would
        size a cell that is not drawn.
-     - cells/sizes.toml holds finger counts and the CDL writes one device a finger. Every device is one
-       finger today, so the two agree.
-     - Not built: todo:study:sizing.
+     - cells/sizes.toml holds the width of one finger and the count, and the CDL writes one device a finger
+       (MP2_F1 and MP2_F2 in st_nand2_1 and st_nor2_1), so the sizing simulates what is drawn.
+     - tests/test_views.py (a device a finger); ``signoff run`` lvs and rebuilt.
    * - D6
      - low
      - From the same review. signoff's KLayout deck has no lvtn.9 (lvtn to hvtp, 0.38 um) and Magic holds
@@ -241,7 +246,9 @@ row in signoff/pending.
        drc,lvs,abutment`` and the flipped-row check. A wider P2 needs the split moved or a finger, which is
        the sizing's choice. The channel-length study centred st_inv_1 at L = 0.18 um with P2 at 0.62 um, so
        the same centring cannot yet be drawn in the two-input cells.
-     - tests/test_layout.py (0.62 um drawn, 0.63 um refused). Open: todo:study:sizing.
+     - tests/test_layout.py (0.62 um drawn, 0.63 um refused), tests/test_sizing.py (P2 at 0.47 um drawn and
+       0.48 um refused). The sizing's search asks the generator before it simulates a size, so it never
+       proposes one the floorplan refuses (D11 for the finger it chose).
    * - D8
      - medium
      - Found by ``signoff run --only abutment``. The mcon that ties the upper li1 rail to met1 sat over P2's
@@ -260,3 +267,53 @@ row in signoff/pending.
        coarse to fine, and the sizing is to do the same.
      - tests/test_channel_length.py runs that pair of decks and holds the rise above 10 mV, and drives the
        search on a rough model that needs widths moved both ways.
+   * - D10
+     - high
+     - From the review of the sizing plan. A stack with two widths, such as N0_A at 0.47 um beside N0_B at
+       0.51 um, was drawn without complaint but failed Magic's poly.4: at the shared contact the wider
+       diffusion ends 0.015 um from the narrower device's gate. The sizing's first full run chose N1_A at
+       0.50 um beside N1_B at 0.51 um, and the channel-length study of commit 5691fd9 gave st_inv_1 unequal
+       N0 and N1 at 0.20, 0.25 and 0.35 um, sizes that could not be drawn.
+     - stacked_fet refuses a width step, which needs 0.325 um between the gates (poly.7 and poly.4) where the
+       stack keeps 0.28 um. Each floorplan names the devices that share a diffusion (``ties`` in its
+       layout.py), and the sizing and the channel-length study move each group as one width. The study ran
+       again on commit 7086e1b. Its 0.18 um row did not change, and L stays at 0.18 um.
+     - tests/test_layout.py (a step of 0.01 um refused in both orders), tests/test_sizing.py (a step in a row
+       refused by the floorplan), doc/sizing.md, doc/channel_length.md.
+   * - D11
+     - medium
+     - From the same review. The plan drew P2's second finger on the pair's own diffusion, which adds a column
+       and made st_nand2_1 eight sites (20.02 um2). One P2 finger fits up to 0.47 um, which leaves st_nand2_1
+       11.4 mV off centre.
+     - P2's second finger ends on the upper p-channel row's first column (mp), and N2's diffusion runs on to
+       the upper n-channel row's first column (mn), so both cells stay seven sites wide. P2 must then be as
+       wide as P1_B, which the floorplan holds and the sizing ties. In the reviewer's runs the second finger
+       slows a three-stage ring of st_nand2_1 from 522 kHz to 461 kHz at tt. Speed has no target.
+     - ``signoff run`` drc, lvs and abutment and the flipped-row check on both two-input cells at the sizing's
+       sizes; tests/test_sizing.py (the floorplan draws P2 as 2 x 0.42 um in seven sites and refuses 2 x 0.47 um
+       beside a 0.42 um row).
+   * - D12
+     - low
+     - From the same review. With N2's gate cut to VGND, P2 alone keeps more hysteresis as it widens: 53.7 mV
+       at tt with one P2 finger of 0.47 um, 61.8 mV with two of 0.42 um and 64.4 mV with two of 0.47 um. The
+       80 mV row still catches the fault, but the 60 mV mismatch row alone would not.
+     - None in the sizing. The fault's entry comes with the hysteresis row, and its ``fails`` names the 80 mV
+       row.
+     - Not built: todo:fault:st_nand2_1_n2_gate_cut.
+   * - D13
+     - low
+     - From the same review. No cell draws a row with more than one finger a device, so LVS never sees the
+       stack's fingers per device, and a count such as [1, 2, 1] has no single diffusion.
+     - stacked_fet refuses a count with no single diffusion. The kit's KLayout deck runs on stacks of
+       [2, 1], [1, 2], [2, 2], [3, 3] and [2, 1, 1] fingers and on the feedback pair with two P2 fingers. LVS of
+       a fingered row comes with its first user, st_inv_2.
+     - tests/test_layout.py (no marker; [1, 2, 1] refused). Not built: todo:cell:st_inv_2.
+   * - D14
+     - low
+     - From the same review. With one P2 finger st_nor2_1 centres 8.4 mV above VDD/2, 1.6 mV inside the
+       target. A search that took the first passing option of a site count would keep it.
+     - Among the options of the fewest sites that meet every target the sizing takes the best ranked, so
+       st_nor2_1 took two P2 fingers (+3.7 mV) in the same seven sites. The table lists every option tried,
+       with its misses in mV.
+     - doc/sizing.md; tests/test_sizing.py (of two options that meet every target the nearer centre is taken, in
+       both orders).

@@ -396,6 +396,12 @@ class Result:
     met: bool
 
 
+def pick(options):
+    """The best ranked of the options that meet every target, or None."""
+    passing = [option for option in options if option.ss and not option.misses()]
+    return min(passing, key=lambda option: rank(option.search.best)) if passing else None
+
+
 def size_cell(simulator, root, name, samples):
     cell = load_cell(name, root)
     floorplan = Floorplan(root, cell)
@@ -416,9 +422,8 @@ def size_cell(simulator, root, name, samples):
         found = simulator.map(lambda fingers: size_option(simulator, cell, floorplan, fingers, sites, samples),
                               groups[sites])
         options += found
-        passing = [option for option in found if option.ss and not option.misses()]
-        if passing:
-            chosen = min(passing, key=lambda option: rank(option.search.best))
+        chosen = pick(found)
+        if chosen:
             return Result(name, chosen, options, drawable, refused, True)
     chosen = min(options, key=lambda option: (bool(option.misses()), rank(option.search.best), option.sites))
     return Result(name, chosen, options, drawable, refused, False)
@@ -520,7 +525,8 @@ def report(results, samples, command, root, seconds, jobs):
         "Centred sizes rank first, then those keeping 80 mV at tt, then those keeping 100 mV, then the nearer "
         "centre, then the wider hysteresis.",
         f"- A size that is centred and keeps 80 mV at tt is run at ss, 25 C, 0.5 V and in {samples} mismatch "
-        f"sessions at tt with seeds 1 to {samples}, each input of the cell drawing its own mismatch. The first "
+        f"sessions at tt with seeds 1 to {samples}. Each input's instance draws its own mismatch, so a sample's "
+        "inputs are two draws of the cell, and the least hysteresis over inputs and samples is judged. The first "
         "site count with a size meeting every target gives the chosen size, the best ranked at that count.",
         "",
         "## Results",

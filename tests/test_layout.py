@@ -1,3 +1,4 @@
+import os
 import runpy
 import shutil
 import subprocess
@@ -8,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from stcells import tech
+from stcells.checks import flipped_rows
 from stcells.circuits import cell_names
 from stcells.pcells import DrawError, draw_stacked_fet, place
 from stcells.template import Frame, two_input_gate
@@ -190,20 +192,26 @@ def test_lvtn_near_a_side_is_refused(tmp_path):
 
 # TWO-INPUT GATES
 
-def sized_copy(tmp_path, cell, devices, width, fingers=1):
+def sized_copy(tmp_path, cell, changes):
+    """A copy of cells/ with {device: (width, fingers)} changed in one cell's sizes."""
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     sizes = tmp_path / "cells" / "sizes.toml"
     head, table = sizes.read_text().split(f"[{cell}]")
     table, rest = table.split("\n[", 1) if "\n[" in table else (table, None)
-    lines = [f"{line.split()[0]} = {{ width = {width}, fingers = {fingers} }}" if line.split(" ")[0] in devices else line
-             for line in table.splitlines()]
+    lines = []
+    for line in table.splitlines():
+        device = line.split(" ")[0]
+        if device in changes:
+            line = f"{device} = {{ width = {changes[device][0]}, fingers = {changes[device][1]} }}"
+        lines.append(line)
     sizes.write_text(head + f"[{cell}]" + "\n".join(lines) + "\n" + (f"\n[{rest}" if rest else ""))
     return tmp_path
 
 
 @pytest.mark.parametrize("width, fits", [(0.62, True), (0.63, False)])
 def test_upper_p_row_leaves_room_for_the_feedback_contacts(tmp_path, width, fits):
-    root = sized_copy(tmp_path, "st_nand2_1", ("P1_A", "P1_B"), width)
+    # With one P2 finger the upper p-channel row is free of P2's width
+    root = sized_copy(tmp_path, "st_nand2_1", {"P1_A": (width, 1), "P1_B": (width, 1), "P2": (0.42, 1)})
     if fits:
         assert build("st_nand2_1", root).sites == 7
     else:
@@ -232,3 +240,26 @@ def test_rail_contacts_sit_on_the_kit_columns():
             for polygon in mcon.interacting(line).each():
                 centre = polygon.bbox().center().x * tech.DBU
                 assert round((centre - 0.23) / 0.46, 6) == round((centre - 0.23) / 0.46), (name, y, centre)
+
+
+# FINGERS AGAINST THE KIT'S DECK
+
+def test_finger_stacks_pass_the_kit_deck(tmp_path):
+    # No cell draws a row with fingers yet, so the stacks are checked on their own, each alone in the deck's top cell
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top_cell = layout.create_cell(flipped_rows.TOP)
+    cases = ([2, 1], [1, 2], [2, 2], [3, 3], [2, 1, 1])
+    for index, fingers in enumerate(cases):
+        place(layout, top_cell, "stacked_fet", dict(device="nfet", length=0.18, widths=[0.51] * len(fingers),
+                                                   contacts=[False] * (len(fingers) - 1), fingers=fingers, align="bottom"),
+              x=6.0 * index)
+    x = 6.0 * len(cases)
+    place(layout, top_cell, "feedback_pair", dict(length=0.18, wn=0.42, wp=0.47, n_bottom=1.83, n_fingers=1, p_fingers=2,
+                                                  split=True), x=x)
+    top_cell.shapes(layout.layer(*tech.LAYERS["nwell"])).insert(db.DBox(x - 0.6, -0.35, x + 1.6, 0.82))  # P2's well
+    placement, report = tmp_path / "placement.gds", tmp_path / "report.lyrdb"
+    layout.write(str(placement))
+    deck = Path(os.environ["PDK_ROOT"]) / flipped_rows.DECK
+    flipped_rows.run_deck(placement, report, deck, 600, tmp_path / "klayout.log")
+    assert flipped_rows.read_report(report) == []

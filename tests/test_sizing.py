@@ -95,6 +95,14 @@ def test_no_samples_fail():
         sizing.least_sample({})
 
 
+def test_pick_takes_the_best_option_that_meets_every_target():
+    near, far, short = option(error=3.7), option(error=8.4), option(error=1.0, ss=79.9)
+    assert sizing.pick([near, far]) is near
+    assert sizing.pick([far, near]) is near
+    assert sizing.pick([short, far]) is far  # the nearest misses the ss row
+    assert sizing.pick([short]) is None
+
+
 @pytest.mark.parametrize("better, worse", [
     (candidate((3, 120), (5, 120)), candidate((3, 120), (6, 120))),  # the nearer worse input
     (candidate((9, 101), (0, 120)), candidate((1, 99), (0, 120))),  # only one keeps the 100 mV aimed at

@@ -29,7 +29,7 @@ The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice and `sign
 | `checks` | our stand-ins for what signoff does not judge here (below) |
 | `extract` | build/extracted/CELL.spice from `signoff extract` |
 | `signoff` | build/signoff/stcells/report.json |
-| `studies` | doc/channel_length.md, not part of `make` (set `JOBS=N` for N ngspice sessions at once) |
+| `studies` | doc/channel_length.md, then cells/sizes.toml and doc/sizing.md, not part of `make` (set `JOBS=N` for N ngspice sessions at once) |
 
 ## Where the library stands
 
@@ -40,9 +40,21 @@ The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice and `sign
 | st_nor2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | no bench, Liberty or block yet |
 | st_tapvpwrvgnd_1 | 0 | drc, abutment, lvs, pex and lef pass (original does not apply) | |
 
-Every other cell of the specification, the test block, the faults, the sizing and the remaining studies and characterisation are still to come, each with its row in signoff/pending. Sizes are provisional: every device is 0.42 um wide at L = 0.18 um until the sizing replaces them.
+Every other cell of the specification, the test block, the faults, the benches and the remaining studies and characterisation are still to come, each with its row in signoff/pending.
 
-st_nand2_1 and st_nor2_1 share one floorplan (`two_input_gate` in stcells/template.py), and each cell's layout.py writes by hand which net sits at each contact column. Gates B and A run straight through all four rows. The feedback pair has its own diffusion on the left and a split gate, so N2's part of the poly has a contact of its own, which the planned N2 fault can move to VGND. The cells are seven sites wide: two columns of the feedback pair, the gap to the rows' diffusion, the rows' three columns and one more on the right, where mn crosses the middle rail on li1. The floorplan holds P2 to 0.47 um and an upper p-channel device to 0.62 um (doc/design_review.rst, D7).
+st_nand2_1 and st_nor2_1 share one floorplan (`two_input_gate` in stcells/template.py), and each cell's layout.py writes by hand which net sits at each contact column. Gates B and A run straight through all four rows. The feedback pair sits on the left with a split gate, so N2's part of the poly has a contact of its own, which the planned N2 fault can move to VGND. P2 is drawn as two fingers: the second ends on the upper p-channel row's first column (mp), and N2's diffusion runs on to the upper n-channel row's first column (mn), so the second finger costs no site (doc/design_review.rst, D11). The cells are seven sites wide: the pair's columns, the rows' three columns and one more on the right, where mn crosses the middle rail on li1. The floorplan holds a P2 finger to 0.47 um, and with two fingers P2 as wide as P1_B, an upper p-channel device to 0.62 um and an n-channel finger to 0.51 um (D7).
+
+## Sizing
+
+The sizes in cells/sizes.toml come from `python -m stcells.sizing` (`make studies`), recorded in doc/sizing.md (run on commit 6393cf6, 69 s with six ngspice workers). It searches widths on the 0.01 um grid and finger counts on the schematic at L = 0.18 um, asks each cell's layout generator whether a size can be drawn and in how many sites before simulating it, and takes the fewest sites that meet every target. Devices on one diffusion share one width, because a width step within a stack fails poly.7 and poly.4 (D10). Every target is met:
+
+| cell | widths of one finger (um) | centre tt (mV) | hysteresis tt / ss (mV) | least of 30 samples (mV) | width | kit cell |
+|---|---|---|---|---|---|---|
+| st_inv_1 | N0, N1 0.51; N2 0.42; P0, P1 0.42; P2 0.59 | 257.6 | 117.2 / 113.3 | 90.0 | 5 sites, 12.51 um2 | inv_1, 3.75 um2 |
+| st_nand2_1 | N0, N1 0.51; N2 0.42; P0 0.42; P1 and P2 (two fingers) 0.43 | 256.7 | 122.8 / 110.1 | 105.4 | 7 sites, 17.52 um2 | nand2_1, 3.75 um2 |
+| st_nor2_1 | N0, N1 0.51; N2 0.42; P0 0.42; P1 and P2 (two fingers) 0.42 | 253.7 | 123.7 / 106.1 | 104.3 | 7 sites, 17.52 um2 | nor2_1, 3.75 um2 |
+
+The centre and hysteresis are those of the worse input on the schematic (tt or ss, 25 C, 0.5 V), the other input held where the switching one alone controls the output (B high in st_nand2_1, low in st_nor2_1). With one P2 finger st_nand2_1 misses the centre by 1.4 mV, which is why P2 has two. st_nor2_1 would centre 8.4 mV high with one finger, and the sizing takes the nearer centre among options of equal sites (D14). Kit areas are those of sky130_fd_sc_hd__inv_1, __nand2_1 and __nor2_1. The extracted cells are not yet held to the 20 mV centre of the specification, which comes with their benches.
 
 Two things are ours to check, because signoff does not judge them for this library. Both are listed in signoff/pending with a reason starting 'tool:'.
 
@@ -51,17 +63,17 @@ Two things are ours to check, because signoff does not judge them for this libra
 
 ## Channel length
 
-Every device of every cell has L = 0.18 um. The channel-length study (doc/channel_length.md, made by `make studies` on commit 5691fd9) re-sized st_inv_1's schematic at each candidate L to centre at 250 mV (tt, 25 C, 0.5 V) with drawable single-finger widths, and measured it:
+Every device of every cell has L = 0.18 um. The channel-length study (doc/channel_length.md, made by `make studies` on commit 7086e1b) re-sized st_inv_1's schematic at each candidate L to centre at 250 mV (tt, 25 C, 0.5 V) with drawable single-finger widths, N0 and N1 sharing one as do P0 and P1, and measured it:
 
 | L (um) | centre error (mV) | hysteresis tt / ss (mV) | sigma VT+ / VT- (mV) | least hysteresis of 30 samples (mV) | width (sites) | FO1 rise / fall (ns) |
 |---|---|---|---|---|---|---|
 | 0.15 | +23.1, not centred | 116.2 / 118.1 | 14.49 / 15.10 | 88.6 | 5 | 160 / 134 |
 | 0.18 | +7.8 | 117.6 / 112.9 | 13.59 / 14.46 | 90.3 | 5 | 334 / 258 |
-| 0.20 | +0.0 | 117.2 / 111.9 | 13.44 / 14.33 | 91.3 | 6 | 469 / 338 |
-| 0.25 | -8.5 | 99.7 / 90.6 | 12.12 / 12.24 | 78.7 | 6 | 962 / 680 |
-| 0.35 | -49.8, not centred | 93.0 / 78.0 | 9.30 / 9.90 | 81.6 | 6 | 3575 / 1974 |
+| 0.20 | -0.0 | 115.6 / 110.4 | 12.80 / 14.28 | 89.7 | 6 | 460 / 344 |
+| 0.25 | -8.5 | 99.9 / 90.9 | 12.32 / 12.27 | 78.4 | 6 | 934 / 660 |
+| 0.35 | -49.8, not centred | 93.0 / 77.8 | 9.36 / 9.98 | 81.4 | 6 | 3566 / 1964 |
 
-At 0.15 um no drawable sizes come within 10 mV of the centre, and at 0.35 um the hysteresis at ss falls under the 80 mV of the specification, so both are out. The spread of the trip points hardly changes from 0.15 to 0.20 um (sigma 13.4 to 15.1 mV), so a longer channel buys no margin against mismatch there. At 0.25 um the spread falls by about 2 mV, but the hysteresis falls by 18 mV, so the worst of 30 samples keeps 18.7 mV above the 60 mV row instead of 30.3 mV, and the delay nearly triples. Between 0.18 and 0.20 um the spread differs by 0.15 mV and the worst sample by 1 mV, while 0.20 um costs a sixth site and 30 to 40% more delay. So we take 0.18 um, where the centre is 7.8 mV off (inside the 10 mV target) and the worst sample keeps 90.3 mV. The study's sizes at 0.18 um (N0 and N1 at 0.51 um, P2 at 0.62 um) are where the sizing starts, though that P2 is wider than the two-input floorplan can draw yet (D7). Its search assumes no direction of a width's effect, because at 0.25 um a wider P2 raises VT- (doc/design_review.rst, D9).
+At 0.15 um no drawable sizes come within 10 mV of the centre, and at 0.35 um the hysteresis at ss falls under the 80 mV of the specification, so both are out. The spread of the trip points hardly changes from 0.15 to 0.20 um (sigma 12.8 to 15.1 mV), so a longer channel buys little margin against mismatch there. At 0.25 um the spread falls by 1.3 to 2.2 mV, but the hysteresis falls by 18 mV, so the worst of 30 samples keeps 18.4 mV above the 60 mV row instead of 30.3 mV, and the delay nearly triples. Between 0.18 and 0.20 um sigma falls by 0.8 mV (VT+) and 0.2 mV (VT-) and the worst sample differs by 0.6 mV, while 0.20 um costs a sixth site and 33 to 38% more delay. So we take 0.18 um, where the centre is 7.8 mV off (inside the 10 mV target) and the worst sample keeps 90.3 mV. The first run of the study, on commit 5691fd9, let N0 and N1 differ, which cannot be drawn (D10). Its 0.18 um row is the same in both runs. The search assumes no direction of a width's effect, because at 0.25 um a wider P2 raises VT- (D9).
 
 ## Figures
 
@@ -88,9 +100,10 @@ st_inv_1 is double height and five sites wide. Its li1 crossings of the middle r
 | block | 6 min | not built |
 | signoff run | 27 min | 14 s |
 
-The measured column is from .ci/run on a clean clone of commit 0fe4842 under `taskset -c 0,1`, with an empty HOME. The tests include one reduced point of the channel-length study (L = 0.18 um, three samples). The whole study is not part of CI: it took 41 s with four ngspice workers on an eight-core machine.
+The measured column is from .ci/run on a clean clone of commit 0fe4842 under `taskset -c 0,1`, with an empty HOME. The tests include one reduced point of the channel-length study (L = 0.18 um, three samples) and a reduced sizing run of st_inv_1 (two samples), each held to the committed result. Neither whole study is part of CI: on an eight-core machine the channel-length study took 22 s and the sizing 69 s with six ngspice workers.
 
 ## Documents
 
 - doc/design_review.rst: the review table, with the test or run that covers each case.
 - doc/channel_length.md: the channel-length study's table, written by `make studies`.
+- doc/sizing.md: the sizing's record of every option it simulated, written by `make studies` with cells/sizes.toml.
