@@ -1,5 +1,4 @@
 import argparse
-import datetime
 import shlex
 import shutil
 import statistics
@@ -22,7 +21,7 @@ HYSTERESIS_MIN = sizing.HYSTERESIS_MIN
 SAMPLE_HYSTERESIS_MIN = sizing.SAMPLE_HYSTERESIS_MIN
 SAMPLES = 30
 GRID, STEPS, EVALUATIONS = sizing.GRID, sizing.STEPS, sizing.EVALUATIONS
-Candidate, Search, neighbours, provenance = sizing.Candidate, sizing.Search, sizing.neighbours, sizing.provenance
+Candidate, neighbours = sizing.Candidate, sizing.neighbours
 
 FIRST_HALF = 2e-3  # s between the chain's two input edges before the delays are known
 SETTLE = 20  # the chain waits this many of its slower delays before the next edge
@@ -140,7 +139,7 @@ def sites(root, length, widths, work):
 @dataclass(frozen=True)
 class Point:
     length: float
-    search: Search
+    search: sizing.Search
     ss: tuple  # (VT+, VT-)
     samples: dict  # seed: (VT+, VT-)
     sites: int
@@ -276,17 +275,7 @@ def report(points, samples, command, root, seconds, jobs):
         *map(row, points),
         "",
         *(f"- {line}" for line in shortfalls(points, samples)),
-        "",
-        "## Run",
-        "",
-        "| item | value |",
-        "|---|---|",
-        f"| command | `{command}` |",
-        f"| commit | {provenance(root)} |",
-        f"| ngspice | {spice.ngspice_version()} |",
-        f"| date | {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC |",
-        f"| wall time | {seconds:.0f} s with {jobs} ngspice workers |",
-        "",
+        *sizing.run_section(command, root, seconds, jobs),
     ]
     return "\n".join(lines)
 

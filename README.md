@@ -79,8 +79,8 @@ At 0.15 um no drawable sizes come within 10 mV of the centre, and at 0.35 um the
 
 | figure | st_inv_1 | st_nand2_1 | st_nor2_1 | kit | run |
 |---|---|---|---|---|---|
-| area | 12.51 um2 (5 sites) | 17.52 um2 (7 sites) | 17.52 um2 (7 sites) | 3.75 um2 each (sky130_fd_sc_hd__inv_1, __nand2_1, __nor2_1) | `signoff run` in .ci/run on commit 0fe4842 (lvs figure) |
-| extracted wiring capacitance | 4.68 fF | 6.39 fF | 6.48 fF | | the same run (pex figure) |
+| area | 12.51 um2 (5 sites) | 17.52 um2 (7 sites) | 17.52 um2 (7 sites) | 3.75 um2 each (sky130_fd_sc_hd__inv_1, __nand2_1, __nor2_1) | `signoff run` in .ci/run on commit f339b73 (lvs figure) |
+| extracted wiring capacitance | 4.63 fF | 6.37 fF | 6.47 fF | | the same run (pex figure) |
 
 st_tapvpwrvgnd_1 is 2.50 um2 (1 site, double height) against 1.25 um2 for the single-height sky130_fd_sc_hd__tapvpwrvgnd_1, from the same run.
 
@@ -92,15 +92,15 @@ st_inv_1 is double height and five sites wide. Its li1 crossings of the middle r
 
 | step | budget on 2 cores | measured |
 |---|---|---|
-| set-up and pytest | 4 min | 57 s |
-| cells, schematics, LEF | 3 min (with own checks and extraction) | 3 s |
-| own checks | | 6 s |
+| set-up and pytest | 4 min | 69 s |
+| cells, schematics, LEF | 3 min (with own checks and extraction) | 4 s |
+| own checks | | 7 s |
 | extraction | | 3 s |
 | characterisation | 10 min | not built |
 | block | 6 min | not built |
-| signoff run | 27 min | 14 s |
+| signoff run | 27 min | 15 s |
 
-The measured column is from .ci/run on a clean clone of commit 0fe4842 under `taskset -c 0,1`, with an empty HOME. The tests include one reduced point of the channel-length study (L = 0.18 um, three samples) and a reduced sizing run of st_inv_1 (two samples), each held to the committed result. Neither whole study is part of CI: on an eight-core machine the channel-length study took 22 s and the sizing 63 s with six ngspice workers.
+The measured column is from .ci/run on a clean clone of commit f339b73 under `taskset -c 0,1`, with an empty HOME. The tests include one reduced point of the channel-length study (L = 0.18 um, three samples) and a reduced sizing run of st_inv_1 (two samples), each held to the committed result. Neither whole study is part of CI: on an eight-core machine the channel-length study took 22 s and the sizing 63 s with six ngspice workers.
 
 ## Documents
 
