@@ -113,8 +113,9 @@ def neighbours(point, step, limits):
 def search(measure, widths, target, drawable=None, steps=STEPS, budget=EVALUATIONS, aim=HYSTERESIS_AIM):
     """Coordinate search for widths that centre every input's trip points on target.
 
-    measure takes a list of {device: um} and returns, for each, {input: (VT+, VT-)} in volts. widths is
-    {device: (narrowest, widest)} in grid steps, and the search starts from the narrowest of all. It assumes no
+    measure takes a list of {name: um} and returns, for each, {input: (VT+, VT-)} in volts. widths is
+    {name: (narrowest, widest)} in grid steps, a name being a device or a group that shares one width, and the
+    search starts from the narrowest of all. It assumes no
     direction: every width is tried both ways in whole grid steps, coarse to fine. A size that drawable refuses
     is never simulated, and one off the grid or the limits stops the search.
     """
@@ -524,7 +525,8 @@ def report(results, samples, command, root, seconds, jobs):
         "other inputs held where that input alone switches the pull-down network "
         f"({levels_text(results, root)}). One session holds a batch of sizes, each input of each size on the same ramp.",
         f"- Finger counts go up to {MOST_FINGERS} a device, with at most {EXTRA_FINGERS} fingers a cell beyond one "
-        "a device. Each cell's own layout generator decides which counts it can draw and how many sites they take. "
+        "a device. Each cell's own layout generator decides, with every device at 0.42 um, which counts it can draw "
+        "and how many sites they take. "
         "Counts are taken in order of sites.",
         "- Devices drawn on one diffusion share one width, so the search moves them as one: the two devices of each "
         "row, and P2 with the upper p-channel row of a two-input cell once P2's second finger joins that row. "
