@@ -199,7 +199,7 @@ not kept either. A row whose part is not built yet names its row in signoff/pend
        and the channel-length table gives each L's cell width in sites, so the area is weighed in the choice of
        L. The sizing kept st_inv_1 at one finger a device and five sites (centre +7.6 mV), and gave
        st_nand2_1 and st_nor2_1 a second P2 finger at no extra site (D11).
-     - doc/sizing.md (``make studies`` on commit 5f8c8c5), tests/test_sizing.py, doc/channel_length.md.
+     - doc/sizing.md (``make studies`` on commit c2414ea), tests/test_sizing.py, doc/channel_length.md.
    * - D3
      - medium
      - From the same review. st_aoi21_1 at L = 0.18 um with its pull-down devices at 0.51 um centres A1 at

@@ -46,7 +46,7 @@ st_nand2_1 and st_nor2_1 share one floorplan (`two_input_gate` in stcells/templa
 
 ## Sizing
 
-The sizes in cells/sizes.toml come from `python -m stcells.sizing` (`make studies`), recorded in doc/sizing.md (run on commit 5f8c8c5, 63 s with six ngspice workers). It searches widths on the 0.01 um grid and finger counts on the schematic at L = 0.18 um, asks each cell's layout generator whether a size can be drawn and in how many sites before simulating it, and takes the fewest sites that meet every target. Devices on one diffusion share one width, because a width step within a stack fails poly.7 and poly.4 (D10). Every target is met:
+The sizes in cells/sizes.toml come from `python -m stcells.sizing` (`make studies`), recorded in doc/sizing.md (run on commit c2414ea, 66 s with six ngspice workers). It searches widths on the 0.01 um grid and finger counts on the schematic at L = 0.18 um, asks each cell's layout generator whether a size can be drawn and in how many sites before simulating it, and takes the fewest sites that meet every target. Devices on one diffusion share one width, because a width step within a stack fails poly.7 and poly.4 (D10). Every target is met:
 
 | cell | widths of one finger (um) | centre tt (mV) | hysteresis tt / ss (mV) | least of 30 samples (mV) | width | kit cell |
 |---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ st_inv_1 is double height and five sites wide. Its li1 crossings of the middle r
 | block | 6 min | not built |
 | signoff run | 27 min | 15 s |
 
-The measured column is from .ci/run on a clean clone of commit f339b73 under `taskset -c 0,1`, with an empty HOME. The tests include one reduced point of the channel-length study (L = 0.18 um, three samples) and a reduced sizing run of st_inv_1 (two samples), each held to the committed result. Neither whole study is part of CI: on an eight-core machine the channel-length study took 22 s and the sizing 63 s with six ngspice workers.
+The measured column is from .ci/run on a clean clone of commit f339b73 under `taskset -c 0,1`, with an empty HOME. The tests include one reduced point of the channel-length study (L = 0.18 um, three samples) and a reduced sizing run of st_inv_1 (two samples), each held to the committed result. Neither whole study is part of CI: on an eight-core machine the channel-length study took 22 s and the sizing 66 s with six ngspice workers.
 
 ## Documents
 

@@ -8,7 +8,7 @@ The central cells are sized on their schematic netlists at L = 0.18 um so that e
 
 - Every figure is an ngspice run of the schematic that stcells.schematic writes, one device a finger, with the kit's combined models included file by file and signoff's start-up settings.
 - Trip points come from a transient ramp of one input from 0 to VDD in 5 s and back, the other inputs held where that input alone switches the pull-down network (st_nand2_1 A with B high; st_nand2_1 B with A high; st_nor2_1 A with B low; st_nor2_1 B with A low). One session holds a batch of sizes, each input of each size on the same ramp.
-- Finger counts go up to 2 a device, with at most 2 fingers a cell beyond one a device. Each cell's own layout generator decides which counts it can draw and how many sites they take. Counts are taken in order of sites.
+- Finger counts go up to 2 a device, with at most 2 fingers a cell beyond one a device. Each cell's own layout generator decides, with every device at 0.42 um, which counts it can draw and how many sites they take. Counts are taken in order of sites.
 - Devices drawn on one diffusion share one width, so the search moves them as one: the two devices of each row, and P2 with the upper p-channel row of a two-input cell once P2's second finger joins that row. The floorplan names these groups, and a width step within one cannot be drawn.
 - For each drawable count a coordinate search moves one width of one finger at a time, on the 0.01 um grid from 0.42 um to the template's finger limit, by 0.16, 0.08, 0.04, 0.02, 0.01 um in turn, both ways, while the ranking improves. Before a size is simulated the generator must draw it in the same sites. The worse input judges a size. Centred sizes rank first, then those keeping 80 mV at tt, then those keeping 100 mV, then the nearer centre, then the wider hysteresis.
 - A size that is centred and keeps 80 mV at tt is run at ss, 25 C, 0.5 V and in 30 mismatch sessions at tt with seeds 1 to 30. Each input's instance draws its own mismatch, so a sample's inputs are two draws of the cell, and the least hysteresis over inputs and samples is judged. The first site count with a size meeting every target gives the chosen size, the best ranked at that count.
@@ -32,7 +32,7 @@ The central cells are sized on their schematic netlists at L = 0.18 um so that e
 | item | value |
 |---|---|
 | command | `python -m stcells.sizing --jobs 6` |
-| commit | 5f8c8c525d840c96ac76cae796fde0ff60ef4129, clean tree |
+| commit | c2414eab15e4708a1ee25d27617528e0b53f3153, clean tree |
 | ngspice | ngspice-45 |
-| date | 2026-12-20 23:40 UTC |
-| wall time | 63 s with 6 ngspice workers |
+| date | 2026-12-20 23:44 UTC |
+| wall time | 66 s with 6 ngspice workers |
