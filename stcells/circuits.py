@@ -250,15 +250,6 @@ def sizes_of(cell, sizes):
     return found
 
 
-def widths(cell, sizes):
-    """Width in um of one finger of every device of the cell."""
-    return {name: size.width for name, size in sizes_of(cell, sizes).items()}
-
-
-def fingers(cell, sizes):
-    return {name: size.fingers for name, size in sizes_of(cell, sizes).items()}
-
-
 def sizes_table(entries):
     """sizes.toml's table of one cell from {device: (width, fingers)}."""
     return {name: {"width": width, "fingers": count} for name, (width, count) in entries.items()}

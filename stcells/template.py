@@ -215,8 +215,9 @@ def two_input_gate(name, root, inputs, nets, sizes=None):
     size = {device: entry.width for device, entry in found.items()}
     p2_fingers = found["P2"].fingers
     for device, entry in found.items():
-        if entry.fingers > (2 if device == "P2" else 1):
-            raise DrawError(f"{name}: the floorplan draws {device} with {'at most two fingers' if device == 'P2' else 'one finger'}, "
+        most = 2 if device == "P2" else 1
+        if entry.fingers > most:
+            raise DrawError(f"{name}: the floorplan draws {device} with {'at most two fingers' if most > 1 else 'one finger'}, "
                             f"not {entry.fingers}")
     check_nets(name, nets)
     if p2_fingers > 1 and nets["top_p"][0] != "mp":
@@ -321,7 +322,7 @@ def two_input_gate(name, root, inputs, nets, sizes=None):
 
     # mp: down from the upper p-channel row and up from the lower one to a jog under the middle rail
     mid = tech.CELL_HEIGHT / 2
-    drops = [(round(f0 + x, 3), p2_pad[0]) for x in pair.nodes[::2]]
+    drops = [(f0, p2_pad[0])]  # a second P2 finger ends on the upper row's mp column, which drops below
     drops += [(x, low) for x, net, (low, high) in zip(cols, nets["top_p"], pads["top_p"]) if net == "mp"]
     drops += [(x, high) for x, net, (low, high) in zip(cols, nets["bottom_p"], pads["bottom_p"]) if net == "mp"]
     for x, y in drops:

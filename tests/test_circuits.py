@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from stcells.circuits import CircuitError, devices, dual, fingers, load_cell, pins, widths
+from stcells.circuits import CircuitError, Size, devices, dual, load_cell, pins, sizes_of
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -111,11 +111,13 @@ def inverter_sizes(**changes):
 ])
 def test_bad_size(entry, message):
     with pytest.raises(CircuitError, match="^st_inv_1: " + message):
-        widths(load_cell("st_inv_1", ROOT), inverter_sizes(N2=entry))
+        sizes_of(load_cell("st_inv_1", ROOT), inverter_sizes(N2=entry))
 
 
 def test_fingers_are_read():
     cell = load_cell("st_inv_1", ROOT)
     sizes = inverter_sizes(P2={"width": 0.47, "fingers": 2})
-    assert widths(cell, sizes)["P2"] == 0.47
-    assert fingers(cell, sizes) == {"N0_A": 1, "N1_A": 1, "N2": 1, "P0_A": 1, "P1_A": 1, "P2": 2}
+    found = sizes_of(cell, sizes)
+    assert found["P2"] == Size(0.47, 2)
+    assert {name: size.fingers for name, size in found.items()} == {"N0_A": 1, "N1_A": 1, "N2": 1, "P0_A": 1, "P1_A": 1,
+                                                                   "P2": 2}
