@@ -44,18 +44,6 @@ Every other cell of the specification, the test block, the faults, the benches a
 
 st_nand2_1 and st_nor2_1 share one floorplan (`two_input_gate` in stcells/template.py), and each cell's layout.py writes by hand which net sits at each contact column. Gates B and A run straight through all four rows. The feedback pair sits on the left with a split gate, so N2's part of the poly has a contact of its own, which the planned N2 fault can move to VGND. P2 is drawn as two fingers: the second ends on the upper p-channel row's first column (mp), and N2's diffusion runs on to the upper n-channel row's first column (mn), so the second finger costs no site (doc/design_review.rst, D11). The cells are seven sites wide: the pair's columns, the rows' three columns and one more on the right, where mn crosses the middle rail on li1. The floorplan holds a P2 finger to 0.47 um, and with two fingers P2 as wide as P1_B, an upper p-channel device to 0.62 um and an n-channel finger to 0.51 um (D7).
 
-## Sizing
-
-The sizes in cells/sizes.toml come from `python -m stcells.sizing` (`make studies`), recorded in doc/sizing.md (run on commit c2414ea, 66 s with six ngspice workers). It searches widths on the 0.01 um grid and finger counts on the schematic at L = 0.18 um, asks each cell's layout generator whether a size can be drawn and in how many sites before simulating it, and takes the fewest sites that meet every target. Devices on one diffusion share one width, because a width step within a stack fails poly.7 and poly.4 (D10). Every target is met:
-
-| cell | widths of one finger (um) | centre tt (mV) | hysteresis tt / ss (mV) | least of 30 samples (mV) | width | kit cell |
-|---|---|---|---|---|---|---|
-| st_inv_1 | N0, N1 0.51; N2 0.42; P0, P1 0.42; P2 0.59 | 257.6 | 117.2 / 113.3 | 90.0 | 5 sites, 12.51 um2 | inv_1, 3.75 um2 |
-| st_nand2_1 | N0, N1 0.51; N2 0.42; P0 0.42; P1 and P2 (two fingers) 0.43 | 256.7 | 122.8 / 110.1 | 105.4 | 7 sites, 17.52 um2 | nand2_1, 3.75 um2 |
-| st_nor2_1 | N0, N1 0.51; N2 0.42; P0 0.42; P1 and P2 (two fingers) 0.42 | 253.7 | 123.7 / 106.1 | 104.3 | 7 sites, 17.52 um2 | nor2_1, 3.75 um2 |
-
-The centre and hysteresis are those of the worse input on the schematic (tt or ss, 25 C, 0.5 V), the other input held where the switching one alone controls the output (B high in st_nand2_1, low in st_nor2_1). With one P2 finger st_nand2_1 misses the centre by 1.4 mV, which is why P2 has two. st_nor2_1 would centre 8.4 mV high with one finger, and the sizing takes the nearer centre among options of equal sites (D14). Kit areas are those of sky130_fd_sc_hd__inv_1, __nand2_1 and __nor2_1. The extracted cells are not yet held to the 20 mV centre of the specification, which comes with their benches.
-
 Two things are ours to check, because signoff does not judge them for this library. Both are listed in signoff/pending with a reason starting 'tool:'.
 
 - signoff's abutment check lays every double-height row upright, so no top edge of ours meets another. `python -m stcells.checks.flipped_rows` runs the kit's KLayout deck on every ordered pair of our cells with the upper one flipped onto the shared VGND rail, stepped across the lower one a site at a time, and fails on any marker.
@@ -74,6 +62,18 @@ Every device of every cell has L = 0.18 um. The channel-length study (doc/channe
 | 0.35 | -49.8, not centred | 93.0 / 77.8 | 9.36 / 9.98 | 81.4 | 6 | 3566 / 1964 |
 
 At 0.15 um no drawable sizes come within 10 mV of the centre, and at 0.35 um the hysteresis at ss falls under the 80 mV of the specification, so both are out. The spread of the trip points hardly changes from 0.15 to 0.20 um (sigma 12.8 to 15.1 mV), so a longer channel buys little margin against mismatch there. At 0.25 um the spread falls by 1.3 to 2.2 mV, but the hysteresis falls by 18 mV, so the worst of 30 samples keeps 18.4 mV above the 60 mV row instead of 30.3 mV, and the delay nearly triples. Between 0.18 and 0.20 um sigma falls by 0.8 mV (VT+) and 0.2 mV (VT-) and the worst sample differs by 0.6 mV, while 0.20 um costs a sixth site and 33 to 38% more delay. So we take 0.18 um, where the centre is 7.8 mV off (inside the 10 mV target) and the worst sample keeps 90.3 mV. The first run of the study, on commit 5691fd9, let N0 and N1 differ, which cannot be drawn (D10). Its 0.18 um row is the same in both runs. The search assumes no direction of a width's effect, because at 0.25 um a wider P2 raises VT- (D9).
+
+## Sizing
+
+The sizes in cells/sizes.toml come from `python -m stcells.sizing` (`make studies`), recorded in doc/sizing.md (run on commit c2414ea, 66 s with six ngspice workers). It searches widths on the 0.01 um grid and finger counts on the schematic at L = 0.18 um, asks each cell's layout generator whether a size can be drawn and in how many sites before simulating it, and takes the fewest sites that meet every target. Devices on one diffusion share one width, because a width step within a stack fails poly.7 and poly.4 (D10). Every target is met:
+
+| cell | widths of one finger (um) | centre tt (mV) | hysteresis tt / ss (mV) | least of 30 samples (mV) | width | kit cell |
+|---|---|---|---|---|---|---|
+| st_inv_1 | N0, N1 0.51; N2 0.42; P0, P1 0.42; P2 0.59 | 257.6 | 117.2 / 113.3 | 90.0 | 5 sites, 12.51 um2 | inv_1, 3.75 um2 |
+| st_nand2_1 | N0, N1 0.51; N2 0.42; P0 0.42; P1 and P2 (two fingers) 0.43 | 256.7 | 122.8 / 110.1 | 105.4 | 7 sites, 17.52 um2 | nand2_1, 3.75 um2 |
+| st_nor2_1 | N0, N1 0.51; N2 0.42; P0 0.42; P1 and P2 (two fingers) 0.42 | 253.7 | 123.7 / 106.1 | 104.3 | 7 sites, 17.52 um2 | nor2_1, 3.75 um2 |
+
+The centre and hysteresis are those of the worse input on the schematic (tt or ss, 25 C, 0.5 V), the other input held where the switching one alone controls the output (B high in st_nand2_1, low in st_nor2_1). With one P2 finger st_nand2_1 misses the centre by 1.4 mV, which is why P2 has two. st_nor2_1 would centre 8.4 mV high with one finger, and the sizing takes the nearer centre among options of equal sites (D14). Kit areas are those of sky130_fd_sc_hd__inv_1, __nand2_1 and __nor2_1. The extracted cells are not yet held to the 20 mV centre of the specification, which comes with their benches.
 
 ## Figures
 
