@@ -259,9 +259,9 @@ class Floorplan:
             raise SizingError(f"{self.cell.name}: the floorplan's ties {groups} do not hold each device once")
         return groups
 
-    def sites(self, entries):
+    def sites(self, entries, length=LENGTH):
         """Width in sites of the cell drawn at {device: (um, fingers)}, or the reason it cannot be drawn."""
-        sizes = {"length": LENGTH, self.cell.name: sizes_table(entries)}
+        sizes = {"length": length, self.cell.name: sizes_table(entries)}
         with self.lock:
             try:
                 frame = self.build(sizes)

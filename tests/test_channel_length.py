@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from stcells import spice, tech
+from stcells import sizing, spice, tech
 from stcells.circuits import devices, load_cell
 from stcells.studies import channel_length as study
 
@@ -50,7 +50,7 @@ def drawable(widths):
 def candidate(error_mv, hysteresis_mv):
     centre = 0.25 + error_mv / 1e3
     half = hysteresis_mv / 2e3
-    return study.Candidate((), (("A", centre + half, centre - half),), 0.25)
+    return sizing.Candidate((), (("A", centre + half, centre - half),), 0.25)
 
 
 # CENTRING SEARCH
@@ -118,7 +118,7 @@ def test_neighbours_are_clamped_to_the_limits():
     limits = list(LIMITS.values())
     for point in (tuple(low for low, _ in limits), tuple(high for _, high in limits), (43, 50, 42, 99, 43, 58)):
         for step in study.STEPS:
-            for move in study.neighbours(point, step, limits):
+            for move in sizing.neighbours(point, step, limits):
                 assert all(low <= units <= high for units, (low, high) in zip(move, limits))
 
 
@@ -343,9 +343,11 @@ def test_fo1_delays_against_a_ring(simulator):
     assert (rise + fall) / 2 == pytest.approx(period / 6, rel=0.05)
 
 
-def test_width_in_sites_at_the_planning_point(tmp_path):
-    widths = tuple(dict.fromkeys(NAMES, 0.42).items())
-    assert study.sites(ROOT, 0.18, widths, tmp_path) == 5
+def test_width_in_sites_at_the_planning_point():
+    widths = dict.fromkeys(NAMES, 0.42)
+    assert study.sites(ROOT, 0.18, widths) == 5
+    with pytest.raises(study.StudyError, match="at L = 0.18 um: st_inv_1: .* a width step needs"):
+        study.sites(ROOT, 0.18, dict(widths, N1_A=0.51))
 
 
 # ONE REDUCED POINT OF THE STUDY

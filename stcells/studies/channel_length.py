@@ -2,13 +2,11 @@ import argparse
 import shlex
 import shutil
 import statistics
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
 
 from stcells import sizing, spice, tech
 from stcells.circuits import CircuitError, load_cell, sizes_table
@@ -21,7 +19,6 @@ HYSTERESIS_MIN = sizing.HYSTERESIS_MIN
 SAMPLE_HYSTERESIS_MIN = sizing.SAMPLE_HYSTERESIS_MIN
 SAMPLES = 30
 GRID, STEPS, EVALUATIONS = sizing.GRID, sizing.STEPS, sizing.EVALUATIONS
-Candidate, neighbours = sizing.Candidate, sizing.neighbours
 
 FIRST_HALF = 2e-3  # s between the chain's two input edges before the delays are known
 SETTLE = 20  # the chain waits this many of its slower delays before the next edge
@@ -109,31 +106,13 @@ def single_fingers(length, widths):
     return {"length": length, CELL: sizes_table({name: (width, 1) for name, width in dict(widths).items()})}
 
 
-def sizes_toml(length, widths):
-    lines = [f"length = {length!r}", "", f"[{CELL}]",
-             *(f"{name} = {{ width = {width!r}, fingers = 1 }}" for name, width in widths)]
-    return "\n".join(lines) + "\n"
-
-
-def sites(root, length, widths, work):
-    """Width in sites of st_inv_1 as its layout generator draws it with these sizes."""
-    work = Path(work)
-    copy = work / "cells"
-    shutil.copytree(Path(root) / "cells", copy)
-    (copy / "sizes.toml").write_text(sizes_toml(length, widths))
-    gds = work / f"{CELL}.gds"
-    done = subprocess.run([sys.executable, str(copy / CELL / "layout.py"), str(gds)], capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    if done.returncode != 0 or not gds.is_file():
-        reason = done.stderr.strip().splitlines()[-1:] or [f"exit code {done.returncode}"]
-        raise StudyError(f"{CELL} at L = {length} um: the layout generator failed: {reason[0]}")
-    layout = db.Layout()
-    layout.read(str(gds))
-    box = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*tech.LAYERS["boundary"]))).bbox()
-    count = box.width() * layout.dbu / tech.SITE_WIDTH
-    if box.empty() or abs(count - round(count)) > 1e-6:
-        raise StudyError(f"{gds}: the boundary is {box.width() * layout.dbu:g} um wide, not a whole number of sites")
-    return round(count)
+def sites(root, length, widths):
+    """Width in sites of st_inv_1 as its layout generator draws it with these single-finger sizes."""
+    found = sizing.Floorplan(root, load_cell(CELL, root)).sites({name: (width, 1) for name, width in dict(widths).items()},
+                                                                length)
+    if isinstance(found, str):
+        raise StudyError(f"at L = {length} um: {found}")
+    return found
 
 
 @dataclass(frozen=True)
@@ -147,7 +126,7 @@ class Point:
     fall: float
 
 
-def study(simulator, root, length, samples, work):
+def study(simulator, root, length, samples):
     cell = load_cell(CELL, root)
     label = f"L{length:g}"
 
@@ -167,7 +146,7 @@ def study(simulator, root, length, samples, work):
 
     tasks = (lambda: spice.trip_points(simulator, f"{label}_ss", SS, circuit),
              mismatch,
-             lambda: sites(root, length, widths, Path(work) / f"{label}_layout"),
+             lambda: sites(root, length, widths),
              lambda: fo1_delays(simulator, f"{label}_fo1", TT, spice.subcircuit(cell, sizes)))
     ss, spread, width, (rise, fall) = simulator.map(lambda task: task(), tasks)
     return Point(length, search, ss, spread, width, rise, fall)
@@ -305,7 +284,7 @@ def main(argv=None):
     start = time.monotonic()
     try:
         with spice.Simulator(work / "runs", args.jobs) as simulator:
-            points = simulator.map(lambda length: study(simulator, root, length, args.samples, work), args.lengths)
+            points = simulator.map(lambda length: study(simulator, root, length, args.samples), args.lengths)
             text = report(points, args.samples, shlex.join([*COMMAND.split(), *argv]), root.resolve(),
                           time.monotonic() - start, simulator.jobs)
     except (spice.SpiceError, StudyError, CircuitError) as error:
