@@ -6,10 +6,11 @@ CELLS := $(patsubst cells/%/cell.toml,%,$(wildcard cells/*/cell.toml))
 TOOLS := magic netgen klayout ngspice signoff
 CONFIG := signoff/stcells.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 
-.PHONY: all setup tools test cells schematics verilog lef views checks extract signoff studies clean
+.PHONY: all setup tools test cells schematics verilog lef views checks extract second-methods kit-figures signoff studies clean
 
-all: setup cells schematics verilog lef checks extract signoff
+all: setup cells schematics verilog lef checks extract second-methods kit-figures signoff
 
 # SET-UP
 setup: tools $(VENV)/installed
@@ -52,6 +53,16 @@ checks: cells
 
 extract: cells
 	signoff extract $(CONFIG)
+
+# BENCHES OUTSIDE SIGNOFF
+# The DC figures of st_inv_1 at tt, 0.5 V against a ramp ten times slower, a DC sweep and the hand value
+second-methods: extract
+	$(PY) -m stcells.dc_runs methods
+
+# The nearest kit cells measured by our decks, for the README's comparison
+kit-figures: extract
+	signoff extract $(CONFIG) $(KIT_CELLS)
+	$(PY) -m stcells.dc_runs kit
 
 # SIGN-OFF
 # Every configuration in signoff/ is run, so none can drop out of the sign-off unseen

@@ -1,0 +1,235 @@
+"""DC figures from a bench's ramp sweeps: trip points, hysteresis, centre, pattern shift and keep margins.
+
+signoff runs this as a bench's post script with whatever python3 is on PATH, so it imports only the standard library.
+"""
+
+import argparse
+import bisect
+import math
+import os
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ALL = "all"  # the sweep with every input switching together
+END = 0.01  # a sweep must start, peak and end within 1% of VDD of 0, VDD and 0
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Sweep:
+    up: list  # (input, output) pairs in V, input rising from 0 to VDD
+    down: list  # the same, input falling back to 0
+
+
+@dataclass(frozen=True)
+class Trips:
+    plus: float  # VT+, V: where the output falls through VDD/2 as the input rises
+    minus: float  # VT-, V: where it rises through VDD/2 as the input falls
+
+    @property
+    def hysteresis(self):
+        return self.plus - self.minus
+
+    @property
+    def centre(self):
+        return (self.plus + self.minus) / 2
+
+
+# READING
+
+def read_sweep(path, vdd, where):
+    """The up and down halves of one ramp sweep, from wrdata's columns time, input and output."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        raise BenchError(f"{where}: no sweep file {path}") from None
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or (number == 1 and not _numbers(fields)):
+            continue  # wrdata's header of vector names
+        values = _numbers(fields)
+        if values is None or len(values) != 3:
+            raise BenchError(f"{where}: line {number} of {path} is not three numbers (time, input, output): {line.strip()!r}")
+        rows.append(values)
+    if len(rows) < 3:
+        raise BenchError(f"{where}: {path} holds {len(rows)} points, not a sweep")
+
+    inputs = [row[1] for row in rows]
+    peak = max(range(len(rows)), key=inputs.__getitem__)
+    if abs(inputs[0]) > END * vdd or abs(inputs[peak] - vdd) > END * vdd or abs(inputs[-1]) > END * vdd:
+        raise BenchError(f"{where}: the input runs {inputs[0]:.4g} V, {inputs[peak]:.4g} V, {inputs[-1]:.4g} V, "
+                         f"not from 0 up to VDD = {vdd:g} V and back")
+    up = [(row[1], row[2]) for row in rows[:peak + 1]]
+    down = [(row[1], row[2]) for row in rows[peak:]]
+    return Sweep(up, down)
+
+
+def _numbers(fields):
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        return None
+    return values if all(math.isfinite(value) for value in values) else None
+
+
+# TRIP POINTS
+
+def crossing(points, level, falling, where):
+    """Input level, by linear interpolation, where the output first crosses level in the given sense."""
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if (y0 >= level > y1) if falling else (y0 <= level < y1):
+            return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
+    sense = "falls" if falling else "rises"
+    raise BenchError(f"{where}: the output never {sense} through {level:g} V")
+
+
+def trips(sweep, vdd, where):
+    return Trips(crossing(sweep.up, vdd / 2, True, f"{where}, rising input"),
+                 crossing(sweep.down, vdd / 2, False, f"{where}, falling input"))
+
+
+def least_hysteresis(found):
+    """(input, hysteresis in V) of the input with the least VT+ - VT-, each taken within its own input."""
+    return min(((name, trip.hysteresis) for name, trip in found.items()), key=lambda item: item[1])
+
+
+def worst_centre(found, vdd):
+    """(input, error in V) of the input whose centre lies farthest from VDD/2."""
+    return max(((name, abs(trip.centre - vdd / 2)) for name, trip in found.items()), key=lambda item: item[1])
+
+
+def pattern_shift(together, found):
+    """Centre with every input switching together less the single-input centre farthest from it, signed."""
+    shifts = [together.centre - trip.centre for trip in found.values()]
+    return max(shifts, key=abs)
+
+
+# KEEP MARGINS
+
+def _curve(points):
+    """Input levels ascending and the output at each, from a sweep half."""
+    ordered = sorted(points)
+    return [x for x, _ in ordered], [y for _, y in ordered]
+
+
+def keep_margin(holder, other, sense):
+    """Side of the largest square between the curve of the stage that holds and the mirror of the other stage's.
+
+    holder and other are (input, output) points of the branch each stage is on. sense is +1 when the holding stage's
+    output is low (it is on the falling-input branch, the other on the rising one) and -1 when it is high. The noise
+    moves each stage's input towards its switching point by s, so for a point (x0, y0) of the holder's curve the
+    other stage's curve B must meet B(y0 + sense * s) = x0 + sense * s. Both cases reduce to B(t) - t = x0 - y0,
+    and B(t) - t falls steadily as t grows, since B is an inverting transfer curve.
+    """
+    xs, ys = _curve(other)
+    lead = [y - x for x, y in zip(xs, ys)]
+    for index in range(1, len(lead)):  # the solver's noise must not turn B(t) - t back up
+        lead[index] = min(lead[index], lead[index - 1])
+    rising = [-value for value in lead]
+    return max(sense * (_solve(xs, lead, rising, x0 - y0) - y0) for x0, y0 in holder)
+
+
+def _solve(xs, lead, rising, target):
+    """t where B(t) - t = target, with B held at its end values outside the sweep. rising is lead negated."""
+    if target >= lead[0]:
+        return xs[0] - (target - lead[0])
+    if target <= lead[-1]:
+        return xs[-1] + (lead[-1] - target)
+    index = bisect.bisect_left(rising, -target)
+    x0, x1, g0, g1 = xs[index - 1], xs[index], lead[index - 1], lead[index]
+    return x0 if g1 == g0 else x0 + (target - g0) * (x1 - x0) / (g1 - g0)
+
+
+def keep_margins(sweep):
+    """(keep 0, keep 1) in V of a loop of two cells switching on this input, each stage on the branch it holds."""
+    return keep_margin(sweep.down, sweep.up, +1), keep_margin(sweep.up, sweep.down, -1)
+
+
+# FIGURES
+
+def cell_inputs(cell, root="."):
+    path = Path(root) / "cells" / cell / "cell.toml"
+    try:
+        with open(path, "rb") as file:
+            inputs = tomllib.load(file).get("inputs")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{cell}: cannot read its inputs from {path}: {error}") from None
+    if not inputs or not all(isinstance(pin, str) for pin in inputs):
+        raise BenchError(f"{cell}: {path} lists no inputs")
+    return list(inputs)
+
+
+def sweeps(folder, cell, inputs, vdd, together):
+    """{input: Sweep} read from CELL.INPUT.dat in folder, with ALL for the sweep of every input at once."""
+    names = list(inputs) + ([ALL] if together and len(inputs) > 1 else [])
+    return {name: read_sweep(Path(folder) / f"{cell}.{name}.dat", vdd, f"{cell}, input {name}") for name in names}
+
+
+def figures(folder, cell, inputs, vdd):
+    """{figure: value} of one cell's bench, in mV."""
+    found = sweeps(folder, cell, inputs, vdd, together=True)
+    tripped = {name: trips(sweep, vdd, f"{cell}, input {name}") for name, sweep in found.items()}
+    single = {name: trip for name, trip in tripped.items() if name != ALL}
+    result = {}
+    for name, trip in single.items():
+        result[f"vt_plus_{name.lower()}_mv"] = 1e3 * trip.plus
+        result[f"vt_minus_{name.lower()}_mv"] = 1e3 * trip.minus
+    result["hysteresis_mv"] = 1e3 * least_hysteresis(single)[1]
+    result["centre_error_mv"] = 1e3 * worst_centre(single, vdd)[1]
+    if ALL in tripped:
+        result["pattern_shift_mv"] = 1e3 * pattern_shift(tripped[ALL], single)
+    margins = [keep_margins(found[name]) for name in single]
+    result["snm_keep0_mv"] = 1e3 * min(keep0 for keep0, _ in margins)
+    result["snm_keep1_mv"] = 1e3 * min(keep1 for _, keep1 in margins)
+    return result
+
+
+def hysteresis_figures(folder, cells, vdd, root="."):
+    """{CELL_hysteresis_mv: value} of several cells swept in one session (the mismatch bench)."""
+    result = {}
+    for cell in cells:
+        inputs = cell_inputs(cell, root)
+        found = sweeps(folder, cell, inputs, vdd, together=False)
+        tripped = {name: trips(sweep, vdd, f"{cell}, input {name}") for name, sweep in found.items()}
+        result[f"{cell}_hysteresis_mv"] = 1e3 * least_hysteresis(tripped)[1]
+    return result
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; signoff sets it for a bench's post script")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m stcells.bench",
+                                     description="Print a bench's DC figures from the sweeps its deck wrote.")
+    parser.add_argument("cells", nargs="+", help="cells swept in the run")
+    parser.add_argument("--hysteresis", action="store_true", help="only each cell's least hysteresis, named after it")
+    parser.add_argument("--folder", help="the run's folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+    try:
+        folder = args.folder or environment("SIGNOFF_DIR")
+        vdd = args.vdd if args.vdd is not None else float(environment("SIGNOFF_VDD"))
+        if args.hysteresis:
+            result = hysteresis_figures(folder, args.cells, vdd)
+        elif len(args.cells) != 1:
+            raise BenchError("the figures of a cell's own bench are printed for one cell at a time")
+        else:
+            result = figures(folder, args.cells[0], cell_inputs(args.cells[0]), vdd)
+    except (BenchError, ValueError) as error:
+        sys.exit(f"stcells.bench: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.3f}")
+
+
+if __name__ == "__main__":
+    main()

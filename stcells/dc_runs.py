@@ -1,0 +1,187 @@
+"""The benches' DC decks run outside signoff: their second methods at one point, and the kit's cells beside ours."""
+
+import argparse
+import re
+import shutil
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from stcells import bench, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "build" / "extracted"
+WORK = ROOT / "build" / "dc_runs"
+
+KIT = {"st_inv_1": "sky130_fd_sc_hd__inv_1", "st_nand2_1": "sky130_fd_sc_hd__nand2_1",
+       "st_nor2_1": "sky130_fd_sc_hd__nor2_1"}
+LOW_CORNERS = ("tt_025C_0v50", "ss_025C_0v50")
+POINT = ("st_inv_1", "tt_025C_0v50")  # where the second methods are run
+
+TRIP_LIMIT = 5.0  # mV, hysteresis and centre of the bench against each second method
+KEEP_LIMIT = 0.15  # keep margins against the ideal-step hand value, as a fraction of it
+SLOWER = 10  # the second ramp is this many times slower than the bench's
+DC_STEPS = 1000  # points of the DC sweep from 0 to VDD
+
+WITHOUT_HSA = tuple(line for line in spice.INIT if "ngbehavior" not in line)
+
+
+@dataclass(frozen=True)
+class Method:
+    name: str
+    trips: bench.Trips
+
+
+# DECKS
+
+def netlist(cell, folder=EXTRACTED):
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        raise spice.SpiceError(f"no extracted netlist {path} (make extract writes ours, make kit-figures the kit's)")
+    return path
+
+
+def bench_deck(cell, corner, instead=None, netlists=EXTRACTED):
+    """benches/CELL.sp with the corner's models and the extracted cell, which may be another cell of the same ports."""
+    path = ROOT / "benches" / f"{cell}.sp"
+    if not path.is_file():
+        raise spice.SpiceError(f"no bench deck {path}")
+    title, _, body = path.read_text().partition("\n")
+    body = re.sub(r"(?mi)^\.end\s*$", "", body)
+    used = instead or cell
+    if instead:
+        body = re.sub(rf"\b{re.escape(cell)}\b", instead, body)
+    return spice.deck(title.lstrip("* "), corner, f".include {netlist(used, netlists)}\n{body}")
+
+
+def run_bench(cell, corner, folder, instead=None, netlists=EXTRACTED):
+    """The bench's figures in mV, as its post script prints them under signoff."""
+    used = instead or cell
+    spice.run(bench_deck(cell, corner, instead, netlists), folder)
+    return bench.figures(folder, used, bench.cell_inputs(cell, ROOT), corner.vdd)
+
+
+def dut(cell):
+    return f".include {netlist(cell)}\nxdut a 0 0 vpwr vpwr y {cell}\n"
+
+
+def slow_ramp(cell, corner, folder):
+    text = spice.deck(f"{cell}, ramp {SLOWER} times slower than the bench's", corner,
+                      spice.ramp_body(dut(cell), SLOWER * spice.RAMP))
+    found = spice.run(text, folder, needs=("vt_up", "vt_down"))
+    return bench.Trips(found["vt_up"], found["vt_down"])
+
+
+def dc_sweep(cell, corner, folder):
+    """Trip points from a DC sweep up and one down, under ngspice's own start-up, where a sweep keeps its branch."""
+    step = corner.vdd / DC_STEPS
+    body = dut(cell) + "\n".join([
+        "vpwr vpwr 0 {vdd}", "va a 0 0", ".control",
+        f"dc va 0 {corner.vdd:g} {step:g}", f"meas dc vt_up when v(y)={corner.vdd / 2:g} fall=1",
+        f"dc va {corner.vdd:g} 0 {-step:g}", f"meas dc vt_down when v(y)={corner.vdd / 2:g} rise=1", ".endc"])
+    found = spice.run(spice.deck(f"{cell}, DC sweeps", corner, body), folder, needs=("vt_up", "vt_down"),
+                      init=WITHOUT_HSA)
+    return bench.Trips(found["vt_up"], found["vt_down"])
+
+
+# COMPARISONS
+
+def trip_misses(figures, method, limit=TRIP_LIMIT):
+    """Lines naming each of hysteresis and centre on which a method differs from the bench by more than limit mV."""
+    plus, minus = figures["vt_plus_a_mv"], figures["vt_minus_a_mv"]
+    misses = []
+    for name, ours, theirs in (("hysteresis", plus - minus, 1e3 * method.trips.hysteresis),
+                               ("centre", (plus + minus) / 2, 1e3 * method.trips.centre)):
+        if abs(ours - theirs) > limit:
+            misses.append(f"{name}: the bench reads {ours:.2f} mV and the {method.name} {theirs:.2f} mV, "
+                          f"{abs(ours - theirs):.2f} mV apart (limit {limit:g} mV)")
+    return misses
+
+
+def hand_keep(figures, vdd):
+    """min(VT+, VDD - VT-) in mV: the keep margin of a loop of two cells with ideal steps at the trip points."""
+    return min(figures["vt_plus_a_mv"], 1e3 * vdd - figures["vt_minus_a_mv"])
+
+
+def keep_misses(figures, vdd, limit=KEEP_LIMIT):
+    hand = hand_keep(figures, vdd)
+    misses = []
+    for name in ("snm_keep0_mv", "snm_keep1_mv"):
+        if abs(figures[name] - hand) > limit * hand:
+            misses.append(f"{name}: the bench reads {figures[name]:.2f} mV against {hand:.2f} mV by hand, "
+                          f"{abs(figures[name] - hand) / hand:.1%} apart (limit {limit:.0%})")
+    return misses
+
+
+def fresh(folder):
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
+def second_methods(work=WORK / "methods"):
+    """(table lines, misses) of the bench's DC figures of st_inv_1 at tt, 0.5 V against the second methods."""
+    cell, name = POINT
+    corner = spice.CORNERS[name]
+    work = fresh(work)
+    figures = run_bench(cell, corner, work / "bench")
+    methods = [Method(f"ramp {SLOWER} times slower", slow_ramp(cell, corner, work / "slow_ramp")),
+               Method("DC sweep without hsa", dc_sweep(cell, corner, work / "dc_sweep"))]
+
+    plus, minus = figures["vt_plus_a_mv"], figures["vt_minus_a_mv"]
+    lines = [f"{cell} at {name}", "", "| method | VT+ (mV) | VT- (mV) | hysteresis (mV) | centre (mV) |",
+             "|---|---|---|---|---|", f"| bench | {plus:.2f} | {minus:.2f} | {plus - minus:.2f} | {(plus + minus) / 2:.2f} |"]
+    for method in methods:
+        trips = method.trips
+        lines.append(f"| {method.name} | {1e3 * trips.plus:.2f} | {1e3 * trips.minus:.2f} | "
+                     f"{1e3 * trips.hysteresis:.2f} | {1e3 * trips.centre:.2f} |")
+    hand = hand_keep(figures, corner.vdd)
+    lines += ["", "| keep margin | bench (mV) | ideal steps by hand (mV) |", "|---|---|---|"]
+    lines += [f"| {label} | {figures[key]:.2f} | {hand:.2f} |" for label, key in (("keep 0", "snm_keep0_mv"),
+                                                                                 ("keep 1", "snm_keep1_mv"))]
+    misses = [miss for method in methods for miss in trip_misses(figures, method)]
+    return lines, misses + keep_misses(figures, corner.vdd)
+
+
+# KIT CELLS
+
+KIT_FIGURES = ("hysteresis_mv", "centre_error_mv", "pattern_shift_mv", "snm_keep0_mv", "snm_keep1_mv")
+
+
+def kit_table(work=WORK / "kit"):
+    """Table lines of our central cells and the nearest kit cells, measured by the same decks at the 0.5 V corners."""
+    work = fresh(work)
+    lines = ["| corner | cell | " + " | ".join(name.removesuffix("_mv").replace("_", " ") + " (mV)" for name in KIT_FIGURES)
+             + " |", "|---|---|" + "---|" * len(KIT_FIGURES)]
+    for name in LOW_CORNERS:
+        corner = spice.CORNERS[name]
+        for cell, kit in KIT.items():
+            for used in (cell, kit):
+                figures = run_bench(cell, corner, work / f"{name}_{used}", instead=kit if used == kit else None)
+                values = [f"{figures[key]:.1f}" if key in figures else "" for key in KIT_FIGURES]
+                lines.append(f"| {name} | {used} | " + " | ".join(values) + " |")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m stcells.dc_runs", description=__doc__)
+    parser.add_argument("what", choices=("methods", "kit"),
+                        help="methods: the second methods, failing beyond their limits; kit: the kit cells' table")
+    args = parser.parse_args(argv)
+    try:
+        if args.what == "methods":
+            lines, misses = second_methods()
+        else:
+            lines, misses = kit_table(), []
+    except (spice.SpiceError, bench.BenchError) as error:
+        sys.exit(f"stcells.dc_runs: {error}")
+    print("\n".join(lines))
+    if misses:
+        sys.exit("stcells.dc_runs: second methods disagree with the bench:\n  " + "\n  ".join(misses))
+    if args.what == "methods":
+        print(f"\nsecond methods: within {TRIP_LIMIT:g} mV of the bench, keep margins within {KEEP_LIMIT:.0%} of the hand value")
+
+
+if __name__ == "__main__":
+    main()
