@@ -7,9 +7,9 @@ come from the second review of the plan, which read the plan and simulated nothi
 review of the revised test block that followed it, which worked by reading and hand calculation. D rows were found while
 building: D1 by our own flipped-row check, D2 to D6 by a fresh review of the fix for D1, whose figures are
 the reviewer's own ngspice runs on schematic netlists and are not kept in the repository, D7 and D8 while
-drawing st_nand2_1 and st_nor2_1, D9 by the channel-length study, and D10 to D14 by a fresh review of the plan
+drawing st_nand2_1 and st_nor2_1, D9 by the channel-length study, D10 to D14 by a fresh review of the plan
 for fingers and the sizing, whose figures are the reviewer's own ngspice and signoff runs on copies and are
-not kept either. A row whose part is not built yet names its row in signoff/pending.
+not kept either, and D15 and D16 while writing the DC benches. A row whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -29,9 +29,12 @@ not kept either. A row whose part is not built yet names its row in signoff/pend
        The function is written by hand in cell.toml and is read only by the Liberty and Verilog writers.
      - tests/test_layout.py (the split gate gives two poly pieces). st_nand2_1 and st_nor2_1 draw the pair
        with a split gate and give N2's part its own contact on the right column, joined to Y by one li1
-       link. A copy with that link replaced by an mcon onto P2's VGND met1, and N2's gate set to VGND in
-       the topology, passed ``signoff run --only drc,lvs``. The faults are not built yet:
-       todo:fault:st_nand2_1_n2_gate_cut, todo:fault:st_aoi21_1_a1_b1_swap.
+       link. tests/faults/st_nand2_1_n2_gate_cut.patch replaces that link by an mcon onto P2's VGND met1
+       and sets N2's gate to VGND in the topology and the committed CDL. The link is drawn by the shared
+       two_input_gate in stcells/template.py, so the patch edits it there for st_nand2_1 alone. In
+       ``signoff run`` (faults, CI run on 831f4de) the faulted copy matches in LVS and fails the st_nand2_1 hysteresis
+       row with 62.1 mV at tt and 57.4 mV at ss against 80 mV. A patched copy also passed
+       ``signoff run --only drc,lvs,abutment``. Not built: todo:fault:st_aoi21_1_a1_b1_swap.
    * - R2
      - high
      - A p-tap under an outer VGND rail leaves 0.335 um of room for the first n-channel device beside a kit
@@ -71,7 +74,8 @@ not kept either. A row whose part is not built yet names its row in signoff/pend
      - medium
      - The mismatch row ran each cell's whole deck, ring search included, 30 times.
      - benches/mismatch.sp holds the DC sweeps of every ST cell in one session and runs no ring.
-     - Not built: stcells:spec:st_inv_1_* (no bench yet).
+     - ``signoff run`` (CI run on 831f4de): 30 runs of benches/mismatch.sp for the three central cells, and the spec
+       check's time in the README's CI table.
    * - R8
      - medium
      - A 2.0 um PMOS on one feedback gate does not fit a half cell, which holds about 1.0 um of PMOS finger.
@@ -90,19 +94,27 @@ not kept either. A row whose part is not built yet names its row in signoff/pend
      - high
      - The ring search stepped on below the first non-start and voided the whole run, DC figures included.
      - Stop at the first non-start, 40 periods a transient, ring measures in ``may_fail``.
-     - Not built: stcells:spec:st_inv_1_* (no bench yet).
+     - Not built: stcells:spec:st_inv_1_ring_start and the same rows of st_nand2_1 and st_nor2_1 (the decks
+       hold the DC sweeps only).
    * - R11
      - medium
      - A butterfly from one hysteretic sweep gives st_inv_1 less margin than an inverter, although each held
        state sits on its own branch.
      - snm_keep0_mv and snm_keep1_mv, each from the branch the loop is on.
-     - Not built: stcells:spec:st_inv_1_* and todo:study:noise_margin.
+     - stcells/bench.py takes keep 0 from the falling-input branch of the stage that holds 0 against the
+       rising-input branch of the other, and keep 1 the other way round. tests/test_bench.py: ideal steps
+       give min(VT+, VDD - VT-) with either side the lesser, and the branches swapped give 180 mV where the
+       right ones give 300 mV. ``make second-methods`` holds st_inv_1's figures at tt, 0.5 V within 15% of
+       that hand value. Not built: the transient of two cross-coupled cells (todo:keep_transient) and
+       todo:study:noise_margin.
    * - R12
      - medium
      - Taking the lowest VT+ and highest VT- over all inputs mixes inputs and misreports both hysteresis and
        centre.
      - VT+ and VT- are paired within each input.
-     - Not built: stcells:spec:st_inv_1_* (no bench yet).
+     - stcells/bench.py and tests/test_bench.py: two unequal inputs in both orders give the least hysteresis
+       and the largest centre error, and cases where mixing inputs would read 100 mV of hysteresis, or
+       10 mV of centre error on a cell 30 mV off, read 120 mV and 30 mV. Per-input sweeps of st_aoi21_1 come with that cell.
    * - S1
      - high
      - Once the 0.5 V corners move to signoff/stcells_0v50.toml, a target that runs only stcells.toml stays
@@ -299,7 +311,8 @@ not kept either. A row whose part is not built yet names its row in signoff/pend
        80 mV row still catches the fault, but the 60 mV mismatch row alone would not.
      - None in the sizing. The fault's entry comes with the hysteresis row, and its ``fails`` names the 80 mV
        row.
-     - Not built: todo:fault:st_nand2_1_n2_gate_cut.
+     - ``signoff run`` faults (CI run on 831f4de): the cut leaves 62.1 mV at tt and 57.4 mV at ss on the
+       extracted cell, with P2 as two fingers of 0.43 um, and the 80 mV row catches it.
    * - D13
      - low
      - From the same review. No cell draws a row with more than one finger a device, so LVS never sees the
@@ -317,3 +330,19 @@ not kept either. A row whose part is not built yet names its row in signoff/pend
        with its misses in mV.
      - doc/sizing.md; tests/test_sizing.py (of two options that meet every target the nearer centre is taken, in
        both orders).
+   * - D15
+     - medium
+     - Mismatch is drawn for each instance. A bench that swept each input of a two-input gate on an instance
+       of its own would report the least of two samples of the cell for one sample, and read low. The
+       sizing does exactly that, so its least sample of 30 errs low.
+     - Every bench sweeps the inputs in turn on one instance, in transients of one session, which keep the
+       instance's mismatch. The sizing is left as it is, since it errs only on the safe side.
+     - benches/mismatch.sp; ``signoff run`` mismatch rows (CI run on 831f4de).
+   * - D16
+     - low
+     - In a loop of two equal cells the keep-0 and keep-1 butterflies are mirror images of each other, so
+       snm_keep0_mv and snm_keep1_mv are equal by construction. They can differ only between unequal stages,
+       such as a cell and its kit counterpart, which the noise-margin study compares.
+     - None. Both are computed apart from the branches each stage is on, and both are printed, as the
+       specification asks.
+     - tests/test_bench.py (ideal steps give the same value for both); the bench figures in the README.

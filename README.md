@@ -14,7 +14,7 @@ A fresh machine needs the tools listed below. Then:
 
 | command | does |
 |---|---|
-| `make` | the main job: set-up, every view rebuilt from source, our own checks, extraction and `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make` | the main job: set-up, every view rebuilt from source, our own checks, extraction, the benches' second methods and kit figures, and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make test` | set-up and the tests |
 
 Set-up makes a virtual environment in .venv with the package and its dependencies (klayout, numpy, pytest) from PyPI. It fails with the name of a missing tool.
@@ -28,6 +28,8 @@ The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice and `sign
 | `views` | copies the rebuilt CDL, Verilog and LEF into cells/CELL/, where signoff holds them equal to the rebuilt ones |
 | `checks` | our stand-ins for what signoff does not judge here (below) |
 | `extract` | build/extracted/CELL.spice from `signoff extract` |
+| `second-methods` | st_inv_1's DC figures at tt, 0.5 V against a slower ramp, a DC sweep and the hand value (below); fails beyond their limits |
+| `kit-figures` | the kit's inv_1, nand2_1 and nor2_1 extracted and measured by our decks at both 0.5 V corners |
 | `signoff` | build/signoff/stcells/report.json |
 | `studies` | doc/channel_length.md, then cells/sizes.toml and doc/sizing.md, not part of `make` (set `JOBS=N` for N ngspice sessions at once) |
 
@@ -35,12 +37,12 @@ The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice and `sign
 
 | cell | devices | drawn checks | status |
 |---|---|---|---|
-| st_inv_1 | 6 | drc, abutment, lvs, pex, lef, original and logic pass | no bench, Liberty or block yet |
-| st_nand2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | no bench, Liberty or block yet |
-| st_nor2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | no bench, Liberty or block yet |
+| st_inv_1 | 6 | drc, abutment, lvs, pex, lef, original and logic pass | hysteresis, mismatch and centre rows pass; no ring, Liberty or block yet |
+| st_nand2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | hysteresis, mismatch and centre rows pass; no ring, Liberty or block yet |
+| st_nor2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | hysteresis, mismatch and centre rows pass; no ring, Liberty or block yet |
 | st_tapvpwrvgnd_1 | 0 | drc, abutment, lvs, pex and lef pass (original does not apply) | |
 
-Every other cell of the specification, the test block, the faults, the benches and the remaining studies and characterisation are still to come, each with its row in signoff/pending.
+Every other cell of the specification, the test block, the rings, the A1 and B1 fault, and the remaining studies and characterisation are still to come, each with its row in signoff/pending.
 
 st_nand2_1 and st_nor2_1 share one floorplan (`two_input_gate` in stcells/template.py), and each cell's layout.py writes by hand which net sits at each contact column. Gates B and A run straight through all four rows. The feedback pair sits on the left with a split gate, so N2's part of the poly has a contact of its own, which the planned N2 fault can move to VGND. P2 is drawn as two fingers: the second ends on the upper p-channel row's first column (mp), and N2's diffusion runs on to the upper n-channel row's first column (mn), so the second finger costs no site (doc/design_review.rst, D11). The cells are seven sites wide: the pair's columns, the rows' three columns and one more on the right, where mn crosses the middle rail on li1. The floorplan holds a P2 finger to 0.47 um, and with two fingers P2 as wide as P1_B, an upper p-channel device to 0.62 um and an n-channel finger to 0.51 um (D7).
 
@@ -73,7 +75,57 @@ The sizes in cells/sizes.toml come from `python -m stcells.sizing` (`make studie
 | st_nand2_1 | N0, N1 0.51; N2 0.42; P0 0.42; P1 and P2 (two fingers) 0.43 | 256.7 | 122.8 / 110.1 | 105.4 | 7 sites, 17.52 um2 | nand2_1, 3.75 um2 |
 | st_nor2_1 | N0, N1 0.51; N2 0.42; P0 0.42; P1 and P2 (two fingers) 0.42 | 253.7 | 123.7 / 106.1 | 104.3 | 7 sites, 17.52 um2 | nor2_1, 3.75 um2 |
 
-The centre and hysteresis are those of the worse input on the schematic (tt or ss, 25 C, 0.5 V), the other input held where the switching one alone controls the output (B high in st_nand2_1, low in st_nor2_1). With one P2 finger st_nand2_1 misses the centre by 1.4 mV, which is why P2 has two. st_nor2_1 would centre 8.4 mV high with one finger, and the sizing takes the nearer centre among options of equal sites (D14). Kit areas are those of sky130_fd_sc_hd__inv_1, __nand2_1 and __nor2_1. The extracted cells are not yet held to the 20 mV centre of the specification, which comes with their benches.
+The centre and hysteresis are those of the worse input on the schematic (tt or ss, 25 C, 0.5 V), the other input held where the switching one alone controls the output (B high in st_nand2_1, low in st_nor2_1). With one P2 finger st_nand2_1 misses the centre by 1.4 mV, which is why P2 has two. st_nor2_1 would centre 8.4 mV high with one finger, and the sizing takes the nearer centre among options of equal sites (D14). Kit areas are those of sky130_fd_sc_hd__inv_1, __nand2_1 and __nor2_1. The benches below hold the extracted cells to the specification's 20 mV centre.
+
+## Benches
+
+Each central cell has one deck, benches/CELL.sp, which `signoff run` simulates on the extracted cell at each corner of its rows. The input ramps 5 s up and 5 s back down in 1000 steps each, slow enough that the output follows within a millivolt. A DC sweep cannot be used, because under the kit's HSPICE start-up (`ngbehavior=hsa`) it loses the branch a hysteretic cell is on. Each input of a two-input gate is swept in turn while the other sits where it does not control the output (high for st_nand2_1, low for st_nor2_1), then both ramp together, each sweep in a transient of its own on the same instance. The deck writes each sweep into the run's folder, and the bench's post script, `python3 -m stcells.bench`, prints the figures from them. It imports only the standard library, because signoff runs it with whatever python3 is on PATH.
+
+| figure | definition |
+|---|---|
+| vt_plus_X_mv, vt_minus_X_mv | input X's level where Y falls through VDD/2 on the rising ramp, and rises through it on the falling ramp |
+| hysteresis_mv | least VT+ - VT- over the inputs, each pair taken within one input |
+| centre_error_mv | largest \|(VT+ + VT-)/2 - VDD/2\| over the inputs |
+| pattern_shift_mv | centre with both inputs ramping together, less the single-input centre farthest from it |
+| snm_keep0_mv, snm_keep1_mv | side of the largest square between the curves of a loop of two cells, the stage holding 0 on its falling-input branch and the other stage on its rising-input branch (the other way round for keep 1), least over the inputs |
+
+In a loop of two equal cells the two keep margins are mirror images and come out equal (doc/design_review.rst, D16). benches/mismatch.sp sweeps all three cells in one session, with no ring, for the 30 mismatch samples. Mismatch is drawn for each instance, so every input of a cell is swept on one instance, and a sample's hysteresis is that of one cell (D15).
+
+The figures of the CI run on commit 831f4de (`.ci/run` on a clean clone under `taskset -c 0,1`), with the nearest kit cells measured by the same decks on their netlists from `signoff extract` (`make kit-figures`, same run):
+
+| corner | cell | hysteresis (mV) | centre error (mV) | pattern shift (mV) | keep 0 (mV) | keep 1 (mV) |
+|---|---|---|---|---|---|---|
+| tt_025C_0v50 | st_inv_1 | 117.6 | 7.8 |  | 290.8 | 290.8 |
+| tt_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.0 | 41.2 |  | 186.3 | 186.3 |
+| tt_025C_0v50 | st_nand2_1 | 123.0 | 6.9 | 30.3 | 293.2 | 293.2 |
+| tt_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 0.0 | 40.3 | 30.0 | 185.4 | 185.4 |
+| tt_025C_0v50 | st_nor2_1 | 124.1 | 3.8 | -27.9 | 293.4 | 293.4 |
+| tt_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.0 | 44.0 | -28.0 | 184.5 | 184.5 |
+| ss_025C_0v50 | st_inv_1 | 113.1 | 6.2 |  | 285.5 | 285.5 |
+| ss_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.1 | 59.7 |  | 167.2 | 167.2 |
+| ss_025C_0v50 | st_nand2_1 | 110.1 | 9.2 | 28.8 | 278.1 | 278.1 |
+| ss_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 0.1 | 62.4 | 36.8 | 160.4 | 160.4 |
+| ss_025C_0v50 | st_nor2_1 | 107.1 | 7.1 | -29.1 | 276.2 | 276.2 |
+| ss_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.1 | 65.2 | -29.5 | 159.6 | 159.6 |
+
+Every hysteresis, mismatch and centre row passes. The least hysteresis of 30 mismatch samples is 94.3 mV for st_inv_1, 104.1 mV for st_nand2_1 and 104.6 mV for st_nor2_1, against 60 mV. The kit cells show no hysteresis at 0.5 V (0.1 mV at most, the ramp's lag), and their centres lie 40 to 65 mV from VDD/2. Their keep margins stay under VDD/2, as for any plain gate, while ours exceed it at both corners. Pattern shifts are alike in both libraries.
+
+The N2 fault (tests/faults/st_nand2_1_n2_gate_cut.patch) cuts N2's gate from Y in st_nand2_1's layout and ties it to VGND, with the same change in the topology and the committed CDL, so the faulted copy still passes LVS. P2 still works with N2 cut, so the cell keeps 62.1 mV of hysteresis at tt and 57.4 mV at ss. The 80 mV hysteresis row is what catches the fault. The 60 mV mismatch row, run at tt, would not. The link is drawn by the shared `two_input_gate`, so the patch changes it there for st_nand2_1 alone.
+
+`make second-methods` checks the bench's figures of st_inv_1 at tt, 0.5 V against a ramp ten times slower and a DC sweep under ngspice's own start-up, within 5 mV, and the keep margins against the ideal-step value min(VT+, VDD - VT-) from the same sweep, within 15%. From the same run:
+
+| method | VT+ (mV) | VT- (mV) | hysteresis (mV) | centre (mV) |
+|---|---|---|---|---|
+| bench | 316.58 | 199.02 | 117.57 | 257.80 |
+| ramp 10 times slower | 316.53 | 199.30 | 117.23 | 257.92 |
+| DC sweep without hsa | 316.74 | 199.26 | 117.47 | 258.00 |
+
+| keep margin | bench (mV) | ideal steps by hand (mV) |
+|---|---|---|
+| keep 0 | 290.75 | 300.98 |
+| keep 1 | 290.75 | 300.98 |
+
+The keep margins' second method by a transient of two cross-coupled cells with a DC noise source is not built yet (todo:keep_transient).
 
 ## Figures
 
@@ -88,19 +140,20 @@ st_inv_1 is double height and five sites wide. Its li1 crossings of the middle r
 
 ## CI and budgets
 
-.ci/run installs what it uses, runs `make test`, rebuilds every view, runs our own checks, extraction and the whole `signoff run`, prints signoff/pending and each step's wall time. It fails when any step fails.
+.ci/run installs what it uses, runs `make test`, rebuilds every view, runs our own checks, extraction, the benches' second methods and kit figures and the whole `signoff run`, prints signoff/pending and each step's wall time. It fails when any step fails.
 
 | step | budget on 2 cores | measured |
 |---|---|---|
-| set-up and pytest | 4 min | 69 s |
+| set-up and pytest | 4 min | 68 s |
 | cells, schematics, LEF | 3 min (with own checks and extraction) | 4 s |
 | own checks | | 7 s |
 | extraction | | 3 s |
+| second methods and kit figures | | 13 s |
 | characterisation | 10 min | not built |
 | block | 6 min | not built |
-| signoff run | 27 min | 15 s |
+| signoff run | 27 min | 49 s (spec 44 s, with 30 mismatch runs; faults 4 s) |
 
-The measured column is from .ci/run on a clean clone of commit f339b73 under `taskset -c 0,1`, with an empty HOME. The tests include one reduced point of the channel-length study (L = 0.18 um, three samples) and a reduced sizing run of st_inv_1 (two samples), each held to the committed result. Neither whole study is part of CI: on an eight-core machine the channel-length study took 22 s and the sizing 66 s with six ngspice workers.
+The measured column is from .ci/run on a clean clone of commit 831f4de under `taskset -c 0,1`, with an empty HOME. The tests include one reduced point of the channel-length study (L = 0.18 um, three samples) and a reduced sizing run of st_inv_1 (two samples), each held to the committed result. Neither whole study is part of CI: on an eight-core machine the channel-length study took 22 s and the sizing 66 s with six ngspice workers.
 
 ## Documents
 
