@@ -1,6 +1,7 @@
 """DC figures from a bench's ramp sweeps: trip points, hysteresis, centre, pattern shift and keep margins.
 
-signoff runs this as a bench's post script with whatever python3 is on PATH, so it imports only the standard library.
+signoff runs this as a bench's post script with whatever python3 is on PATH, so it and what it imports from the
+package use only the standard library.
 """
 
 import argparse
@@ -8,9 +9,10 @@ import bisect
 import math
 import os
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from stcells.circuits import CircuitError, load_cell
 
 ALL = "all"  # the sweep with every input switching together
 END = 0.01  # a sweep must start, peak and end within 1% of VDD of 0, VDD and 0
@@ -154,15 +156,10 @@ def keep_margins(sweep):
 # FIGURES
 
 def cell_inputs(cell, root="."):
-    path = Path(root) / "cells" / cell / "cell.toml"
     try:
-        with open(path, "rb") as file:
-            inputs = tomllib.load(file).get("inputs")
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{cell}: cannot read its inputs from {path}: {error}") from None
-    if not inputs or not all(isinstance(pin, str) for pin in inputs):
-        raise BenchError(f"{cell}: {path} lists no inputs")
-    return list(inputs)
+        return list(load_cell(cell, root).inputs)
+    except CircuitError as error:
+        raise BenchError(str(error)) from None
 
 
 def sweeps(folder, cell, inputs, vdd, together):

@@ -1,6 +1,8 @@
 import math
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -194,7 +196,7 @@ def test_post_without_its_run_folder_fails(monkeypatch):
 
 def test_post_of_an_unknown_cell_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    with pytest.raises(SystemExit, match="nokit_inv_1: cannot read its inputs"):
+    with pytest.raises(SystemExit, match="nokit_inv_1: no cells/nokit_inv_1/cell.toml"):
         bench.main(["nokit_inv_1", "--folder", str(tmp_path), "--vdd", "0.5"])
 
 
@@ -258,3 +260,9 @@ def test_decks_ramp_as_the_sizing_and_the_second_methods_assume(deck):
     for step, end in steps:
         assert float(step.removesuffix("m")) / 1e3 == pytest.approx(spice.RAMP / spice.RAMP_STEPS)
         assert float(end) == 2 * spice.RAMP
+
+
+def test_post_runs_on_the_standard_library_alone():
+    # signoff calls the post script with the python3 on PATH, which need not hold the package's dependencies
+    done = subprocess.run([sys.executable, "-S", "-m", "stcells.bench", "--help"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
