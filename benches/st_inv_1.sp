@@ -1,4 +1,4 @@
-* st_inv_1: trip points and keep margins from slow input ramps
+* st_inv_1: trip points and keep margins from slow input ramps, and the ring start
 xdut a vgnd vgnd vpwr vpwr y st_inv_1
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
@@ -8,6 +8,18 @@ vgnd vgnd 0 0
 ea a 0 ua 0 {vdd}
 vua ua 0 pwl(0 0 5 1 10 0)
 
+* RING
+* Three stages on a supply of their own, held at 0 through the DC sweeps. The tap r3 carries what the block
+* hangs on it: the st_inv_1 that makes the shifter's complement input, and 2 fF standing in for the input of
+* ls_lh_1, which is not drawn yet. Wiring between the stages is not modelled until the block is routed.
+xr1 r3 vgnd vgnd vring vring r1 st_inv_1
+xr2 r1 vgnd vgnd vring vring r2 st_inv_1
+xr3 r2 vgnd vgnd vring vring r3 st_inv_1
+xtap r3 vgnd vgnd vring vring tap st_inv_1
+ctap r3 vgnd 2f
+vring vring 0 0
+.ic v(r1)=0
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -16,4 +28,5 @@ set wr_vecnames
 tran 5m 10
 wrdata st_inv_1.A.dat v(a) v(y)
 .endc
+.include $ROOT/benches/ring_search.inc
 .end

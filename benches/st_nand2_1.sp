@@ -1,4 +1,4 @@
-* st_nand2_1: trip points of each input, pattern shift and keep margins from slow input ramps
+* st_nand2_1: trip points of each input, pattern shift and keep margins from slow input ramps, and the ring start
 xdut a b vgnd vgnd vpwr vpwr y st_nand2_1
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
@@ -9,6 +9,19 @@ ea a 0 ua 0 {vdd}
 eb b 0 ub 0 {vdd}
 vua ua 0 pwl(0 0 5 1 10 0)
 vub ub 0 pwl(0 1 10 1)
+
+* RING
+* Three stages on a supply of their own, held at 0 through the DC sweeps. Input B of each stage is tied to the
+* ring's supply, where it does not control the output. The tap r3 carries what the block hangs on it: the
+* st_inv_1 that makes the shifter's complement input, and 2 fF standing in for the input of ls_lh_1, which is
+* not drawn yet. Wiring between the stages is not modelled until the block is routed.
+xr1 r3 vring vgnd vgnd vring vring r1 st_nand2_1
+xr2 r1 vring vgnd vgnd vring vring r2 st_nand2_1
+xr3 r2 vring vgnd vgnd vring vring r3 st_nand2_1
+xtap r3 vgnd vgnd vring vring tap st_inv_1
+ctap r3 vgnd 2f
+vring vring 0 0
+.ic v(r1)=0
 
 .control
 set wr_singlescale
@@ -25,4 +38,5 @@ alter @vua[pwl] = [ 0 0 5 1 10 0 ]
 tran 5m 10
 wrdata st_nand2_1.all.dat v(a) v(y)
 .endc
+.include $ROOT/benches/ring_search.inc
 .end

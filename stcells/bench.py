@@ -8,6 +8,7 @@ import argparse
 import bisect
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -151,6 +152,80 @@ def _solve(xs, lead, rising, target):
 def keep_margins(sweep):
     """(keep 0, keep 1) in V of a loop of two cells switching on this input, each stage on the branch it holds."""
     return keep_margin(sweep.down, sweep.up, +1), keep_margin(sweep.up, sweep.down, -1)
+
+
+# RING
+
+RING_FIGURES = ("ring_khz", "ring_start_mv")
+RING_VERDICT = re.compile(r"^ring: no start at the corner's VDD$|^ring at \S+ V: undecided\b", re.M)
+RING_STEP = re.compile(r"^ring at (\S+) V: starts, period (\S+) s", re.M)
+
+
+def ring_figures(log, where):
+    """{figure: value} that the ring search printed into an ngspice log.
+
+    A ring that does not start at the corner's VDD, or whose search is undecided, prints no ring_start_mv, and
+    says so. A log with neither, or with a figure that is not one number, fails.
+    """
+    found = {}
+    for line in log.splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or name not in RING_FIGURES:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"{where}: {name} is not a number: {line.strip()!r}") from None
+        if name in found or not math.isfinite(number):
+            raise BenchError(f"{where}: {name} is printed twice or is not finite: {line.strip()!r}")
+        found[name] = number
+    if "ring_start_mv" not in found and not RING_VERDICT.search(log):
+        raise BenchError(f"{where}: the ring search printed neither ring_start_mv nor a reason for its absence")
+    return found
+
+
+def ring_steps(log):
+    """{supply in V: period in s} of every supply at which the ring search found the ring to start."""
+    return {float(supply): float(period) for supply, period in RING_STEP.findall(log)}
+
+
+def read_wave(path, where):
+    """(time, voltage) pairs of a waveform that wrdata wrote."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        raise BenchError(f"{where}: no waveform {path}") from None
+    points = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or (number == 1 and not _numbers(fields)):
+            continue
+        values = _numbers(fields)
+        if values is None or len(values) != 2:
+            raise BenchError(f"{where}: line {number} of {path} is not two numbers (time, voltage): {line.strip()!r}")
+        points.append(tuple(values))
+    if len(points) < 2:
+        raise BenchError(f"{where}: {path} holds {len(points)} points, not a waveform")
+    return points
+
+
+def ring_runs(points, supply):
+    """(started, period in s) of a ring's output: each of its last three periods swings through 10% and 90% of
+    the supply, and the last of them ends within two periods of the waveform's end. The period is None with
+    fewer than four rising crossings of half the supply."""
+    middle = supply / 2
+    rises = [t0 + (middle - v0) * (t1 - t0) / (v1 - v0)
+             for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 < middle <= v1]
+    if len(rises) < 4:
+        return False, None
+    first, *_, last = rises[-4:]
+    period = (last - first) / 3
+    for start, end in zip(rises[-4:], rises[-3:]):
+        inside = [v for t, v in points if start <= t <= end]
+        if min(inside) > 0.1 * supply or max(inside) < 0.9 * supply:
+            return False, period
+    return points[-1][0] - last <= 2 * period, period
 
 
 # FIGURES

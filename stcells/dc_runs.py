@@ -1,9 +1,11 @@
 """The benches' DC decks run outside signoff: their second methods at one point, and the kit's cells beside ours."""
 
 import argparse
+import os
 import re
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,6 +24,9 @@ TRIP_LIMIT = 5.0  # mV, hysteresis and centre of the bench against each second m
 KEEP_LIMIT = 0.15  # keep margins against the ideal-step hand value, as a fraction of it
 SLOWER = 10  # the second ramp is this many times slower than the bench's
 DC_STEPS = 1000  # points of the DC sweep from 0 to VDD
+RING_SIDE = 0.010  # V, the ring's plain transients lie this far above and below the found start
+RING_PERIODS = 100  # the plain transients last this many periods of the ring at the found start
+TAP_LOAD = "st_inv_1"  # the cell on each ring's tap, which stays ours when a kit cell takes the ring's place
 
 WITHOUT_HSA = tuple(line for line in spice.INIT if "ngbehavior" not in line)
 
@@ -41,24 +46,38 @@ def netlist(cell, folder=EXTRACTED):
     return path
 
 
-def bench_deck(cell, corner, instead=None, netlists=EXTRACTED):
-    """benches/CELL.sp with the corner's models and the extracted cell, which may be another cell of the same ports."""
+def bench_deck(cell, corner, instead=None, netlists=EXTRACTED, sweeps=True, search=True):
+    """benches/CELL.sp with the corner's models and the extracted cell, which may be another cell of the same ports.
+
+    Without sweeps the deck drops its own .control block, and without search the ring search.
+    """
     path = ROOT / "benches" / f"{cell}.sp"
     if not path.is_file():
         raise spice.SpiceError(f"no bench deck {path}")
     title, _, body = path.read_text().partition("\n")
-    body = re.sub(r"(?mi)^\.end\s*$", "", body)
+    body = re.sub(r"(?mi)^\.end\s*$", "", body).replace("$ROOT", str(ROOT))
+    if not sweeps:
+        body = re.sub(r"(?ms)^\.control$.*?^\.endc$\n?", "", body)
+    if not search:
+        body = re.sub(r"(?m)^\.include \S*ring_search\.inc\n?", "", body)
     used = instead or cell
     if instead:
-        body = re.sub(rf"\b{re.escape(cell)}\b", instead, body)
-    return spice.deck(title.lstrip("* "), corner, f".include {netlist(used, netlists)}\n{body}")
+        # The ring's tap load is the block's, our own inverter, whichever cell forms the ring
+        body = "\n".join(line if line.startswith("xtap ") else re.sub(rf"\b{re.escape(cell)}\b", instead, line)
+                         for line in body.splitlines())
+    includes = "".join(f".include {netlist(name, netlists)}\n" for name in dict.fromkeys((used, TAP_LOAD)))
+    return spice.deck(title.lstrip("* "), corner, includes + body)
 
 
-def run_bench(cell, corner, folder, instead=None, netlists=EXTRACTED):
-    """The bench's figures in mV, as its post script prints them under signoff."""
+def run_bench(cell, corner, folder, instead=None, netlists=EXTRACTED, search=True):
+    """The bench's figures, as its post script and its ring search print them under signoff, and the run's log."""
     used = instead or cell
-    spice.run(bench_deck(cell, corner, instead, netlists), folder)
-    return bench.figures(folder, used, bench.cell_inputs(cell, ROOT), corner.vdd)
+    spice.run(bench_deck(cell, corner, instead, netlists, search=search), folder)
+    log = (Path(folder) / "deck.log").read_text()
+    figures = bench.figures(folder, used, bench.cell_inputs(cell, ROOT), corner.vdd)
+    if search:
+        figures |= bench.ring_figures(log, f"{used} at {corner.name}")
+    return figures, log
 
 
 def dut(cell):
@@ -113,6 +132,46 @@ def keep_misses(figures, vdd, limit=KEEP_LIMIT):
     return misses
 
 
+def plain_ring(cell, corner, supply, period, folder, netlists=EXTRACTED):
+    """(started, period) of the bench's ring in one plain transient at supply, judged by bench.ring_runs."""
+    window, step = RING_PERIODS * period, period / 100
+    control = "\n".join([".control", "set wr_singlescale", f"alter vring dc = {supply:.6g}",
+                          f"tran {step:.6g} {window:.6g} 0 {step:.6g}", "wrdata ring.dat v(r3)", ".endc"])
+    text = bench_deck(cell, corner, netlists=netlists, sweeps=False, search=False).replace("\n.end\n", f"\n{control}\n.end\n")
+    spice.run(text, folder)
+    return bench.ring_runs(bench.read_wave(Path(folder) / "ring.dat", f"{cell} at {supply:g} V"), supply)
+
+
+def ring_misses(start_mv, above, below, side=RING_SIDE):
+    """Lines naming each plain transient that disagrees with the search's start, given each one's verdict."""
+    misses = []
+    if not above:
+        misses.append(f"ring start: the ring does not start {1e3 * side:g} mV above the search's {start_mv:.2f} mV")
+    if below:
+        misses.append(f"ring start: the ring starts {1e3 * side:g} mV below the search's {start_mv:.2f} mV")
+    return misses
+
+
+def ring_check(cell, corner, figures, log, work, netlists=EXTRACTED):
+    """(table lines, misses) of plain transients just above and just below the start that the search found."""
+    if "ring_start_mv" not in figures:
+        return [], [f"ring start: the search found no start of the {cell} ring at {corner.name}"]
+    start = figures["ring_start_mv"] / 1e3
+    starts = bench.ring_steps(log)
+    if not starts:
+        raise bench.BenchError(f"{cell} at {corner.name}: the ring search printed ring_start_mv but no start step")
+    period = starts[min(starts, key=lambda supply: abs(supply - start))]
+    above = plain_ring(cell, corner, start + RING_SIDE, period, work / "ring_above", netlists)
+    below = plain_ring(cell, corner, start - RING_SIDE, period, work / "ring_below", netlists)
+
+    lines = [f"ring start found by the search: {1e3 * start:.2f} mV", "",
+             "| plain transient (mV) | starts | period (us) |", "|---|---|---|"]
+    for supply, (started, found) in ((start + RING_SIDE, above), (start - RING_SIDE, below)):
+        lines.append(f"| {1e3 * supply:.2f} | {'yes' if started else 'no'} | "
+                     f"{'' if found is None else f'{1e6 * found:.1f}'} |")
+    return lines, ring_misses(figures["ring_start_mv"], above[0], below[0])
+
+
 def fresh(folder):
     if folder.exists():
         shutil.rmtree(folder)
@@ -125,7 +184,7 @@ def second_methods(work=WORK / "methods"):
     cell, name = POINT
     corner = spice.CORNERS[name]
     work = fresh(work)
-    figures = run_bench(cell, corner, work / "bench")
+    figures, log = run_bench(cell, corner, work / "bench")
     methods = [Method(f"ramp {SLOWER} times slower", slow_ramp(cell, corner, work / "slow_ramp")),
                Method("DC sweep without hsa", dc_sweep(cell, corner, work / "dc_sweep"))]
 
@@ -140,28 +199,47 @@ def second_methods(work=WORK / "methods"):
     lines += ["", "| keep margin | bench (mV) | ideal steps by hand (mV) |", "|---|---|---|"]
     lines += [f"| {label} | {figures[key]:.2f} | {hand:.2f} |" for label, key in (("keep 0", "snm_keep0_mv"),
                                                                                  ("keep 1", "snm_keep1_mv"))]
+    ring_lines, ring_found = ring_check(cell, corner, figures, log, work)
+    lines += [""] + ring_lines
     misses = [miss for method in methods for miss in trip_misses(figures, method)]
-    return lines, misses + keep_misses(figures, corner.vdd)
+    return lines, misses + keep_misses(figures, corner.vdd) + ring_found
 
 
 # KIT CELLS
 
-KIT_FIGURES = ("hysteresis_mv", "centre_error_mv", "pattern_shift_mv", "snm_keep0_mv", "snm_keep1_mv")
+KIT_FIGURES = {"hysteresis_mv": "hysteresis (mV)", "centre_error_mv": "centre error (mV)",
+               "pattern_shift_mv": "pattern shift (mV)", "snm_keep0_mv": "keep 0 (mV)", "snm_keep1_mv": "keep 1 (mV)",
+               "ring_start_mv": "ring start (mV)", "ring_khz": "ring at VDD (kHz)"}
 
 
-def kit_table(work=WORK / "kit"):
+def kit_row(corner, cell, used, figures):
+    """A table line of one cell's figures. A ring that does not start at VDD shows as such, not as a blank."""
+    values = []
+    for key in KIT_FIGURES:
+        if key in figures:
+            values.append(f"{figures[key]:.1f}")
+        elif key.startswith("ring"):
+            values.append("no start")
+        elif key == "pattern_shift_mv" and len(bench.cell_inputs(cell, ROOT)) > 1:
+            raise bench.BenchError(f"{used} at {corner}: no pattern shift from a cell of several inputs")
+        else:
+            values.append("")
+    return f"| {corner} | {used} | " + " | ".join(values) + " |"
+
+
+def kit_table(work=WORK / "kit", jobs=None):
     """Table lines of our central cells and the nearest kit cells, measured by the same decks at the 0.5 V corners."""
     work = fresh(work)
-    lines = ["| corner | cell | " + " | ".join(name.removesuffix("_mv").replace("_", " ") + " (mV)" for name in KIT_FIGURES)
-             + " |", "|---|---|" + "---|" * len(KIT_FIGURES)]
-    for name in LOW_CORNERS:
-        corner = spice.CORNERS[name]
-        for cell, kit in KIT.items():
-            for used in (cell, kit):
-                figures = run_bench(cell, corner, work / f"{name}_{used}", instead=kit if used == kit else None)
-                values = [f"{figures[key]:.1f}" if key in figures else "" for key in KIT_FIGURES]
-                lines.append(f"| {name} | {used} | " + " | ".join(values) + " |")
-    return lines
+    runs = [(name, cell, used) for name in LOW_CORNERS for cell, kit in KIT.items() for used in (cell, kit)]
+
+    def one(run):
+        name, cell, used = run
+        figures, _ = run_bench(cell, spice.CORNERS[name], work / f"{name}_{used}", instead=None if used == cell else used)
+        return kit_row(name, cell, used, figures)
+
+    with ThreadPoolExecutor(jobs or len(os.sched_getaffinity(0))) as pool:
+        rows = list(pool.map(one, runs))
+    return ["| corner | cell | " + " | ".join(KIT_FIGURES.values()) + " |", "|---|---|" + "---|" * len(KIT_FIGURES)] + rows
 
 
 def main(argv=None):

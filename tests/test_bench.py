@@ -206,7 +206,8 @@ def test_bench_deck_on_the_schematic_matches_the_sizing(tmp_path):
     # doc/sizing.md gives st_inv_1 117.2 mV of hysteresis centred at 257.6 mV on its schematic (tt, 0.5 V)
     cell = circuits.load_cell("st_inv_1", ROOT)
     (tmp_path / "st_inv_1.spice").write_text(spice.subcircuit(cell, circuits.load_sizes(ROOT)))
-    found = dc_runs.run_bench("st_inv_1", spice.CORNERS["tt_025C_0v50"], tmp_path / "run", netlists=tmp_path)
+    found, _ = dc_runs.run_bench("st_inv_1", spice.CORNERS["tt_025C_0v50"], tmp_path / "run", netlists=tmp_path,
+                                 search=False)
     assert found["hysteresis_mv"] == pytest.approx(117.2, abs=0.5)
     assert found["centre_error_mv"] == pytest.approx(7.6, abs=0.5)
 
