@@ -55,7 +55,8 @@ extract: cells
 	signoff extract $(CONFIG)
 
 # BENCHES OUTSIDE SIGNOFF
-# The DC figures of st_inv_1 at tt, 0.5 V against a ramp ten times slower, a DC sweep and the hand value
+# The DC figures of st_inv_1 at tt, 0.5 V against a ramp ten times slower, a DC sweep, the hand value
+# and a loop of two cells under stepped noise
 second-methods: extract
 	$(PY) -m stcells.dc_runs methods
 

@@ -1,6 +1,7 @@
 """The benches' DC decks run outside signoff: their second methods at one point, and the kit's cells beside ours."""
 
 import argparse
+import math
 import re
 import shutil
 import sys
@@ -140,8 +141,99 @@ def second_methods(work=WORK / "methods"):
     lines += ["", "| keep margin | bench (mV) | ideal steps by hand (mV) |", "|---|---|---|"]
     lines += [f"| {label} | {figures[key]:.2f} | {hand:.2f} |" for label, key in (("keep 0", "snm_keep0_mv"),
                                                                                  ("keep 1", "snm_keep1_mv"))]
+    loop = loop_keeps(cell, corner, work / "keep_transient")
+    lines += loop_lines(figures, loop)
     misses = [miss for method in methods for miss in trip_misses(figures, method)]
-    return lines, misses + keep_misses(figures, corner.vdd)
+    return lines, misses + keep_misses(figures, corner.vdd) + loop_misses(figures, loop)
+
+
+# KEEP MARGINS BY A TRANSIENT
+
+LOOP_LIMIT = 10.0  # mV, each keep margin of the loop's transient against the bench's
+NOISE_STEP = 1e-3  # V, one level of the noise staircase
+NOISE_EDGE = 0.01  # rise of a step, as a fraction of a level's hold
+KEEPS = {"snm_keep0_mv": 0, "snm_keep1_mv": 1}  # the bench's figure and the level y0 holds
+
+# Just past its margin the loop lingers about 0.5 ms before it flips, so each level is held 2 ms.
+# With levels of 20 us the extracted st_inv_1 read 296 mV at tt, against the 290 mV it reads from 0.5 ms up.
+NOISE_HOLD = 2e-3  # s
+
+
+def staircase(levels, step=NOISE_STEP, hold=NOISE_HOLD):
+    """(time, value) points of a source at 0 for one hold, then rising by step at each hold, levels times."""
+    edge = NOISE_EDGE * hold
+    points = [(0.0, 0.0)]
+    for level in range(1, levels + 1):
+        points += [(level * hold, (level - 1) * step), (level * hold + edge, level * step)]
+    return points
+
+
+def loop_body(cell, path, held, noise, levels, hold=NOISE_HOLD):
+    """Two cells in a loop, y0 starting at held (0 or 1), with a0 = y1 + noise * s and a1 = y0 - noise * s.
+
+    s is the noise staircase, so noise is -1 when the holding stage's input a0 is to be lowered.
+    """
+    pairs = [f"{time:.9g} {value:.9g}" for time, value in staircase(levels, hold=hold)]
+    pwl = "\n+ ".join(" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
+    low, high = ("0", "{vdd}") if held == 0 else ("{vdd}", "0")
+    return "\n".join([
+        f".include {path}", f"x0 a0 0 0 vpwr vpwr y0 {cell}", f"x1 a1 0 0 vpwr vpwr y1 {cell}",
+        "vpwr vpwr 0 {vdd}", f"vs s 0 pwl({pwl})", f"e0 a0 y1 s 0 {noise}", f"e1 a1 y0 s 0 {-noise}",
+        f".ic v(y0)={low} v(y1)={high}", f".tran {hold / 20:g} {(levels + 1) * hold:g}",
+        ".meas tran start find v(y0) at=0",
+        f".meas tran flip when v(y0)={{vdd/2}} {'rise' if held == 0 else 'fall'}=1"]) + "\n"
+
+
+def read_flip(log, where, top):
+    """Time in s where y0 crossed VDD/2. The flip measure fails when the loop held up to the last level, top in V."""
+    for line in log.splitlines():
+        if (match := spice.FAILED_MEASURE.match(line)) and match[1].lower() == "flip":
+            raise spice.SpiceError(f"{where}: the loop never flips, with the noise stepped up to {1e3 * top:g} mV")
+    return spice.measures(log, ("flip",), where)["flip"]
+
+
+def held_level(flip, where, step=NOISE_STEP, hold=NOISE_HOLD):
+    """Noise in V of the last level the loop held, from the flip time. A flip on a step's edge counts to the new level."""
+    level = math.floor(flip / hold)
+    if level < 1:
+        raise spice.SpiceError(f"{where}: the loop flips at {flip:g} s, before the noise first steps up")
+    return (level - 1) * step
+
+
+def loop_keep(cell, corner, folder, held, noise=None, netlists=EXTRACTED):
+    """Keep margin in mV of a loop of two cells holding y0 at held, the noise moving each input towards its switch."""
+    where = f"{cell} holding {held}"
+    if noise is None:
+        noise = -1 if held == 0 else 1
+    levels = round(corner.vdd / NOISE_STEP)
+    text = spice.deck(f"{cell}, two in a loop holding {held} under stepped noise", corner,
+                      loop_body(cell, netlist(cell, netlists), held, noise, levels))
+    found = spice.run(text, folder, needs=("start",))
+    if (found["start"] > corner.vdd / 2) != (held == 1):
+        raise spice.SpiceError(f"{where}: y0 starts at {found['start']:.3f} V, so the loop does not hold {held}")
+    flip = read_flip((Path(folder) / "deck.log").read_text(), where, levels * NOISE_STEP)
+    return 1e3 * held_level(flip, where)
+
+
+def loop_keeps(cell, corner, work, netlists=EXTRACTED):
+    return {key: loop_keep(cell, corner, work / f"keep{held}", held, netlists=netlists) for key, held in KEEPS.items()}
+
+
+def loop_misses(figures, loop, limit=LOOP_LIMIT):
+    misses = []
+    for key in KEEPS:
+        if abs(loop[key] - figures[key]) > limit:
+            misses.append(f"{key}: the bench reads {figures[key]:.2f} mV and the loop's transient {loop[key]:.0f} mV, "
+                          f"{abs(loop[key] - figures[key]):.2f} mV apart (limit {limit:g} mV)")
+    return misses
+
+
+def loop_lines(figures, loop):
+    lines = ["", "| method | keep 0 (mV) | keep 1 (mV) |", "|---|---|---|"]
+    lines.append("| bench | " + " | ".join(f"{figures[key]:.2f}" for key in KEEPS) + " |")
+    lines.append(f"| two cells in a loop, noise in {1e3 * NOISE_STEP:g} mV steps | "
+                 + " | ".join(f"{loop[key]:.0f}" for key in KEEPS) + " |")
+    return lines
 
 
 # KIT CELLS
@@ -180,7 +272,8 @@ def main(argv=None):
     if misses:
         sys.exit("stcells.dc_runs: second methods disagree with the bench:\n  " + "\n  ".join(misses))
     if args.what == "methods":
-        print(f"\nsecond methods: within {TRIP_LIMIT:g} mV of the bench, keep margins within {KEEP_LIMIT:.0%} of the hand value")
+        print(f"\nsecond methods: within {TRIP_LIMIT:g} mV of the bench, keep margins within {KEEP_LIMIT:.0%} of the hand value "
+              f"and {LOOP_LIMIT:g} mV of the loop's transient")
 
 
 if __name__ == "__main__":
