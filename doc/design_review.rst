@@ -9,7 +9,8 @@ building: D1 by our own flipped-row check, D2 to D6 by a fresh review of the fix
 the reviewer's own ngspice runs on schematic netlists and are not kept in the repository, D7 and D8 while
 drawing st_nand2_1 and st_nor2_1, D9 by the channel-length study, D10 to D14 by a fresh review of the plan
 for fingers and the sizing, whose figures are the reviewer's own ngspice and signoff runs on copies and are
-not kept either, and D15 and D16 while writing the DC benches. A row whose part is not built yet names its row in signoff/pending.
+not kept either, D15 and D16 while writing the DC benches, D17 and D18 while writing the ring search, and D19
+with the keep margins' transient. A row whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -94,8 +95,16 @@ not kept either, and D15 and D16 while writing the DC benches. A row whose part 
      - high
      - The ring search stepped on below the first non-start and voided the whole run, DC figures included.
      - Stop at the first non-start, 40 periods a transient, ring measures in ``may_fail``.
-     - Not built: stcells:spec:st_inv_1_ring_start and the same rows of st_nand2_1 and st_nor2_1 (the decks
-       hold the DC sweeps only).
+     - benches/ring_search.inc, included after the DC sweeps by benches/st_inv_1.sp, st_nand2_1.sp and
+       st_nor2_1.sp. It bisects from the corner's VDD to 10 mV and never tries a supply below one that did not
+       start, sizes each window from the last start's period, lists its crossing measures in ``may_fail`` (D18)
+       and prints no ring_start_mv when the ring does not start at VDD. The ring is released from a logic state,
+       as the block's enable releases it, so it need not grow from a small disturbance. tests/test_ring.py: a
+       missing period and a non-start at VDD on a stand-in ring inside the st_inv_1 bench leave its DC figures
+       and no ring figure; swings 1 mV either side of 10% and 90% in each of the last three periods; a ring that
+       stops before the window ends; a sharp start at 237.3 mV found within 10 mV; a garbled log fails with the
+       cell named. ``make second-methods`` runs plain transients 10 mV above and below st_inv_1's start at tt.
+       ``signoff run`` (CI run on bc3a4fc): the three ring-start rows pass at both 0.5 V corners.
    * - R11
      - medium
      - A butterfly from one hysteretic sweep gives st_inv_1 less margin than an inverter, although each held
@@ -105,8 +114,8 @@ not kept either, and D15 and D16 while writing the DC benches. A row whose part 
        rising-input branch of the other, and keep 1 the other way round. tests/test_bench.py: ideal steps
        give min(VT+, VDD - VT-) with either side the lesser, and the branches swapped give 180 mV where the
        right ones give 300 mV. ``make second-methods`` holds st_inv_1's figures at tt, 0.5 V within 15% of
-       that hand value. Not built: the transient of two cross-coupled cells (todo:keep_transient) and
-       todo:study:noise_margin.
+       that hand value, and within 10 mV of a transient of two extracted st_inv_1 in a loop with the noise
+       stepped in 1 mV levels until the loop flips (D19). Not built: todo:study:noise_margin.
    * - R12
      - medium
      - Taking the lowest VT+ and highest VT- over all inputs mixes inputs and misreports both hysteresis and
@@ -346,3 +355,38 @@ not kept either, and D15 and D16 while writing the DC benches. A row whose part 
      - None. Both are computed apart from the branches each stage is on, and both are printed, as the
        specification asks.
      - tests/test_bench.py (ideal steps give the same value for both); the bench figures in the README.
+   * - D17
+     - medium
+     - The ring search's time step and window must follow the ring's period. With the time step held to a
+       third of st_inv_1's 3.5 us period (tt, 0.5 V), a 2 ms transient took 23 s and read a peak of 0.69 V on a
+       0.5 V ring. An expected slow-down taken from kT/q, the upper bound of weak inversion, gives 16,800 times
+       the period for a step from 0.5 V to 0.25 V, where the extracted rings slow by 69 to 153 times (e-fold
+       per 50 to 60 mV, and about 39 mV for the kit's cells), so its windows would be far too long and too
+       coarse.
+     - Each window holds 50 periods of a guess at 80 points a period. The guess follows the slope of the two
+       lowest supplies that started (50 mV an e-fold before there are two), and is refitted to the measured
+       period, at most twice a supply, when the window holds fewer than 40 periods or the period is under half
+       the guess. A supply whose window still does not fit is undecided and no ring_start_mv is printed. The
+       search also stops, undecided, after 30 transients, a bound the search as written cannot reach (seven
+       supplies of at most three windows each). A probe copy that ignored its failures stopped there.
+     - tests/test_ring.py: rings five times faster and twenty times slower than the first guess are refitted
+       and start, and a period that grows with the window is undecided.
+   * - D18
+     - high
+     - Found by ``signoff sim`` at ss_025C_0v50, as R10 foresaw. Below the rings' start the search's crossing
+       measures failed, and signoff voided each whole run, so the hysteresis, centre, keep and ring rows of all
+       three cells read "not measured".
+     - The benches' ``may_fail`` lists the four crossing measures (ring_t1 to ring_t4). The swing measures run
+       only once all four crossings are found, so they are not listed and still void a run if they fail.
+     - tests/test_ring.py (``may_fail`` of every bench that includes the search equals the search's crossing
+       measures; a failing stand-in ring fails only those); ``signoff run`` (CI run on bc3a4fc), whose ss runs
+       print every figure.
+   * - D19
+     - low
+     - From the keep margins' transient. With the noise in the wrong sense on one stage only, the loop of two
+       schematic st_inv_1 reads 300 mV for keep 0, 9.3 mV from the bench and inside the 10 mV limit, so the
+       comparison alone would not show the mistake.
+     - None in the limit. A test holds the two noise sources of the loop's deck at opposite signs, and with
+       both senses swapped the loop never flips and the method fails.
+     - tests/test_keep_transient.py (the senses of the two sources, and a loop with both swapped that never
+       flips).

@@ -45,21 +45,28 @@ class Trips:
 
 # READING
 
-def read_sweep(path, vdd, where):
-    """The up and down halves of one ramp sweep, from wrdata's columns time, input and output."""
+def wrdata_rows(path, columns, where, kind):
+    """Rows of numbers that wrdata wrote, each with the named columns, such as ("time", "input", "output")."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError:
-        raise BenchError(f"{where}: no sweep file {path}") from None
+        raise BenchError(f"{where}: no {kind} {path}") from None
     rows = []
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields or (number == 1 and not _numbers(fields)):
             continue  # wrdata's header of vector names
         values = _numbers(fields)
-        if values is None or len(values) != 3:
-            raise BenchError(f"{where}: line {number} of {path} is not three numbers (time, input, output): {line.strip()!r}")
+        if values is None or len(values) != len(columns):
+            raise BenchError(f"{where}: line {number} of {path} is not {('two', 'three')[len(columns) - 2]} numbers "
+                             f"({', '.join(columns)}): {line.strip()!r}")
         rows.append(values)
+    return rows
+
+
+def read_sweep(path, vdd, where):
+    """The up and down halves of one ramp sweep, from wrdata's columns time, input and output."""
+    rows = wrdata_rows(path, ("time", "input", "output"), where, "sweep file")
     if len(rows) < 3:
         raise BenchError(f"{where}: {path} holds {len(rows)} points, not a sweep")
 
@@ -192,19 +199,7 @@ def ring_steps(log):
 
 def read_wave(path, where):
     """(time, voltage) pairs of a waveform that wrdata wrote."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError:
-        raise BenchError(f"{where}: no waveform {path}") from None
-    points = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields or (number == 1 and not _numbers(fields)):
-            continue
-        values = _numbers(fields)
-        if values is None or len(values) != 2:
-            raise BenchError(f"{where}: line {number} of {path} is not two numbers (time, voltage): {line.strip()!r}")
-        points.append(tuple(values))
+    points = [tuple(row) for row in wrdata_rows(path, ("time", "voltage"), where, "waveform")]
     if len(points) < 2:
         raise BenchError(f"{where}: {path} holds {len(points)} points, not a waveform")
     return points

@@ -28,8 +28,8 @@ The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice and `sign
 | `views` | copies the rebuilt CDL, Verilog and LEF into cells/CELL/, where signoff holds them equal to the rebuilt ones |
 | `checks` | our stand-ins for what signoff does not judge here (below) |
 | `extract` | build/extracted/CELL.spice from `signoff extract` |
-| `second-methods` | st_inv_1's DC figures at tt, 0.5 V against a slower ramp, a DC sweep and the hand value (below); fails beyond their limits |
-| `kit-figures` | the kit's inv_1, nand2_1 and nor2_1 extracted and measured by our decks at both 0.5 V corners |
+| `second-methods` | st_inv_1's figures at tt, 0.5 V against a slower ramp, a DC sweep, the hand value, a loop of two cells under stepped noise and plain ring transients (below); fails beyond their limits |
+| `kit-figures` | the kit's inv_1, nand2_1 and nor2_1 extracted and measured by our decks, rings included, at both 0.5 V corners |
 | `signoff` | build/signoff/stcells/report.json |
 | `studies` | doc/channel_length.md, then cells/sizes.toml and doc/sizing.md, not part of `make` (set `JOBS=N` for N ngspice sessions at once) |
 
@@ -37,12 +37,12 @@ The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice and `sign
 
 | cell | devices | drawn checks | status |
 |---|---|---|---|
-| st_inv_1 | 6 | drc, abutment, lvs, pex, lef, original and logic pass | hysteresis, mismatch and centre rows pass; no ring, Liberty or block yet |
-| st_nand2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | hysteresis, mismatch and centre rows pass; no ring, Liberty or block yet |
-| st_nor2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | hysteresis, mismatch and centre rows pass; no ring, Liberty or block yet |
+| st_inv_1 | 6 | drc, abutment, lvs, pex, lef, original and logic pass | hysteresis, mismatch, centre and ring-start rows pass; no Liberty or block yet |
+| st_nand2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | hysteresis, mismatch, centre and ring-start rows pass; no Liberty or block yet |
+| st_nor2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | hysteresis, mismatch, centre and ring-start rows pass; no Liberty or block yet |
 | st_tapvpwrvgnd_1 | 0 | drc, abutment, lvs, pex and lef pass (original does not apply) | |
 
-Every other cell of the specification, the test block, the rings, the A1 and B1 fault, and the remaining studies and characterisation are still to come, each with its row in signoff/pending.
+Every other cell of the specification, the test block, the A1 and B1 fault, and the remaining studies and characterisation are still to come, each with its row in signoff/pending.
 
 st_nand2_1 and st_nor2_1 share one floorplan (`two_input_gate` in stcells/template.py), and each cell's layout.py writes by hand which net sits at each contact column. Gates B and A run straight through all four rows. The feedback pair sits on the left with a split gate, so N2's part of the poly has a contact of its own, which the planned N2 fault can move to VGND. P2 is drawn as two fingers: the second ends on the upper p-channel row's first column (mp), and N2's diffusion runs on to the upper n-channel row's first column (mn), so the second finger costs no site (doc/design_review.rst, D11). The cells are seven sites wide: the pair's columns, the rows' three columns and one more on the right, where mn crosses the middle rail on li1. The floorplan holds a P2 finger to 0.47 um, and with two fingers P2 as wide as P1_B, an upper p-channel device to 0.62 um and an n-channel finger to 0.51 um (D7).
 
@@ -88,44 +88,71 @@ Each central cell has one deck, benches/CELL.sp, which `signoff run` simulates o
 | centre_error_mv | largest \|(VT+ + VT-)/2 - VDD/2\| over the inputs |
 | pattern_shift_mv | centre with both inputs ramping together, less the single-input centre farthest from it |
 | snm_keep0_mv, snm_keep1_mv | side of the largest square between the curves of a loop of two cells, the stage holding 0 on its falling-input branch and the other stage on its rising-input branch (the other way round for keep 1), least over the inputs |
+| ring_start_mv | lowest supply at which a three-stage ring of the cell was found to start |
+| ring_khz | the ring's frequency at the corner's VDD |
 
 In a loop of two equal cells the two keep margins are mirror images and come out equal (doc/design_review.rst, D16). benches/mismatch.sp sweeps all three cells in one session, with no ring, for the 30 mismatch samples. Mismatch is drawn for each instance, so every input of a cell is swept on one instance, and a sample's hysteresis is that of one cell (D15).
 
-The figures of the CI run on commit 831f4de (`.ci/run` on a clean clone under `taskset -c 0,1`), with the nearest kit cells measured by the same decks on their netlists from `signoff extract` (`make kit-figures`, same run):
+### Rings
 
-| corner | cell | hysteresis (mV) | centre error (mV) | pattern shift (mV) | keep 0 (mV) | keep 1 (mV) |
-|---|---|---|---|---|---|---|
-| tt_025C_0v50 | st_inv_1 | 117.6 | 7.8 |  | 290.8 | 290.8 |
-| tt_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.0 | 41.2 |  | 186.3 | 186.3 |
-| tt_025C_0v50 | st_nand2_1 | 123.0 | 6.9 | 30.3 | 293.2 | 293.2 |
-| tt_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 0.0 | 40.3 | 30.0 | 185.4 | 185.4 |
-| tt_025C_0v50 | st_nor2_1 | 124.1 | 3.8 | -27.9 | 293.4 | 293.4 |
-| tt_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.0 | 44.0 | -28.0 | 184.5 | 184.5 |
-| ss_025C_0v50 | st_inv_1 | 113.1 | 6.2 |  | 285.5 | 285.5 |
-| ss_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.1 | 59.7 |  | 167.2 | 167.2 |
-| ss_025C_0v50 | st_nand2_1 | 110.1 | 9.2 | 28.8 | 278.1 | 278.1 |
-| ss_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 0.1 | 62.4 | 36.8 | 160.4 | 160.4 |
-| ss_025C_0v50 | st_nor2_1 | 107.1 | 7.1 | -29.1 | 276.2 | 276.2 |
-| ss_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.1 | 65.2 | -29.5 | 159.6 | 159.6 |
+Each central cell's deck also holds a three-stage ring of the extracted cell, searched after the DC sweeps in the same ngspice session by benches/ring_search.inc. The ring runs from a supply of its own, held at 0 V through the DC sweeps. In the st_nand2_1 and st_nor2_1 rings input B sits at its non-controlling level. The ring's tap carries what the block will hang on it: the st_inv_1 that makes the level shifter's complement input, and 2 fF in place of the input of ls_lh_1, which is not drawn yet. The wiring between stages is not modelled until the block is routed. `.ic v(r1)=0` releases the ring from a logic state at t = 0, as the block's enable will.
 
-Every hysteresis, mismatch and centre row passes. The least hysteresis of 30 mismatch samples is 94.3 mV for st_inv_1, 104.1 mV for st_nand2_1 and 104.6 mV for st_nor2_1, against 60 mV. The kit cells show no hysteresis at 0.5 V (0.1 mV at most, the ramp's lag), and their centres lie 40 to 65 mV from VDD/2. Their keep margins stay under VDD/2, as for any plain gate, while ours exceed it at both corners. Pattern shifts are alike in both libraries.
+A supply counts as started when each of the last three periods of the tap swings through 10% and 90% of the supply and the last of them ends within two periods of the transient's end. The search starts at the corner's VDD and bisects towards 0 V until the lowest start and the highest non-start below it lie within 10 mV, so it never tries a supply below one that did not start. ring_start_mv is the lowest start, at most 7.8 mV above the true limit from 0.5 V. Each transient lasts 50 periods of a guess, at 80 points a period. The guess is the last start's period, scaled by the slow-down expected from the slope of the two lowest starts (an e-fold per 50 mV until there are two). A transient that held fewer than 40 periods, or whose period was under half the guess, runs again with the measured period, at most twice (D17). A ring that does not start at VDD prints no ring_start_mv, so its row fails. The search's crossing measures are listed in the bench's `may_fail`, so a ring that does not run never voids the DC figures of the same session (R10, D18).
 
-The N2 fault (tests/faults/st_nand2_1_n2_gate_cut.patch) cuts N2's gate from Y in st_nand2_1's layout and ties it to VGND, with the same change in the topology and the committed CDL, so the faulted copy still passes LVS. P2 still works with N2 cut, so the cell keeps 62.1 mV of hysteresis at tt and 57.4 mV at ss. The 80 mV hysteresis row is what catches the fault. The 60 mV mismatch row, run at tt, would not. The link is drawn by the shared `two_input_gate`, so the patch changes it there for st_nand2_1 alone.
+### Results
+
+The figures of the CI run on commit bc3a4fc (`.ci/run` on a clean clone under `taskset -c 0,1`), with the nearest kit cells measured by the same decks on their netlists from `signoff extract` (`make kit-figures`, same run). A kit cell's ring keeps our st_inv_1 and the 2 fF on its tap:
+
+| corner | cell | hysteresis (mV) | centre error (mV) | pattern shift (mV) | keep 0 (mV) | keep 1 (mV) | ring start (mV) | ring at VDD (kHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_0v50 | st_inv_1 | 117.4 | 7.9 |  | 290.8 | 290.8 | 156.2 | 284.3 |
+| tt_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.0 | 41.2 |  | 186.3 | 186.3 | 343.8 | 161.4 |
+| tt_025C_0v50 | st_nand2_1 | 122.7 | 6.9 | 30.2 | 293.2 | 293.2 | 195.3 | 225.3 |
+| tt_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 0.0 | 40.3 | 30.0 | 185.4 | 185.4 | 328.1 | 131.6 |
+| tt_025C_0v50 | st_nor2_1 | 124.0 | 3.7 | -28.0 | 293.4 | 293.4 | 148.4 | 133.3 |
+| tt_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.0 | 44.0 | -28.0 | 184.5 | 184.5 | 375.0 | 70.1 |
+| ss_025C_0v50 | st_inv_1 | 113.3 | 6.3 |  | 285.5 | 285.5 | 195.3 | 105.4 |
+| ss_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.1 | 59.7 |  | 167.2 | 167.2 | 437.5 | 28.6 |
+| ss_025C_0v50 | st_nand2_1 | 110.2 | 9.4 | 29.0 | 278.1 | 278.1 | 242.2 | 81.6 |
+| ss_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 0.1 | 62.4 | 36.8 | 160.4 | 160.4 | 421.9 | 24.9 |
+| ss_025C_0v50 | st_nor2_1 | 106.6 | 7.0 | -29.1 | 276.2 | 276.2 | 195.3 | 52.2 |
+| ss_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.1 | 65.2 | -29.5 | 159.6 | 159.6 | 476.6 | 12.3 |
+
+Our cells' hysteresis, centre error, keep 0 and ring figures equal, to the printed digit, those of `signoff run` in the same run. Every hysteresis, mismatch, centre and ring-start row passes. The least hysteresis of 30 mismatch samples is 94.3 mV for st_inv_1, 104.1 mV for st_nand2_1 and 104.6 mV for st_nor2_1, against 60 mV. The kit cells show no hysteresis at 0.5 V (0.1 mV at most, the ramp's lag), and their centres lie 40 to 65 mV from VDD/2. Their keep margins stay under VDD/2, as for any plain gate, while ours exceed it at both corners. Pattern shifts are alike in both libraries.
+
+Our rings start at 148 to 242 mV and the kit's at 328 to 477 mV, so every kit ring would miss the 300 mV row at both corners. The kit's cells use pfet_01v8_hvt, and at 0.5 V their rings run at 53% to 58% of the frequency of ours at tt and 24% to 31% at ss. Since the ring joined the decks, the DC figures of the same sessions differ from the run on commit 831f4de by up to 0.5 mV (st_nor2_1's hysteresis at ss, 107.1 mV then), the size of the trip points' step noise, because the ring's nodes share the transient's time steps.
+
+The N2 fault (tests/faults/st_nand2_1_n2_gate_cut.patch) cuts N2's gate from Y in st_nand2_1's layout and ties it to VGND, with the same change in the topology and the committed CDL, so the faulted copy still passes LVS. P2 still works with N2 cut, so the cell keeps 62.2 mV of hysteresis at tt and 57.4 mV at ss. The 80 mV hysteresis row is what catches the fault. The 60 mV mismatch row, run at tt, would not. The link is drawn by the shared `two_input_gate`, so the patch changes it there for st_nand2_1 alone.
 
 `make second-methods` checks the bench's figures of st_inv_1 at tt, 0.5 V against a ramp ten times slower and a DC sweep under ngspice's own start-up, within 5 mV, and the keep margins against the ideal-step value min(VT+, VDD - VT-) from the same sweep, within 15%. From the same run:
 
 | method | VT+ (mV) | VT- (mV) | hysteresis (mV) | centre (mV) |
 |---|---|---|---|---|
-| bench | 316.58 | 199.02 | 117.57 | 257.80 |
+| bench | 316.59 | 199.18 | 117.40 | 257.89 |
 | ramp 10 times slower | 316.53 | 199.30 | 117.23 | 257.92 |
 | DC sweep without hsa | 316.74 | 199.26 | 117.47 | 258.00 |
 
 | keep margin | bench (mV) | ideal steps by hand (mV) |
 |---|---|---|
-| keep 0 | 290.75 | 300.98 |
-| keep 1 | 290.75 | 300.98 |
+| keep 0 | 290.75 | 300.82 |
+| keep 1 | 290.75 | 300.82 |
 
-The keep margins' second method by a transient of two cross-coupled cells with a DC noise source is not built yet (todo:keep_transient).
+The keep margins are also held within 10 mV of a transient of two extracted st_inv_1 in a loop. A noise source in series with each input moves it towards its switching point, starting from the held state, and steps up by 1 mV every 2 ms until the loop flips. The keep margin is the last level held. Just past the margin the loop lingers about 0.5 ms before it flips, which is why each level lasts 2 ms.
+
+| keep margin | bench (mV) | loop transient (mV) |
+|---|---|---|
+| keep 0 | 290.75 | 290 |
+| keep 1 | 290.75 | 290 |
+
+The ring start is checked by two plain transients of the bench's ring, 10 mV above and below the start that the search found, each 100 periods long at 100 points a period, and judged by a Python reading of the same rule (`stcells.bench.ring_runs`):
+
+| supply (mV) | search | plain transient | period (us) |
+|---|---|---|---|
+| 156.25 | lowest start | | |
+| 166.25 | | starts | 1319.3 |
+| 146.25 | | does not start | 1941.4 |
+
+The ring frequency is not yet held to 1/(6 t) from the Liberty delays at the ring's load, because there is no Liberty (todo:ring_frequency).
 
 ## Figures
 
@@ -144,16 +171,24 @@ st_inv_1 is double height and five sites wide. Its li1 crossings of the middle r
 
 | step | budget on 2 cores | measured |
 |---|---|---|
-| set-up and pytest | 4 min | 68 s |
-| cells, schematics, LEF | 3 min (with own checks and extraction) | 4 s |
-| own checks | | 7 s |
-| extraction | | 3 s |
-| second methods and kit figures | | 13 s |
+| set-up and pytest | 4 min | 108 s |
+| cells, schematics, LEF | 3 min (with own checks and extraction) | 5 s |
+| own checks | | 11 s |
+| extraction | | 5 s |
+| second methods and kit figures | | 128 s |
 | characterisation | 10 min | not built |
 | block | 6 min | not built |
-| signoff run | 27 min | 49 s (spec 44 s, with 30 mismatch runs; faults 4 s) |
+| signoff run | 27 min | 160 s (spec 124 s, with the six ring benches and 30 mismatch runs; faults 34 s) |
 
-The measured column is from .ci/run on a clean clone of commit 831f4de under `taskset -c 0,1`, with an empty HOME. The tests include one reduced point of the channel-length study (L = 0.18 um, three samples) and a reduced sizing run of st_inv_1 (two samples), each held to the committed result. Neither whole study is part of CI: on an eight-core machine the channel-length study took 22 s and the sizing 66 s with six ngspice workers.
+The measured column is from .ci/run on a clean clone of commit bc3a4fc under `taskset -c 0,1`, with an empty HOME. The kit figures run our three cells again beside the kit's, so that both come from one runner, which doubles their cost. Each bench session of `signoff run` in the same run, from its deck's writing to its post script's end:
+
+| bench | tt_025C_0v50 | ss_025C_0v50 |
+|---|---|---|
+| st_inv_1 | 23.8 s | 24.1 s |
+| st_nand2_1 | 31.0 s | 30.2 s |
+| st_nor2_1 | 26.2 s | 26.7 s |
+| mismatch | 2.6 s a sample, 30 samples | |
+ The tests include one reduced point of the channel-length study (L = 0.18 um, three samples) and a reduced sizing run of st_inv_1 (two samples), each held to the committed result. Neither whole study is part of CI: on an eight-core machine the channel-length study took 22 s and the sizing 66 s with six ngspice workers.
 
 ## Documents
 
