@@ -9,8 +9,9 @@ building: D1 by our own flipped-row check, D2 to D6 by a fresh review of the fix
 the reviewer's own ngspice runs on schematic netlists and are not kept in the repository, D7 and D8 while
 drawing st_nand2_1 and st_nor2_1, D9 by the channel-length study, D10 to D14 by a fresh review of the plan
 for fingers and the sizing, whose figures are the reviewer's own ngspice and signoff runs on copies and are
-not kept either, D15 and D16 while writing the DC benches, D17 and D18 while writing the ring search, and D19
-with the keep margins' transient. A row whose part is not built yet names its row in signoff/pending.
+not kept either, D15 and D16 while writing the DC benches, D17 and D18 while writing the ring search, D19
+with the keep margins' transient, and D20 to D25 by a fresh review of the ring search, whose figures are the
+reviewer's own ngspice runs on stand-ins and copies and are not kept in the repository. A row whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -363,8 +364,9 @@ with the keep margins' transient. A row whose part is not built yet names its ro
        the period for a step from 0.5 V to 0.25 V, where the extracted rings slow by 69 to 153 times (e-fold
        per 50 to 60 mV, and about 39 mV for the kit's cells), so its windows would be far too long and too
        coarse.
-     - Each window holds 50 periods of a guess at 80 points a period. The guess follows the slope of the two
-       lowest supplies that started (50 mV an e-fold before there are two), and is refitted to the measured
+     - Each window holds 50 periods of a guess at 80 points a period (200 at VDD, D24). The guess follows the
+       slope of the two lowest supplies that started (50 mV an e-fold before there are two, D20), and is refitted
+       to the measured
        period, at most twice a supply, when the window holds fewer than 40 periods or the period is under half
        the guess. A supply whose window still does not fit is undecided and no ring_start_mv is printed. The
        search also stops, undecided, after 30 transients, a bound the search as written cannot reach (seven
@@ -390,3 +392,52 @@ with the keep margins' transient. A row whose part is not built yet names its ro
        both senses swapped the loop never flips and the method fails.
      - tests/test_keep_transient.py (the senses of the two sources, and a loop with both swapped that never
        flips).
+   * - D20
+     - medium
+     - A ring far slower than the search's guess was judged not to start. On the first step down the guess
+       took an e-fold per 50 mV, and a window with fewer than four rising crossings and none in its second half
+       counted as a non-start. A stand-in that swings rail to rail at every supply, with its period growing
+       e-fold every 20 mV, read ring_start_mv = 382.8: at 0.375 V its one rise fell in the first half of the
+       window. Our cells' periods grow an e-fold per 50 to 60 mV, the kit's about 39 mV, but steeper slopes are
+       to be expected cold.
+     - The second supply tried is VDD - 50 mV, so the slope is measured before the first long step down, and a
+       crossing either way in the window's second half counts as a ring slower than guessed, which refits the
+       window to periods of up to twice its length.
+     - tests/test_ring.py: a stand-in whose period grows e-fold every 20 mV and which swings rail to rail only
+       above 0.3 V is found to start at 300 to 310 mV; a ring of 600 us, whose first window of 500 us holds one
+       rise in its first half and one fall in its second, is refitted and starts.
+   * - D21
+     - medium
+     - The first window was 500 us at any supply. At tt_025C_1v80 the st_inv_1 ring's period is 1.8 ns, and the
+       first transient had not finished after 15 minutes. signoff runs the benches only at the 0.5 V corners
+       of their rows, but ``signoff sim --corner tt_025C_1v80`` would hang.
+     - The first guess is 10 us times exp((0.5 V - VDD) / 50 mV), and at least 1 ns.
+     - tests/test_ring.py: a stand-in at 1.8 V with a period of 2 ns reads 500 MHz and starts at 1.70 to
+       1.71 V.
+   * - D22
+     - low
+     - A search that turns undecided below a supply that started prints no ring_start_mv, so the row fails
+       even when the ring was shown to start under 300 mV.
+     - None. The lowest start is not known to 10 mV once a step is undecided, so no figure is printed and the
+       row fails with the reason in the log. The kit table says "undecided" rather than "no start".
+     - tests/test_ring.py (an undecided search gives no figure; the kit table's label).
+   * - D23
+     - low
+     - No test told ring_khz at VDD from the frequency at a lower supply. A copy that took ring_khz from every
+       start passed every test, because each stand-in had one period at every supply.
+     - A stand-in whose period depends on the ring's supply.
+     - tests/test_ring.py (ring_khz is the stand-in's 100 kHz at VDD, and the same copy fails it).
+   * - D24
+     - low
+     - At 80 points a period the ring's period locks to a whole number of time steps: st_nor2_1 at tt read
+       exactly 60 steps, 7.5 us, where transients at steps of 20 ns and 5 ns gave 7.527 us and 7.530 us, so
+       ring_khz read 0.4% high.
+     - The supply at VDD, where ring_khz is read, runs at 200 points a period.
+     - The README's ring figures (CI run named there).
+   * - D25
+     - low
+     - The ring benches model no wiring between the stages. In the reviewer's runs 1 fF on each ring node left
+       the starts of st_inv_1 (tt and ss) and st_nand2_1 (ss) unchanged and lowered ring_khz by 12.5 to 14%, so
+       ring_khz is optimistic until the block's wiring is known.
+     - None until the block is routed. The block's row in signoff/pending says the benches lack its wiring.
+     - Not built: todo:block.

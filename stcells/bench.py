@@ -164,7 +164,8 @@ def keep_margins(sweep):
 # RING
 
 RING_FIGURES = ("ring_khz", "ring_start_mv")
-RING_VERDICT = re.compile(r"^ring: no start at the corner's VDD$|^ring at \S+ V: undecided\b", re.M)
+RING_UNDECIDED = re.compile(r"^ring at \S+ V: undecided\b", re.M)
+RING_VERDICT = re.compile(r"^ring: no start at the corner's VDD$|" + RING_UNDECIDED.pattern, re.M)
 RING_STEP = re.compile(r"^ring at (\S+) V: starts, period (\S+) s", re.M)
 
 

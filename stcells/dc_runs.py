@@ -138,7 +138,8 @@ def plain_ring(cell, corner, supply, period, folder, netlists=EXTRACTED):
     window, step = RING_PERIODS * period, period / 100
     control = "\n".join([".control", "set wr_singlescale", f"alter vring dc = {supply:.6g}",
                           f"tran {step:.6g} {window:.6g} 0 {step:.6g}", "wrdata ring.dat v(r3)", ".endc"])
-    text = bench_deck(cell, corner, netlists=netlists, sweeps=False, search=False).replace("\n.end\n", f"\n{control}\n.end\n")
+    text = bench_deck(cell, corner, netlists=netlists, sweeps=False, search=False)
+    text = text.replace("\n.end\n", f"\n{control}\n.end\n")
     spice.run(text, folder)
     return bench.ring_runs(bench.read_wave(Path(folder) / "ring.dat", f"{cell} at {supply:g} V"), supply)
 
@@ -304,14 +305,14 @@ KIT_FIGURES = {"hysteresis_mv": "hysteresis (mV)", "centre_error_mv": "centre er
                "ring_start_mv": "ring start (mV)", "ring_khz": "ring at VDD (kHz)"}
 
 
-def kit_row(corner, cell, used, figures):
-    """A table line of one cell's figures. A ring that does not start at VDD shows as such, not as a blank."""
+def kit_row(corner, cell, used, figures, log):
+    """A table line of one cell's figures. A ring without figures shows why, not a blank."""
     values = []
     for key in KIT_FIGURES:
         if key in figures:
             values.append(f"{figures[key]:.1f}")
         elif key.startswith("ring"):
-            values.append("no start")
+            values.append("undecided" if bench.RING_UNDECIDED.search(log) else "no start")
         elif key == "pattern_shift_mv" and len(bench.cell_inputs(cell, ROOT)) > 1:
             raise bench.BenchError(f"{used} at {corner}: no pattern shift from a cell of several inputs")
         else:
@@ -326,8 +327,8 @@ def kit_table(work=WORK / "kit", jobs=None):
 
     def one(run):
         name, cell, used = run
-        figures, _ = run_bench(cell, spice.CORNERS[name], work / f"{name}_{used}", instead=None if used == cell else used)
-        return kit_row(name, cell, used, figures)
+        figures, log = run_bench(cell, spice.CORNERS[name], work / f"{name}_{used}", instead=None if used == cell else used)
+        return kit_row(name, cell, used, figures, log)
 
     with ThreadPoolExecutor(jobs or len(os.sched_getaffinity(0))) as pool:
         rows = list(pool.map(one, runs))

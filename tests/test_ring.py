@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SEARCH = ROOT / "benches" / "ring_search.inc"
 STEP = re.compile(r"^ring at (\S+) V: (starts|does not start|window refitted|undecided)", re.M)
 VDD = 0.5
-PERIOD = 10e-6  # the search's first guess at VDD, so a stand-in of this period gets a window of 50 periods
+PERIOD = 10e-6  # the search's first guess at 0.5 V, so a stand-in of this period gets a window of 50 periods
 
 
 def search(folder, *lines, vdd=VDD):
@@ -84,12 +84,34 @@ def test_a_missing_period_leaves_no_figure(tmp_path):
     assert bench.ring_figures(log, "stand-in") == {}
 
 
-@pytest.mark.parametrize("period", [2e-6, 200e-6])
+@pytest.mark.parametrize("period", [2e-6, 200e-6, 600e-6])
 def test_the_window_is_refitted_to_a_ring_far_from_the_guess(tmp_path, period):
+    # At 600 us the first window of 500 us holds one rise, in its first half, and one fall, in its second
     log = search(tmp_path / "run", f"vr3 r3 0 pulse(0 0.5 0 {period / 10:g} {period / 10:g} {period * 0.4:g} {period:g})")
     assert steps(log)[0] == (VDD, "window refitted")
     assert first_verdict(log) == "starts"
     assert bench.ring_figures(log, "stand-in")["ring_khz"] == pytest.approx(1e-3 / period, rel=1e-3)
+
+
+def test_ring_khz_is_read_at_vdd_and_the_slope_is_measured_before_the_long_step(tmp_path):
+    # The period grows e-fold every 20 mV, far steeper than the search's 50 mV before it has measured a slope,
+    # and the ring swings rail to rail above 0.3 V only
+    lines = ["bcycles 0 cycles i = 1e5 * exp((v(vring) - 0.5) / 0.02)", "ccycles cycles 0 1", ".ic v(cycles)=0",
+             "bring r3 0 v = v(vring) * (v(vring) > 0.3 ? 0.5 + 0.5 * sin(2 * pi * v(cycles)) : 0.1)"]
+    log = search(tmp_path / "run", *lines)
+    found = bench.ring_figures(log, "stand-in")
+    assert found["ring_khz"] == pytest.approx(100.0, rel=2e-3)
+    assert 300.0 <= found["ring_start_mv"] <= 310.0
+    assert [supply for supply, verdict in steps(log) if verdict != "window refitted"][:2] == [0.5, 0.45]
+
+
+def test_the_first_window_follows_a_supply_of_1v8(tmp_path):
+    # A first window sized for 0.5 V would hold some 10^5 periods of a 1.8 V ring
+    lines = ["bring r3 0 v = v(vring) > 1.7 ? 0.9 + 0.9 * sin(2 * pi * 5e8 * time) : 0"]
+    log = search(tmp_path / "run", *lines, vdd=1.8)
+    found = bench.ring_figures(log, "stand-in")
+    assert found["ring_khz"] == pytest.approx(5e5, rel=2e-3)
+    assert 1700.0 <= found["ring_start_mv"] <= 1710.0
 
 
 def test_a_period_that_never_fits_the_window_is_undecided(tmp_path):
@@ -256,7 +278,9 @@ def test_kit_ring_keeps_our_tap_load(tmp_path):
     assert f".include {ROOT}/benches/ring_search.inc" in text and "$ROOT" not in text
 
 
-def test_kit_row_shows_a_ring_without_a_start():
+@pytest.mark.parametrize("log, label", [("ring: no start at the corner's VDD\n", "no start"),
+                                        ("ring at 0.5 V: undecided, the search ran 30 transients\n", "undecided")])
+def test_kit_row_shows_why_a_ring_has_no_figure(log, label):
     figures = {"hysteresis_mv": 0.0, "centre_error_mv": 41.2, "snm_keep0_mv": 186.3, "snm_keep1_mv": 186.3}
-    row = dc_runs.kit_row("ss_025C_0v50", "st_inv_1", "sky130_fd_sc_hd__inv_1", figures)
-    assert row.endswith("| 186.3 | 186.3 | no start | no start |")
+    row = dc_runs.kit_row("ss_025C_0v50", "st_inv_1", "sky130_fd_sc_hd__inv_1", figures, log)
+    assert row.endswith(f"| 186.3 | 186.3 | {label} | {label} |")

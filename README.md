@@ -97,7 +97,7 @@ In a loop of two equal cells the two keep margins are mirror images and come out
 
 Each central cell's deck also holds a three-stage ring of the extracted cell, searched after the DC sweeps in the same ngspice session by benches/ring_search.inc. The ring runs from a supply of its own, held at 0 V through the DC sweeps. In the st_nand2_1 and st_nor2_1 rings input B sits at its non-controlling level. The ring's tap carries what the block will hang on it: the st_inv_1 that makes the level shifter's complement input, and 2 fF in place of the input of ls_lh_1, which is not drawn yet. The wiring between stages is not modelled until the block is routed. `.ic v(r1)=0` releases the ring from a logic state at t = 0, as the block's enable will.
 
-A supply counts as started when each of the last three periods of the tap swings through 10% and 90% of the supply and the last of them ends within two periods of the transient's end. The search starts at the corner's VDD and bisects towards 0 V until the lowest start and the highest non-start below it lie within 10 mV, so it never tries a supply below one that did not start. ring_start_mv is the lowest start, at most 7.8 mV above the true limit from 0.5 V. Each transient lasts 50 periods of a guess, at 80 points a period. The guess is the last start's period, scaled by the slow-down expected from the slope of the two lowest starts (an e-fold per 50 mV until there are two). A transient that held fewer than 40 periods, or whose period was under half the guess, runs again with the measured period, at most twice (D17). A ring that does not start at VDD prints no ring_start_mv, so its row fails. The search's crossing measures are listed in the bench's `may_fail`, so a ring that does not run never voids the DC figures of the same session (R10, D18).
+A supply counts as started when each of the last three periods of the tap swings through 10% and 90% of the supply and the last of them ends within two periods of the transient's end. The search starts at the corner's VDD, tries VDD - 50 mV next and then bisects towards 0 V until the lowest start and the highest non-start below it lie within 10 mV, so it never tries a supply below one that did not start. ring_start_mv is the lowest start, at most 7.0 mV above the true limit from 0.5 V. Each transient lasts 50 periods of a guess, at 200 points a period at VDD, where ring_khz is read, and 80 below it. The first guess is 10 us at 0.5 V, scaled for other supplies. Below VDD the guess is the last start's period, scaled by the slow-down expected from the slope of the two lowest starts, which the step of 50 mV measures before the first long step down. A transient that held fewer than 40 periods, whose period was under half the guess, or with fewer than four rises but a crossing in its second half, runs again with a better guess, at most twice a supply (D17, D20). A search that stays undecided prints no ring_start_mv, and neither does a ring that does not start at VDD, so the row fails in both cases (D22). The search's crossing measures are listed in the bench's `may_fail`, so a ring that does not run never voids the DC figures of the same session (R10, D18).
 
 ### Results
 
