@@ -105,7 +105,7 @@ reviewer's own ngspice runs on stand-ins and copies and are not kept in the repo
        and no ring figure; swings 1 mV either side of 10% and 90% in each of the last three periods; a ring that
        stops before the window ends; a sharp start at 237.3 mV found within 10 mV; a garbled log fails with the
        cell named. ``make second-methods`` runs plain transients 10 mV above and below st_inv_1's start at tt.
-       ``signoff run`` (CI run on bc3a4fc): the three ring-start rows pass at both 0.5 V corners.
+       ``signoff run`` (CI run on 2f14c33): the three ring-start rows pass at both 0.5 V corners.
    * - R11
      - medium
      - A butterfly from one hysteretic sweep gives st_inv_1 less margin than an inverter, although each held
@@ -381,7 +381,7 @@ reviewer's own ngspice runs on stand-ins and copies and are not kept in the repo
      - The benches' ``may_fail`` lists the four crossing measures (ring_t1 to ring_t4). The swing measures run
        only once all four crossings are found, so they are not listed and still void a run if they fail.
      - tests/test_ring.py (``may_fail`` of every bench that includes the search equals the search's crossing
-       measures; a failing stand-in ring fails only those); ``signoff run`` (CI run on bc3a4fc), whose ss runs
+       measures; a failing stand-in ring fails only those); ``signoff run`` (CI run on 2f14c33), whose ss runs
        print every figure.
    * - D19
      - low
@@ -433,7 +433,7 @@ reviewer's own ngspice runs on stand-ins and copies and are not kept in the repo
        exactly 60 steps, 7.5 us, where transients at steps of 20 ns and 5 ns gave 7.527 us and 7.530 us, so
        ring_khz read 0.4% high.
      - The supply at VDD, where ring_khz is read, runs at 200 points a period.
-     - The README's ring figures (CI run named there).
+     - The README's ring figures, from the CI run on 2f14c33 (st_nor2_1 at tt reads 132.9 kHz).
    * - D25
      - low
      - The ring benches model no wiring between the stages. In the reviewer's runs 1 fF on each ring node left

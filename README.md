@@ -101,26 +101,26 @@ A supply counts as started when each of the last three periods of the tap swings
 
 ### Results
 
-The figures of the CI run on commit bc3a4fc (`.ci/run` on a clean clone under `taskset -c 0,1`), with the nearest kit cells measured by the same decks on their netlists from `signoff extract` (`make kit-figures`, same run). A kit cell's ring keeps our st_inv_1 and the 2 fF on its tap:
+The figures of the CI run on commit 2f14c33 (`.ci/run` on a clean clone under `taskset -c 0,1`), with the nearest kit cells measured by the same decks on their netlists from `signoff extract` (`make kit-figures`, same run). A kit cell's ring keeps our st_inv_1 and the 2 fF on its tap:
 
 | corner | cell | hysteresis (mV) | centre error (mV) | pattern shift (mV) | keep 0 (mV) | keep 1 (mV) | ring start (mV) | ring at VDD (kHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_0v50 | st_inv_1 | 117.4 | 7.9 |  | 290.8 | 290.8 | 156.2 | 284.3 |
-| tt_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.0 | 41.2 |  | 186.3 | 186.3 | 343.8 | 161.4 |
-| tt_025C_0v50 | st_nand2_1 | 122.7 | 6.9 | 30.2 | 293.2 | 293.2 | 195.3 | 225.3 |
-| tt_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 0.0 | 40.3 | 30.0 | 185.4 | 185.4 | 328.1 | 131.6 |
-| tt_025C_0v50 | st_nor2_1 | 124.0 | 3.7 | -28.0 | 293.4 | 293.4 | 148.4 | 133.3 |
-| tt_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.0 | 44.0 | -28.0 | 184.5 | 184.5 | 375.0 | 70.1 |
-| ss_025C_0v50 | st_inv_1 | 113.3 | 6.3 |  | 285.5 | 285.5 | 195.3 | 105.4 |
-| ss_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.1 | 59.7 |  | 167.2 | 167.2 | 437.5 | 28.6 |
-| ss_025C_0v50 | st_nand2_1 | 110.2 | 9.4 | 29.0 | 278.1 | 278.1 | 242.2 | 81.6 |
+| tt_025C_0v50 | st_inv_1 | 117.4 | 7.9 |  | 290.8 | 290.8 | 161.7 | 284.2 |
+| tt_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.0 | 41.2 |  | 186.3 | 186.3 | 337.5 | 161.7 |
+| tt_025C_0v50 | st_nand2_1 | 122.7 | 6.9 | 30.2 | 293.2 | 293.2 | 196.9 | 225.1 |
+| tt_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 0.0 | 40.3 | 30.0 | 185.4 | 185.4 | 330.5 | 131.7 |
+| tt_025C_0v50 | st_nor2_1 | 124.0 | 3.7 | -28.0 | 293.4 | 293.4 | 147.7 | 132.9 |
+| tt_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.0 | 44.0 | -28.0 | 184.5 | 184.5 | 372.7 | 70.2 |
+| ss_025C_0v50 | st_inv_1 | 113.3 | 6.3 |  | 285.5 | 285.5 | 196.9 | 105.3 |
+| ss_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.1 | 59.7 |  | 167.2 | 167.2 | 443.0 | 28.6 |
+| ss_025C_0v50 | st_nand2_1 | 110.2 | 9.4 | 29.0 | 278.1 | 278.1 | 246.1 | 81.6 |
 | ss_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 0.1 | 62.4 | 36.8 | 160.4 | 160.4 | 421.9 | 24.9 |
-| ss_025C_0v50 | st_nor2_1 | 106.6 | 7.0 | -29.1 | 276.2 | 276.2 | 195.3 | 52.2 |
-| ss_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.1 | 65.2 | -29.5 | 159.6 | 159.6 | 476.6 | 12.3 |
+| ss_025C_0v50 | st_nor2_1 | 106.6 | 7.0 | -29.1 | 276.2 | 276.2 | 196.9 | 52.2 |
+| ss_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.1 | 65.2 | -29.5 | 159.6 | 159.6 | 475.0 | 12.3 |
 
 Our cells' hysteresis, centre error, keep 0 and ring figures equal, to the printed digit, those of `signoff run` in the same run. Every hysteresis, mismatch, centre and ring-start row passes. The least hysteresis of 30 mismatch samples is 94.3 mV for st_inv_1, 104.1 mV for st_nand2_1 and 104.6 mV for st_nor2_1, against 60 mV. The kit cells show no hysteresis at 0.5 V (0.1 mV at most, the ramp's lag), and their centres lie 40 to 65 mV from VDD/2. Their keep margins stay under VDD/2, as for any plain gate, while ours exceed it at both corners. Pattern shifts are alike in both libraries.
 
-Our rings start at 148 to 242 mV and the kit's at 328 to 477 mV, so every kit ring would miss the 300 mV row at both corners. The kit's cells use pfet_01v8_hvt, and at 0.5 V their rings run at 53% to 58% of the frequency of ours at tt and 24% to 31% at ss. Since the ring joined the decks, the DC figures of the same sessions differ from the run on commit 831f4de by up to 0.5 mV (st_nor2_1's hysteresis at ss, 107.1 mV then), the size of the trip points' step noise, because the ring's nodes share the transient's time steps.
+Our rings start at 148 to 246 mV and the kit's at 330 to 475 mV, so every kit ring would miss the 300 mV row at both corners. The kit's cells use pfet_01v8_hvt, and at 0.5 V their rings run at 53% to 59% of the frequency of ours at tt and 24% to 31% at ss. Since the ring joined the decks, the DC figures of the same sessions differ from the run on commit 831f4de by up to 0.5 mV (st_nor2_1's hysteresis at ss, 107.1 mV then), the size of the trip points' step noise, because the ring's nodes share the transient's time steps.
 
 The N2 fault (tests/faults/st_nand2_1_n2_gate_cut.patch) cuts N2's gate from Y in st_nand2_1's layout and ties it to VGND, with the same change in the topology and the committed CDL, so the faulted copy still passes LVS. P2 still works with N2 cut, so the cell keeps 62.2 mV of hysteresis at tt and 57.4 mV at ss. The 80 mV hysteresis row is what catches the fault. The 60 mV mismatch row, run at tt, would not. The link is drawn by the shared `two_input_gate`, so the patch changes it there for st_nand2_1 alone.
 
@@ -137,7 +137,7 @@ The N2 fault (tests/faults/st_nand2_1_n2_gate_cut.patch) cuts N2's gate from Y i
 | keep 0 | 290.75 | 300.82 |
 | keep 1 | 290.75 | 300.82 |
 
-The keep margins are also held within 10 mV of a transient of two extracted st_inv_1 in a loop. A noise source in series with each input moves it towards its switching point, starting from the held state, and steps up by 1 mV every 2 ms until the loop flips. The keep margin is the last level held. Just past the margin the loop lingers about 0.5 ms before it flips, which is why each level lasts 2 ms.
+The keep margins are also held within 10 mV of a transient of two extracted st_inv_1 in a loop. A noise source in series with each input moves it towards its switching point, starting from the held state, and steps up by 1 mV every 2 ms until the loop flips. The keep margin is the last level held. Each level lasts 2 ms, long against a stage delay of a few microseconds, because just past its margin the loop is slow to flip.
 
 | keep margin | bench (mV) | loop transient (mV) |
 |---|---|---|
@@ -148,9 +148,9 @@ The ring start is checked by two plain transients of the bench's ring, 10 mV abo
 
 | supply (mV) | search | plain transient | period (us) |
 |---|---|---|---|
-| 156.25 | lowest start | | |
-| 166.25 | | starts | 1319.3 |
-| 146.25 | | does not start | 1941.4 |
+| 161.72 | lowest start | | |
+| 171.72 | | starts | 1184.3 |
+| 151.72 | | does not start | 1749.2 |
 
 The ring frequency is not yet held to 1/(6 t) from the Liberty delays at the ring's load, because there is no Liberty (todo:ring_frequency).
 
@@ -171,22 +171,22 @@ st_inv_1 is double height and five sites wide. Its li1 crossings of the middle r
 
 | step | budget on 2 cores | measured |
 |---|---|---|
-| set-up and pytest | 4 min | 108 s |
-| cells, schematics, LEF | 3 min (with own checks and extraction) | 5 s |
+| set-up and pytest | 4 min | 123 s |
+| cells, schematics, LEF | 3 min (with own checks and extraction) | 6 s |
 | own checks | | 11 s |
 | extraction | | 5 s |
-| second methods and kit figures | | 128 s |
+| second methods and kit figures | | 182 s |
 | characterisation | 10 min | not built |
 | block | 6 min | not built |
-| signoff run | 27 min | 160 s (spec 124 s, with the six ring benches and 30 mismatch runs; faults 34 s) |
+| signoff run | 27 min | 212 s (spec 165 s, with the six ring benches and 30 mismatch runs; faults 45 s) |
 
-The measured column is from .ci/run on a clean clone of commit bc3a4fc under `taskset -c 0,1`, with an empty HOME. The kit figures run our three cells again beside the kit's, so that both come from one runner, which doubles their cost. Each bench session of `signoff run` in the same run, from its deck's writing to its post script's end:
+The measured column is from .ci/run on a clean clone of commit 2f14c33 under `taskset -c 0,1`, with an empty HOME. The machine ran slower in that run than in the one on commit bc3a4fc: signoff's logic check, which this change does not touch, took 127 s against 83 s. The kit figures run our three cells again beside the kit's, so that both come from one runner, which doubles their cost. Each bench session of `signoff run` in the same run, from its deck's writing to its post script's end:
 
 | bench | tt_025C_0v50 | ss_025C_0v50 |
 |---|---|---|
-| st_inv_1 | 23.8 s | 24.1 s |
-| st_nand2_1 | 31.0 s | 30.2 s |
-| st_nor2_1 | 26.2 s | 26.7 s |
+| st_inv_1 | 34.5 s | 34.9 s |
+| st_nand2_1 | 44.9 s | 44.1 s |
+| st_nor2_1 | 40.2 s | 40.2 s |
 | mismatch | 2.6 s a sample, 30 samples | |
  The tests include one reduced point of the channel-length study (L = 0.18 um, three samples) and a reduced sizing run of st_inv_1 (two samples), each held to the committed result. Neither whole study is part of CI: on an eight-core machine the channel-length study took 22 s and the sizing 66 s with six ngspice workers.
 
