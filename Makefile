@@ -8,9 +8,9 @@ CONFIG := signoff/stcells.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 
-.PHONY: all setup tools test cells schematics verilog lef views checks extract second-methods kit-figures signoff studies clean
+.PHONY: all setup tools test cells schematics lef lib verilog views checks extract second-methods kit-figures signoff studies clean
 
-all: setup cells schematics verilog lef checks extract second-methods kit-figures signoff
+all: setup cells schematics lef checks extract lib verilog second-methods kit-figures signoff
 
 # SET-UP
 setup: tools $(VENV)/installed
@@ -35,16 +35,23 @@ cells: setup
 schematics: setup
 	$(PY) -m stcells.schematic --out build/cdl
 
-verilog: setup
-	$(PY) -m stcells.verilog --out build/verilog
-
 lef: cells
 	$(PY) -m stcells.lef --gds build/gds --out build/lef
+
+# One ngspice session a cell and corner, JOBS at once (default: the cores)
+lib: extract
+	$(PY) -m stcells.characterise $(if $(JOBS),--jobs $(JOBS))
+
+# Reads build/lib, which make lib writes: the 1.8 V models take tt_025C_1v80's delays and CELL_0v50.v tt_025C_0v50's
+verilog: setup
+	$(PY) -m stcells.verilog --out build/verilog --view "" build/lib/stcells__tt_025C_1v80.lib \
+	  --view _0v50 build/lib/stcells__tt_025C_0v50.lib
 
 # Copies the rebuilt views over the committed ones, which signoff holds equal
 views: schematics verilog lef
 	@for cell in $(CELLS); do \
-	  cp build/cdl/$$cell.cdl build/verilog/$$cell.v build/lef/$$cell.lef cells/$$cell/; done
+	  cp build/cdl/$$cell.cdl build/verilog/$$cell.v build/verilog/$${cell}_0v50.v build/lef/$$cell.lef cells/$$cell/; done
+	@mkdir -p lib && cp build/lib/*.lib lib/
 
 # What signoff does not judge here: flipped double rows, and the tap cell's ties to its wells
 checks: cells

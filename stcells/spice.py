@@ -60,7 +60,10 @@ def load_corners(path):
     return found
 
 
-CORNERS = load_corners(Path(__file__).resolve().parents[1] / "signoff" / "stcells.limits.toml")
+# The 1.8 V corners of stcells.toml and the 0.5 V ones of stcells_0v50.toml, which has Verilog models of its own
+LIMITS = [Path(__file__).resolve().parents[1] / "signoff" / name
+          for name in ("stcells.limits.toml", "stcells_0v50.limits.toml")]
+CORNERS = {name: corner for path in LIMITS for name, corner in load_corners(path).items()}
 
 
 # DECKS
@@ -145,11 +148,14 @@ def errors(log):
     return [line.strip() for line in log.splitlines() if ERROR.search(line) and not FAILED_MEASURE.match(line)]
 
 
-def run(text, folder, needs=(), init=INIT, timeout=TIMEOUT):
-    """Run one deck in a folder of its own, with its own start-up file. Returns the log's measures."""
+def run(text, folder, needs=(), init=INIT, timeout=TIMEOUT, files=None):
+    """Run one deck in a folder of its own, with its own start-up file and any files it sources. Returns the log's
+    measures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=False)
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    for name, content in (files or {}).items():
+        (folder / name).write_text(content)
     path = folder / "deck.sp"
     path.write_text(text)
     for tool in ("stdbuf", "ngspice"):

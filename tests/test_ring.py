@@ -142,7 +142,7 @@ def test_bisection_ends_within_10_mV_of_a_sharp_start(tmp_path):
 def test_may_fail_holds_exactly_the_crossing_measures():
     # A failed measure that signoff does not expect voids the whole run, DC figures included
     crossings = set(re.findall(r"meas tran (\w+) when", SEARCH.read_text()))
-    with open(ROOT / "signoff" / "stcells.toml", "rb") as file:
+    with open(ROOT / "signoff" / "stcells_0v50.toml", "rb") as file:
         benches = tomllib.load(file)["bench"]
     searched = [entry for entry in benches if ".include $ROOT/benches/ring_search.inc" in
                 (ROOT / entry["deck"]).read_text()]

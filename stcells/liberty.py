@@ -1,0 +1,298 @@
+"""Liberty files of the library, written and read with liberty-parser."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group
+
+LIBRARY = "stcells"
+
+# UNITS, AS THE KIT'S
+NS = 1e-9
+PF = 1e-12
+NW = 1e-9
+PJ = 1e-12
+
+SUPPLY_PINS = (("VGND", "primary_ground", "VNB", None), ("VNB", "pwell", None, "device_layer"),
+               ("VPB", "nwell", None, "device_layer"), ("VPWR", "primary_power", "VPB", None))
+TAP_PINS = (("VGND", "primary_ground", None, None), ("VPWR", "primary_power", None, None))
+
+
+class LibertyError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.7g}"
+
+
+def quoted(text):
+    return EscapedString(text)
+
+
+def row(values):
+    return ", ".join(number(value) for value in values)
+
+
+def group(name, args=(), attributes=(), groups=()):
+    return Group(name, [str(arg) for arg in args], [Attribute(key, value) for key, value in attributes], list(groups))
+
+
+def table(name, template, slews, loads, values, scale):
+    lines = [quoted(row(values[i][j] / scale for j in range(len(loads)))) for i in range(len(slews))]
+    return group(name, [template], [("index_1", [quoted(row(s / NS for s in slews))]),
+                                    ("index_2", [quoted(row(c / PF for c in loads))]),
+                                    ("values", lines)])
+
+
+def header(corner):
+    name = f"{LIBRARY}__{corner.name}"
+    process = 1.0
+    attributes = [
+        ("technology", ['"cmos"']),
+        ("delay_model", "table_lookup"),
+        ("time_unit", quoted("1ns")),
+        ("voltage_unit", quoted("1V")),
+        ("leakage_power_unit", quoted("1nW")),
+        ("current_unit", quoted("1mA")),
+        ("pulling_resistance_unit", quoted("1kohm")),
+        ("capacitive_load_unit", ["1.0", '"pf"']),
+        ("revision", "1.0"),
+        ("default_cell_leakage_power", "0.0"),
+        ("default_fanout_load", "1.0"),
+        ("default_inout_pin_cap", "0.0"),
+        ("default_input_pin_cap", "0.0"),
+        ("default_output_pin_cap", "0.0"),
+        ("default_leakage_power_density", "0.0"),
+        ("default_operating_conditions", quoted(corner.name)),
+        ("in_place_swap_mode", "match_footprint"),
+        ("input_threshold_pct_fall", "50.0"),
+        ("input_threshold_pct_rise", "50.0"),
+        ("output_threshold_pct_fall", "50.0"),
+        ("output_threshold_pct_rise", "50.0"),
+        ("slew_derate_from_library", "1.0"),
+        ("slew_lower_threshold_pct_fall", "20.0"),
+        ("slew_lower_threshold_pct_rise", "20.0"),
+        ("slew_upper_threshold_pct_fall", "80.0"),
+        ("slew_upper_threshold_pct_rise", "80.0"),
+        ("nom_process", number(process)),
+        ("nom_temperature", number(corner.temp)),
+        ("nom_voltage", number(corner.vdd)),
+    ]
+    attributes += [("voltage_map", [f'"{pin}"', number(0.0 if kind in ("primary_ground", "pwell") else corner.vdd)])
+                   for pin, kind, _, _ in SUPPLY_PINS]
+    groups = [
+        group("operating_conditions", [f'"{corner.name}"'],
+              [("voltage", number(corner.vdd)), ("process", number(process)), ("temperature", number(corner.temp)),
+               ("tree_type", quoted("balanced_tree"))]),
+        group("lu_table_template", ['"del_1_7_7"'],
+              [("variable_1", "input_net_transition"), ("variable_2", "total_output_net_capacitance"),
+               ("index_1", [quoted("1, 2, 3, 4, 5, 6, 7")]), ("index_2", [quoted("1, 2, 3, 4, 5, 6, 7")])]),
+        group("power_lut_template", ['"power_outputs_1"'],
+              [("variable_1", "input_transition_time"), ("variable_2", "total_output_net_capacitance"),
+               ("index_1", [quoted("1, 2, 3, 4, 5, 6, 7")]), ("index_2", [quoted("1, 2, 3, 4, 5, 6, 7")])]),
+    ]
+    return name, attributes, groups
+
+
+def supply_pins(pins):
+    found = []
+    for pin, kind, bias, connection in pins:
+        attributes = [("pg_type", kind)]
+        if bias:
+            attributes.append(("related_bias_pin", quoted(bias)))
+        if connection:
+            attributes.append(("physical_connection", connection))
+        attributes.append(("voltage_name", quoted(pin)))
+        found.append(group("pg_pin", [f'"{pin}"'], attributes))
+    return found
+
+
+def points(table, name, count):
+    values = getattr(table, name)
+    return [[values[(i, j)] for j in range(count)] for i in range(count)]
+
+
+def cell_group(result, area):
+    cell = result.cell
+    leakage = result.leakage
+    attributes = [("area", number(area)), ("cell_footprint", quoted(cell.name.rsplit("_", 1)[0])),
+                  ("cell_leakage_power", number(sum(leakage.values()) / len(leakage) / NW))]
+    groups = []
+    if not cell.inputs:
+        return group("cell", [f'"{cell.name}"'], attributes, supply_pins(TAP_PINS))
+    for state, value in leakage.items():
+        groups.append(group("leakage_power", [], [("value", number(value / NW)), ("when", quoted(state))]))
+    groups += supply_pins(SUPPLY_PINS)
+
+    grid = result.grid
+    slew_high = grid.slews[-1]
+    for pin in cell.inputs:
+        rise, fall = result.capacitance[(pin, "rise")], result.capacitance[(pin, "fall")]
+        groups.append(group("pin", [f'"{pin}"'], [
+            ("capacitance", number((rise + fall) / 2 / PF)), ("clock", quoted("false")), ("direction", "input"),
+            ("fall_capacitance", number(fall / PF)), ("max_transition", number(slew_high / NS)),
+            ("related_ground_pin", quoted("VGND")), ("related_power_pin", quoted("VPWR")),
+            ("rise_capacitance", number(rise / PF))]))
+
+    count = len(grid.slews)
+    powers, timings = [], []
+    greatest = 0.0
+    for pin in cell.inputs:
+        rise, fall = result.tables[(pin, "rise")], result.tables[(pin, "fall")]
+        sense = next(arc.sense for arc in result.arcs if arc.pin == pin)
+        greatest = max(greatest, *rise.slew.values(), *fall.slew.values())
+        powers.append(group("internal_power", [], [("related_pin", quoted(pin))], [
+            table("fall_power", "power_outputs_1", grid.slews, grid.loads, points(fall, "energy", count), PJ),
+            table("rise_power", "power_outputs_1", grid.slews, grid.loads, points(rise, "energy", count), PJ)]))
+        timings.append(group("timing", [], [("related_pin", quoted(pin)), ("timing_sense", sense),
+                                            ("timing_type", "combinational")], [
+            table("cell_fall", "del_1_7_7", grid.slews, grid.loads, points(fall, "delay", count), NS),
+            table("cell_rise", "del_1_7_7", grid.slews, grid.loads, points(rise, "delay", count), NS),
+            table("fall_transition", "del_1_7_7", grid.slews, grid.loads, points(fall, "slew", count), NS),
+            table("rise_transition", "del_1_7_7", grid.slews, grid.loads, points(rise, "slew", count), NS)]))
+    function = cell.function.replace(" ", "")
+    groups.append(group("pin", [f'"{cell.output}"'], [
+        ("direction", "output"), ("function", quoted(f"({function})")),
+        ("max_capacitance", number(grid.loads[-1] / PF)), ("max_transition", number(greatest / NS)),
+        ("power_down_function", quoted("(!VPWR + VGND)")),
+        ("related_ground_pin", quoted("VGND")), ("related_power_pin", quoted("VPWR"))], powers + timings))
+    return group("cell", [f'"{cell.name}"'], attributes, groups)
+
+
+def library(corner, results, areas):
+    name, attributes, groups = header(corner)
+    cells = [cell_group(result, areas[result.cell.name]) for result in sorted(results, key=lambda r: r.cell.name)]
+    text = str(group("library", [f'"{name}"'], attributes, groups + cells))
+    return f"/* Generated by stcells.characterise from the extracted netlists at {corner.name} */\n{text}\n"
+
+
+# READING
+
+def load(path):
+    try:
+        return parse_liberty(Path(path).read_text())
+    except OSError as error:
+        raise LibertyError(f"cannot read {path}: {error}") from None
+    except Exception as error:  # the parser raises lark's own errors, and assertions
+        raise LibertyError(f"{path} is not Liberty: {str(error).splitlines()[0][:200]}") from None
+
+
+def find_cell(library_group, name, where):
+    found = library_group.get_groups("cell", name)
+    if len(found) != 1:
+        raise LibertyError(f"{where}: {len(found)} cells named {name}")
+    return found[0]
+
+
+def timing(cell_group_found, output, pin, where):
+    for pin_group in cell_group_found.get_groups("pin", output):
+        for found in pin_group.get_groups("timing"):
+            if str(found["related_pin"]).strip('"') == pin:
+                return found
+    raise LibertyError(f"{where}: no timing of {output} related to {pin}")
+
+
+def table_array(timing_group, name, where):
+    """(index_1, index_2, values) of one table, as numpy arrays, in the file's units."""
+    try:
+        found = timing_group.get_group(name)
+        return found.get_array("index_1")[0], found.get_array("index_2")[0], found.get_array("values")
+    except (AssertionError, TypeError, ValueError, IndexError, AttributeError) as error:
+        raise LibertyError(f"{where}: table {name} cannot be read ({error})") from None
+
+
+def middle(values):
+    array = np.asarray(values)
+    return float(array[array.shape[0] // 2, array.shape[1] // 2])
+
+
+def interpolate(index_1, index_2, values, first, second, where):
+    """Bilinear value of a table at (first, second), as STA reads it between points; outside the index it fails."""
+    index_1, index_2, values = np.asarray(index_1), np.asarray(index_2), np.asarray(values)
+    for axis, value, name in ((index_1, first, "index_1"), (index_2, second, "index_2")):
+        if not axis[0] <= value <= axis[-1]:
+            raise LibertyError(f"{where}: {value:.4g} lies outside {name}, {axis[0]:.4g} to {axis[-1]:.4g}")
+    i = min(int(np.searchsorted(index_1, first, side="right")) - 1, len(index_1) - 2)
+    j = min(int(np.searchsorted(index_2, second, side="right")) - 1, len(index_2) - 2)
+    u = (first - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (second - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def power(cell_group_found, output, pin, where):
+    for pin_group in cell_group_found.get_groups("pin", output):
+        for found in pin_group.get_groups("internal_power"):
+            if str(found["related_pin"]).strip('"') == pin:
+                return found
+    raise LibertyError(f"{where}: no internal_power of {output} related to {pin}")
+
+
+def figures(library_group, cell, output, pin, first=None, second=None, where=""):
+    """Delays (ns) and rise plus fall energy (pJ) of one arc at (first, second), or at our middle point."""
+    found = find_cell(library_group, cell, where)
+    arc = timing(found, output, pin, where)
+    energy = power(found, output, pin, where)
+    index_1, index_2, _ = table_array(arc, "cell_rise", where)
+    if first is None:
+        first, second = float(index_1[len(index_1) // 2]), float(index_2[len(index_2) // 2])
+    result = {"slew": first, "load": second}
+    for name, group_found in (("cell_rise", arc), ("cell_fall", arc), ("rise_power", energy), ("fall_power", energy)):
+        result[name] = interpolate(*table_array(group_found, name, where), first, second, f"{where}, {cell} {name}")
+    result["energy"] = result["rise_power"] + result["fall_power"]
+    return result
+
+
+# THE README'S TABLE POINT
+
+KIT = {"st_inv_1": "sky130_fd_sc_hd__inv_1", "st_nand2_1": "sky130_fd_sc_hd__nand2_1",
+       "st_nor2_1": "sky130_fd_sc_hd__nor2_1"}
+KIT_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+ORDER = ("tt_025C_1v80", "ss_100C_1v60", "tt_025C_0v50", "ss_025C_0v50")
+
+
+def kit_library(corner):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LibertyError("PDK_ROOT is not set, so the kit's Liberty cannot be found")
+    return Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{corner}.lib"
+
+
+def point_rows(folder, cells=tuple(KIT), corners=ORDER, kit=True):
+    """Markdown rows: each cell's arc from A at its middle table point, and the kit cell's at the same point."""
+    rows = ["| cell | corner | slew (ns) | load (fF) | rise delay (ns) | fall delay (ns) | rise + fall energy (fJ) |",
+            "|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        path = Path(folder) / f"{LIBRARY}__{corner}.lib"
+        ours = load(path)
+        theirs = load(kit_library(corner)) if kit and corner in KIT_CORNERS else None
+        for cell in cells:
+            found = figures(ours, cell, "Y", "A", where=str(path))
+            rows.append(f"| {cell} | {corner} | {found['slew']:.4g} | {found['load'] * 1e3:.4g} | "
+                        f"{found['cell_rise']:.4g} | {found['cell_fall']:.4g} | {found['energy'] * 1e3:.4g} |")
+            if theirs is not None:
+                kit_found = figures(theirs, KIT[cell], "Y", "A", found["slew"], found["load"], f"kit {corner}")
+                rows.append(f"| {KIT[cell]} | {corner} | {found['slew']:.4g} | {found['load'] * 1e3:.4g} | "
+                            f"{kit_found['cell_rise']:.4g} | {kit_found['cell_fall']:.4g} | "
+                            f"{kit_found['energy'] * 1e3:.4g} |")
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m stcells.liberty",
+                                     description="Print each central cell's figures at its middle table point.")
+    parser.add_argument("--lib", default="build/lib", help="folder of our Liberty files (default: build/lib)")
+    args = parser.parse_args(argv)
+    try:
+        print("\n".join(point_rows(args.lib)))
+    except LibertyError as error:
+        sys.exit(f"stcells.liberty: {error}")
+
+
+if __name__ == "__main__":
+    main()
