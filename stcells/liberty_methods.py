@@ -14,7 +14,7 @@ from stcells import liberty, spice
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
 LIB = ROOT / "build" / "lib" / "stcells__tt_025C_0v50.lib"
-WORK = Path("/tmp/libmethods")
+WORK = ROOT / "build" / "liberty_methods"
 
 CELL = "st_inv_1"
 INPUT = "A"
@@ -321,7 +321,7 @@ def check(lib, state=STATE, index=None, netlists=EXTRACTED, work=WORK, corner_na
 
     Path(work).mkdir(parents=True, exist_ok=True)
     root = Path(tempfile.mkdtemp(prefix=f"{corner.name}_", dir=work))
-    with spice.Simulator(root, jobs=4) as simulator:
+    with spice.Simulator(root) as simulator:
         states = ("!A", "A")
         leakages = dict(zip(states, simulator.map(lambda one: leakage(simulator, corner, netlist, one), states)))
         edges = ("rise", "fall")

@@ -26,8 +26,8 @@ module st_nand2_1 (
     assign Y = ~(A & B);
 
     specify
-        (A -=> Y) = (1043, 553.8);
-        (B -=> Y) = (1115, 571.6);
+        (A -=> Y) = (1042, 553.1);
+        (B -=> Y) = (1114, 570.9);
     endspecify
 
 endmodule
@@ -50,8 +50,8 @@ module st_nand2_1 (
     assign Y = ~(A & B);
 
     specify
-        (A -=> Y) = (1043, 553.8);
-        (B -=> Y) = (1115, 571.6);
+        (A -=> Y) = (1042, 553.1);
+        (B -=> Y) = (1114, 570.9);
     endspecify
 
 endmodule

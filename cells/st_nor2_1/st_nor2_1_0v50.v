@@ -26,8 +26,8 @@ module st_nor2_1 (
     assign Y = ~(A | B);
 
     specify
-        (A -=> Y) = (1586, 304.5);
-        (B -=> Y) = (1648, 308.6);
+        (A -=> Y) = (1588, 306.7);
+        (B -=> Y) = (1650, 310.7);
     endspecify
 
 endmodule
@@ -50,8 +50,8 @@ module st_nor2_1 (
     assign Y = ~(A | B);
 
     specify
-        (A -=> Y) = (1586, 304.5);
-        (B -=> Y) = (1648, 308.6);
+        (A -=> Y) = (1588, 306.7);
+        (B -=> Y) = (1650, 310.7);
     endspecify
 
 endmodule
