@@ -10,8 +10,9 @@ the reviewer's own ngspice runs on schematic netlists and are not kept in the re
 drawing st_nand2_1 and st_nor2_1, D9 by the channel-length study, D10 to D14 by a fresh review of the plan
 for fingers and the sizing, whose figures are the reviewer's own ngspice and signoff runs on copies and are
 not kept either, D15 and D16 while writing the DC benches, D17 and D18 while writing the ring search, D19
-with the keep margins' transient, and D20 to D25 by a fresh review of the ring search, whose figures are the
-reviewer's own ngspice runs on stand-ins and copies and are not kept in the repository. A row whose part is not built yet names its row in signoff/pending.
+with the keep margins' transient, D20 to D25 by a fresh review of the ring search, whose figures are the
+reviewer's own ngspice runs on stand-ins and copies and are not kept in the repository, and D26 to D32 while
+writing the characteriser. A row whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +59,9 @@ reviewer's own ngspice runs on stand-ins and copies and are not kept in the repo
        magnitude.
      - The first characterisation run checks liberty on st_inv_1 at all four corners. If one view cannot
        serve, the 0.5 V corners move to a configuration of their own (see S1).
-     - Not built: todo:characterisation, todo:specify.
+     - That run passed the single view (D26), but its delay of 0.403 ns cannot lie in the 0.5 V tables, which
+       start at 36.1 ns, so the 0.5 V corners moved to signoff/stcells_0v50.toml with models CELL_0v50.v. Its
+       liberty check passes for every cell at both corners (CI run on aec9f02).
    * - R5
      - high
      - The first block needed about 1,150 um2 of cells against a slot of a few hundred.
@@ -71,7 +74,8 @@ reviewer's own ngspice runs on stand-ins and copies and are not kept in the repo
        arc took 19 minutes in loading alone.
      - Decks include a corner's model files directly. One session per cell and corner. Studies stay out of
        ``make`` and CI.
-     - The CI step times in the README. Characterisation is not built: todo:characterisation.
+     - The CI step times in the README: characterisation of every cell at four corners in 12 sessions and 12
+       pre-runs (CI run on aec9f02).
    * - R7
      - medium
      - The mismatch row ran each cell's whole deck, ring search included, 30 times.
@@ -91,7 +95,9 @@ reviewer's own ngspice runs on stand-ins and copies and are not kept in the repo
        124,000 times slower.
      - Index ranges and stop times come from a short pre-run of each arc, and the transient runs on until
        every output has crossed.
-     - Not built: todo:characterisation.
+     - stcells/characterise.py: the pre-run's window and each load's window are quadrupled or doubled in the
+       session until every output lies within 2% of its rail. tests/test_characterise.py lengthens a window of
+       1 ps. ``signoff run`` (arcs, CI run on aec9f02) holds every table at both 0.5 V corners.
    * - R10
      - high
      - The ring search stepped on below the first non-start and voided the whole run, DC figures included.
@@ -131,7 +137,8 @@ reviewer's own ngspice runs on stand-ins and copies and are not kept in the repo
        green while a cell loses its hysteresis at ss.
      - ``make signoff`` runs every configuration in signoff/ (all but the limits files) and fails if any run
        fails. .ci/run calls that target.
-     - The Makefile's signoff target. The split itself is not made yet: todo:signoff_configs.
+     - The Makefile's signoff target, which runs signoff/stcells.toml and signoff/stcells_0v50.toml in .ci/run
+       (CI run on aec9f02). The hysteresis rows and the N2 fault now run in stcells_0v50.toml.
    * - S2
      - high
      - Each DUT output reaches the pins through a digital ebufn_1, so the sense line shows one bit and the
@@ -441,3 +448,59 @@ reviewer's own ngspice runs on stand-ins and copies and are not kept in the repo
        ring_khz is optimistic until the block's wiring is known.
      - None until the block is routed. The block's row in signoff/pending says the benches lack its wiring.
      - Not built: todo:block.
+   * - D26
+     - medium
+     - signoff's liberty check holds each specify delay within the range of its tables over every corner of the
+       configuration (0.05043 to 12,410 ns for st_inv_1 over the four corners), so one view with 1.8 V delays
+       passed at the 0.5 V corners. Delays of 1e6 ns and 0.001 ns failed it.
+     - The 0.5 V corners have a configuration and models of their own (R4), so each configuration's range is
+       that of one voltage. No row is pending, since the split leaves nothing failing.
+     - The one-view run in the README (Characterisation). ``signoff run`` on both configurations (CI run on
+       aec9f02).
+   * - D27
+     - high
+     - The pre-run took its time step from the 1 ps input edge. At 0.5 V a window of microseconds then held 1.28
+       million points, and the session timed out after 600 s.
+     - The pre-run's step is its window over 2,000, and its first window grows ten times for every 0.4 V below
+       1.8 V, so a 0.5 V pre-run starts at 1.8 us.
+     - The characterisation step of .ci/run (CI run on aec9f02).
+   * - D28
+     - high
+     - The greatest load first came from 100 times the slew at the least load, as in the kit's inv_1 grid. Our
+       st_inv_1 rises five times slower than it falls, so that gave 271 fF and input transitions up to 12.9 ns
+       at 1.8 V, and one session took 288 s.
+     - The greatest load is where the slower edge reaches 1.5 ns, the kit's default_max_transition, at
+       tt_025C_1v80, and every corner keeps it. The input transitions of each corner run from its least slew at
+       0.5 fF to its greatest at that load.
+     - tests/test_characterise.py (greatest load by hand, spans in both orders). lib/: 29.5 fF for st_inv_1.
+   * - D29
+     - medium
+     - The sessions called ngspice outside the worker pool, so all twelve ran at once on any number of cores.
+     - Every session runs through the pool of stcells.spice.Simulator.
+     - None by test. The characterisation step's time under ``taskset -c 0,1`` in the README.
+   * - D30
+     - high
+     - One window and one time step for all 49 points made a step fine enough for the fastest edge last through
+       the slowest. st_nand2_1 took 430 s a corner on a loaded machine, over the 10 minute budget for all.
+     - Each load is a circuit of its own in the session, with its own window and a step of a tenth of the
+       fastest output slew at that load. Against a run at 8,000 steps a window, st_inv_1's delays and slews at tt
+       (1.8 V and 0.5 V) moved by at most 1.5%, and its energies by up to 6.6% (D31).
+     - tests/test_characterise.py (two groups with their own steps). ``signoff run`` (arcs, CI run on aec9f02).
+   * - D31
+     - medium
+     - At 0.5 V the inner nodes go on drawing current through subthreshold devices for tens of microseconds after
+       the output has settled. The energy read to the output's settling was 8% (rise) and 19% (fall) short of
+       one read to a window that no longer grows, and a load's window ends before that.
+     - None in the characteriser: a window long enough would cost several times the session. The second method
+       integrates until two doublings each move the energy by less than 1%, and holds the Liberty within 10%.
+       At st_inv_1's middle point at tt, 0.5 V the Liberty lay 2.5% (rise) and 2.9% (fall) below it, and at the
+       least slew and load 3.3% and 4.8%.
+     - ``make second-methods`` (stcells.liberty_methods, CI run on aec9f02), at the middle point only.
+   * - D32
+     - low
+     - Two faults of the first characteriser, found by its tests: a wrdata file whose first line was blank raised
+       a Python IndexError instead of naming the file, and an unsettled session named a window one doubling longer
+       than its last transient.
+     - read_outputs refuses a blank header, and the deck's loop stops lengthening the window after its last run.
+     - tests/test_characterise.py (test_outputs_with_a_blank_first_line_fail,
+       test_unsettled_session_names_its_last_transient).

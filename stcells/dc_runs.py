@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from stcells import bench, spice
+from stcells import bench, liberty, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -205,8 +205,51 @@ def second_methods(work=WORK / "methods"):
     lines += loop_lines(figures, loop)
     ring_lines, ring_found = ring_check(cell, corner, figures, log, work)
     lines += [""] + ring_lines
+    frequency_lines, frequency_found = ring_frequency(cell, name, figures)
+    lines += [""] + frequency_lines
     misses = [miss for method in methods for miss in trip_misses(figures, method)]
-    return lines, misses + keep_misses(figures, corner.vdd) + loop_misses(figures, loop) + ring_found
+    return lines, (misses + keep_misses(figures, corner.vdd) + loop_misses(figures, loop) + ring_found
+                   + frequency_found)
+
+
+# RING FREQUENCY FROM THE LIBERTY DELAYS
+
+LIBERTY = ROOT / "build" / "lib"
+FREQUENCY_LIMIT = 0.10  # the bench's ring_khz against the Liberty's, as a share of the Liberty's
+RING_STAGES = 3
+TAP_PF = 0.002  # the ring benches' ctap on r3, in place of ls_lh_1's input
+
+
+def ring_loads(library_group, cell, where):
+    """pF on each stage: the next stage's input A, and on r3 also the tap's st_inv_1 and ctap."""
+    following = liberty.pin_capacitance(library_group, cell, "A", where)
+    tap = liberty.pin_capacitance(library_group, TAP_LOAD, "A", where)
+    return [following] * (RING_STAGES - 1) + [following + tap + TAP_PF]
+
+
+def frequency_misses(bench_khz, liberty_khz, limit=FREQUENCY_LIMIT):
+    if not (bench_khz > 0 and liberty_khz > 0):
+        return [f"ring frequency: cannot compare {bench_khz} kHz with {liberty_khz} kHz"]
+    share = bench_khz / liberty_khz - 1
+    if abs(share) > limit:
+        return [f"ring frequency: the bench's {bench_khz:.1f} kHz lies {share:+.1%} from the Liberty's "
+                f"{liberty_khz:.1f} kHz (limit {limit:.0%})"]
+    return []
+
+
+def ring_frequency(cell, corner_name, figures, folder=LIBERTY):
+    """(lines, misses) of the bench's ring_khz at VDD against 1/(6 t) from the Liberty delays at the ring's loads."""
+    path = Path(folder) / f"{liberty.LIBRARY}__{corner_name}.lib"
+    if "ring_khz" not in figures:
+        return [], [f"ring frequency: the bench of {cell} at {corner_name} printed no ring_khz"]
+    library_group = liberty.load(path)
+    loads = ring_loads(library_group, cell, str(path))
+    period = liberty.ring_period(library_group, cell, "A", loads, str(path))
+    liberty_khz = 1e6 / period
+    lines = ["| ring frequency at VDD | kHz |", "|---|---|", f"| bench | {figures['ring_khz']:.1f} |",
+             f"| 1/(6 t) from {path.name}, loads {', '.join(f'{1e3 * load:.3g}' for load in loads)} fF | "
+             f"{liberty_khz:.1f} |"]
+    return lines, frequency_misses(figures["ring_khz"], liberty_khz)
 
 
 # KEEP MARGINS BY A TRANSIENT
@@ -345,14 +388,14 @@ def main(argv=None):
             lines, misses = second_methods()
         else:
             lines, misses = kit_table(), []
-    except (spice.SpiceError, bench.BenchError) as error:
+    except (spice.SpiceError, bench.BenchError, liberty.LibertyError) as error:
         sys.exit(f"stcells.dc_runs: {error}")
     print("\n".join(lines))
     if misses:
         sys.exit("stcells.dc_runs: second methods disagree with the bench:\n  " + "\n  ".join(misses))
     if args.what == "methods":
         print(f"\nsecond methods: within {TRIP_LIMIT:g} mV of the bench, keep margins within {KEEP_LIMIT:.0%} of the hand value "
-              f"and {LOOP_LIMIT:g} mV of the loop's transient")
+              f"and {LOOP_LIMIT:g} mV of the loop's transient, ring frequency within {FREQUENCY_LIMIT:.0%} of the Liberty's")
 
 
 if __name__ == "__main__":

@@ -248,6 +248,47 @@ def figures(library_group, cell, output, pin, first=None, second=None, where="")
     return result
 
 
+# A RING FROM THE TABLES
+
+RING_SETTLE = 50  # passes round the ring, enough for the slews to stop moving
+
+
+def ring_period(library_group, cell, pin, loads, where):
+    """ns of a ring of len(loads) stages of cell through pin, stage k driving loads[k] pF.
+
+    Each stage's input slews are the previous stage's output slews, run round the ring until they settle. The period
+    is the sum of every stage's rise and fall delays, 1/(2 n t) with t their mean.
+    """
+    arc = timing(find_cell(library_group, cell, where), "Y", pin, where)
+    tables = {name: table_array(arc, name, where) for name in ("cell_rise", "cell_fall", "rise_transition",
+                                                                 "fall_transition")}
+    index = tables["cell_rise"][0]
+    slews = {"rise": float(index[len(index) // 2]), "fall": float(index[len(index) // 2])}
+    sense = str(arc["timing_sense"]).strip('"')
+    if sense != "negative_unate":
+        raise LibertyError(f"{where}: a ring of {cell} needs a negative_unate arc from {pin}, not {sense}")
+    period = 0.0
+    for _ in range(RING_SETTLE):
+        period = 0.0
+        for load in loads:
+            # An output rises after its input fell
+            rise = [interpolate(*tables[name], slews["fall"], load, f"{where}, {cell} {name}")
+                    for name in ("cell_rise", "rise_transition")]
+            fall = [interpolate(*tables[name], slews["rise"], load, f"{where}, {cell} {name}")
+                    for name in ("cell_fall", "fall_transition")]
+            period += rise[0] + fall[0]
+            slews = {"rise": rise[1], "fall": fall[1]}
+    return period
+
+
+def pin_capacitance(library_group, cell, pin, where):
+    found = find_cell(library_group, cell, where).get_groups("pin", pin)
+    try:
+        return float(found[0]["capacitance"])
+    except (IndexError, TypeError, ValueError):
+        raise LibertyError(f"{where}: {cell} has no capacitance on pin {pin}") from None
+
+
 # THE README'S TABLE POINT
 
 KIT = {"st_inv_1": "sky130_fd_sc_hd__inv_1", "st_nand2_1": "sky130_fd_sc_hd__nand2_1",

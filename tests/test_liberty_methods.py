@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stcells import liberty, liberty_methods, spice
+from stcells import circuits, liberty, liberty_methods, spice
 from stcells.liberty_methods import Figure, MethodError, ShortRun
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -224,8 +224,10 @@ def test_liberty_figures_are_read_in_si_units(tmp_path):
 # ONE REAL RUN
 
 def test_a_real_transient_writes_the_columns_read(tmp_path):
+    # The schematic stands in for the extracted netlist, which make test does not build
     corner = spice.CORNERS["tt_025C_1v80"]
-    netlist = ROOT / "build" / "extracted" / "st_inv_1.spice"
+    netlist = tmp_path / "st_inv_1.spice"
+    netlist.write_text(spice.subcircuit(circuits.load_cell("st_inv_1", ROOT), circuits.load_sizes(ROOT)))
     text = liberty_methods.transient_deck(corner, netlist, "fall", 30e-12, 2e-15, 2e-9)
     spice.run(text, tmp_path / "run")
     times, waves = liberty_methods.read_wave(tmp_path / "run" / "wave.txt")

@@ -14,35 +14,39 @@ A fresh machine needs the tools listed below. Then:
 
 | command | does |
 |---|---|
-| `make` | the main job: set-up, every view rebuilt from source, our own checks, extraction, the benches' second methods and kit figures, and `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make` | the main job: set-up, every view rebuilt from source, our own checks, extraction, characterisation, the second methods and kit figures, and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make test` | set-up and the tests |
 
-Set-up makes a virtual environment in .venv with the package and its dependencies (klayout, numpy, pytest) from PyPI. It fails with the name of a missing tool.
+Set-up makes a virtual environment in .venv with the package and its dependencies (klayout, liberty-parser, numpy, pytest) from PyPI. It fails with the name of a missing tool.
 
 The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice and `signoff`, with `PDK_ROOT` holding sky130A. `signoff` is the project's sign-off. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also holds a `todo:` row for every part of the specification not built yet.
 
 | make target | output |
 |---|---|
 | `cells` | build/gds/CELL.gds |
-| `schematics`, `verilog`, `lef` | build/cdl, build/verilog, build/lef (LEF from Magic's `lef write`) |
-| `views` | copies the rebuilt CDL, Verilog and LEF into cells/CELL/, where signoff holds them equal to the rebuilt ones |
+| `schematics`, `lef` | build/cdl, build/lef (LEF from Magic's `lef write`) |
+| `views` | copies the rebuilt CDL, Verilog and LEF into cells/CELL/ and the Liberty into lib/, where signoff holds them equal to the rebuilt ones |
 | `checks` | our stand-ins for what signoff does not judge here (below) |
 | `extract` | build/extracted/CELL.spice from `signoff extract` |
-| `second-methods` | st_inv_1's figures at tt, 0.5 V against a slower ramp, a DC sweep, the hand value, a loop of two cells under stepped noise and plain ring transients (below); fails beyond their limits |
+| `lib` | build/lib/stcells__CORNER.lib, every cell at the four corners (set `JOBS=N` for N ngspice sessions at once) |
+| `verilog` | build/verilog/CELL.v with the delays of tt_025C_1v80 and CELL_0v50.v with those of tt_025C_0v50, read from build/lib |
+| `second-methods` | st_inv_1's figures at tt, 0.5 V against a slower ramp, a DC sweep, the hand value, a loop of two cells under stepped noise and plain ring transients, and its Liberty leakage and energy against runs of their own (below); fails beyond their limits |
 | `kit-figures` | the kit's inv_1, nand2_1 and nor2_1 extracted and measured by our decks, rings included, at both 0.5 V corners |
-| `signoff` | build/signoff/stcells/report.json |
+| `signoff` | build/signoff/stcells/report.json and build/signoff/stcells_0v50/report.json |
 | `studies` | doc/channel_length.md, then cells/sizes.toml and doc/sizing.md, not part of `make` (set `JOBS=N` for N ngspice sessions at once) |
 
 ## Where the library stands
 
 | cell | devices | drawn checks | status |
 |---|---|---|---|
-| st_inv_1 | 6 | drc, abutment, lvs, pex, lef, original and logic pass | hysteresis, mismatch, centre and ring-start rows pass; no Liberty or block yet |
-| st_nand2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | hysteresis, mismatch, centre and ring-start rows pass; no Liberty or block yet |
-| st_nor2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | hysteresis, mismatch, centre and ring-start rows pass; no Liberty or block yet |
-| st_tapvpwrvgnd_1 | 0 | drc, abutment, lvs, pex and lef pass (original does not apply) | |
+| st_inv_1 | 6 | drc, abutment, lvs, pex, lef, original and logic pass | Liberty at four corners; hysteresis, mismatch, centre and ring-start rows pass; no block yet |
+| st_nand2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | Liberty at four corners; hysteresis, mismatch, centre and ring-start rows pass; no block yet |
+| st_nor2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | Liberty at four corners; hysteresis, mismatch, centre and ring-start rows pass; no block yet |
+| st_tapvpwrvgnd_1 | 0 | drc, abutment, lvs, pex and lef pass (original does not apply) | listed in the Liberty with its area and leakage |
 
-Every other cell of the specification, the test block, the A1 and B1 fault, and the remaining studies and characterisation are still to come, each with its row in signoff/pending.
+Every other cell of the specification, the test block, the A1 and B1 fault, the kit comparison of the characteriser and the remaining studies are still to come, each with its row in signoff/pending.
+
+The library has two sign-off configurations. signoff/stcells.toml (kind cells) holds the drawn checks and the 1.8 V corners, tt_025C_1v80 and ss_100C_1v60, with the models cells/CELL/CELL.v. signoff/stcells_0v50.toml (kind models, on the netlists that `signoff extract` writes for the first) holds the 0.5 V corners, the specification rows, their benches and the N2 fault, with the models cells/CELL/CELL_0v50.v. `make signoff` runs both and fails if either fails.
 
 st_nand2_1 and st_nor2_1 share one floorplan (`two_input_gate` in stcells/template.py), and each cell's layout.py writes by hand which net sits at each contact column. Gates B and A run straight through all four rows. The feedback pair sits on the left with a split gate, so N2's part of the poly has a contact of its own, which the planned N2 fault can move to VGND. P2 is drawn as two fingers: the second ends on the upper p-channel row's first column (mp), and N2's diffusion runs on to the upper n-channel row's first column (mn), so the second finger costs no site (doc/design_review.rst, D11). The cells are seven sites wide: the pair's columns, the rows' three columns and one more on the right, where mn crosses the middle rail on li1. The floorplan holds a P2 finger to 0.47 um, and with two fingers P2 as wide as P1_B, an upper p-channel device to 0.62 um and an n-channel finger to 0.51 um (D7).
 
@@ -152,7 +156,58 @@ The ring start is checked by two plain transients of the bench's ring, 10 mV abo
 | 171.72 | | starts | 1184.3 |
 | 151.72 | | does not start | 1749.2 |
 
-The ring frequency is not yet held to 1/(6 t) from the Liberty delays at the ring's load, because there is no Liberty (todo:ring_frequency).
+The ring frequency at VDD is held within 10% of 1/(6 t), where t is the mean of the six rise and fall delays round the ring in the Liberty of the same corner (`stcells.dc_runs.ring_frequency`). Each stage drives the next one's input capacitance, and r3 also the tap's st_inv_1 and 2 fF. Each stage's input slews are the previous stage's output slews, run round the ring until they settle:
+
+RING_TABLE
+
+## Characterisation
+
+`make lib` characterises every cell at the four corners with `python -m stcells.characterise`, on the netlists from `signoff extract`, and writes Liberty with the kit's conventions: 50% delay thresholds, 20% to 80% slews, ns, pF, nW and mA, 7 x 7 NLDM tables and a straight input ramp. The committed files are lib/stcells__CORNER.lib, held equal to the rebuilt ones by signoff's rebuilt check. Each cell and corner is one ngspice session in its own folder, with one thread and the corner's model files included one by one. The sessions share a worker pool as wide as the cores.
+
+- **Index ranges.** A short pre-run drives every arc edge with a 1 ps input edge into 0.5 fF and 20 fF. The loads run from 0.5 fF to the load at which the slower edge reaches 1.5 ns (the kit's default_max_transition) at tt_025C_1v80, and every corner keeps that load, so a cell's loads do not move with the supply. The input transitions of each corner run from its least output slew at 0.5 fF to its greatest at the greatest load, over both edges, so a driver's slew of either edge lies in range. Both indices are geometric, seven points, three digits.
+- **Main session.** Every arc, input edge and side state at all 49 points is an instance of the extracted cell with its own supply (VPWR and VPB), input ramp and load. Each load column is a circuit of its own in the session, with a time step of a tenth of the fastest output slew at that load and a window from the pre-run. The window doubles until every output lies within 2% of its rail. One more instance per input state gives the leakage from an operating point.
+- **Measures.** Delays and slews come from the first crossings after the ramp starts. An output must start within 10% of one rail and end within 2% of the other, or the run stops with the cell, corner and arc named. Nothing is filled in. A table entry is the slowest side state that the arc allows. The central cells have one side state per arc.
+- **Energy, capacitance and leakage.** Internal energy is the supply's charge times VDD from the ramp's start to the window's end, less the leakage of the state before the output's 50% crossing and of the state after it, and less C VDD^2 for a rising output. Pin capacitance is the input's charge over the swing at the middle table point, rise and fall apart. Leakage is given for each input state, and cell_leakage_power is their mean.
+- **Tap.** The kit's Liberty lists no tap cell. st_tapvpwrvgnd_1 is listed as the kit lists its decap cells, with area, power pins and leakage.
+
+The files are written and read with the liberty-parser package from PyPI. Its writer puts a group's attributes before its subgroups, which OpenSTA and Yosys read without complaint.
+
+### One Verilog view or two
+
+Before any other cell was characterised, `signoff run --only liberty` ran on st_inv_1 and the tap at all four corners with one view, whose specify delays came from tt_025C_1v80 (0.4032 ns rise and 0.1652 ns fall). It passed, 49 of 49 items, because signoff holds each delay within the range of its tables over every corner of the configuration, 0.05043 to 12,410 ns (design review D26). The run was made on the working tree before commit 40f0ead, with the configuration in build/, and the same view passes the specify item against the committed lib/ of commit aec9f02. The 0.5 V tables start at 36.1 ns, so one delay cannot lie in the ranges of both voltages, and the 0.5 V corners moved to signoff/stcells_0v50.toml with models of their own, CELL_0v50.v, whose delays come from tt_025C_0v50. Each model's specify delays are the middle points (index 3, 3) of the cell_rise and cell_fall tables of its voltage.
+
+### Figures at one table point
+
+The arc from A to Y at each cell's middle table point, from the committed lib/ of commit aec9f02 (`python -m stcells.liberty --lib lib`), beside the kit cell read from the kit's own Liberty at the same slew and load, interpolated as STA does. Energy is rise_power plus fall_power, since the kit splits the two differently.
+
+| cell | corner | slew (ns) | load (fF) | rise delay (ns) | fall delay (ns) | rise + fall energy (fJ) |
+|---|---|---|---|---|---|---|
+| st_inv_1 | tt_025C_1v80 | 0.201 | 3.84 | 0.4032 | 0.1652 | 34.5 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 0.201 | 3.84 | 0.1082 | 0.07068 | 5.247 |
+| st_nand2_1 | tt_025C_1v80 | 0.305 | 3.77 | 0.4949 | 0.2886 | 46.81 |
+| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 0.305 | 3.77 | 0.1488 | 0.09813 | 5.092 |
+| st_nor2_1 | tt_025C_1v80 | 0.22 | 2.46 | 0.8463 | 0.1674 | 46.07 |
+| sky130_fd_sc_hd__nor2_1 | tt_025C_1v80 | 0.22 | 2.46 | 0.1504 | 0.07417 | 10.05 |
+| st_inv_1 | ss_100C_1v60 | 0.312 | 3.84 | 0.5963 | 0.2714 | 25.52 |
+| sky130_fd_sc_hd__inv_1 | ss_100C_1v60 | 0.312 | 3.84 | 0.1751 | 0.1637 | 4.53 |
+| st_nand2_1 | ss_100C_1v60 | 0.477 | 3.77 | 0.7295 | 0.4862 | 34.33 |
+| sky130_fd_sc_hd__nand2_1 | ss_100C_1v60 | 0.477 | 3.77 | 0.2465 | 0.2453 | 4.206 |
+| st_nor2_1 | ss_100C_1v60 | 0.341 | 2.46 | 1.233 | 0.2757 | 34.56 |
+| sky130_fd_sc_hd__nor2_1 | ss_100C_1v60 | 0.341 | 2.46 | 0.2536 | 0.174 | 8.351 |
+| st_inv_1 | tt_025C_0v50 | 324 | 3.84 | 849.4 | 314.1 | 1.616 |
+| st_nand2_1 | tt_025C_0v50 | 496 | 3.77 | 1042 | 553.1 | 2.294 |
+| st_nor2_1 | tt_025C_0v50 | 324 | 2.46 | 1588 | 306.7 | 2.463 |
+| st_inv_1 | ss_025C_0v50 | 1030 | 3.84 | 2335 | 1063 | 1.604 |
+| st_nand2_1 | ss_025C_0v50 | 1550 | 3.77 | 2781 | 1891 | 2.117 |
+| st_nor2_1 | ss_025C_0v50 | 1010 | 2.46 | 3976 | 1019 | 2.295 |
+
+At 1.8 V our cells are 1.6 to 5.6 times slower than the kit's at the same point and draw 4 to 9 times the energy. The kit ships no 0.5 V tables, so the 0.5 V comparison waits for the kit cells' own characterisation (todo:kit_comparison).
+
+### Checks of the tables
+
+In `signoff run` of the CI run on aec9f02, the arcs check re-simulated a table point of every delay and slew table, and a point between grid points at the 0.5 V corners, within ARCS_WORST. `make second-methods` holds st_inv_1's leakage in state !A and its rise and fall energies at the middle table point, at tt, 0.5 V, within 10% of runs of their own (stcells.liberty_methods). The leakage comes from a separate operating point, and each energy from a separate transient whose window runs on until two doublings each move the energy by less than 1% (design review D31). From the same run:
+
+METHODS_TABLE
 
 ## Figures
 
