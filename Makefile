@@ -8,7 +8,7 @@ CONFIG := signoff/stcells.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 
-.PHONY: all setup tools test cells schematics lef lib verilog views checks extract second-methods kit-figures signoff studies clean
+.PHONY: all setup tools test cells schematics lef lib liberty verilog views checks extract second-methods kit-figures signoff studies clean
 
 all: setup cells schematics lef checks extract lib verilog second-methods kit-figures signoff
 
@@ -41,6 +41,8 @@ lef: cells
 # One ngspice session a cell and corner, JOBS at once (default: the cores)
 lib: extract
 	$(PY) -m stcells.characterise $(if $(JOBS),--jobs $(JOBS))
+
+liberty: lib
 
 # Reads build/lib, which make lib writes: the 1.8 V models take tt_025C_1v80's delays and CELL_0v50.v tt_025C_0v50's
 verilog: setup

@@ -11,8 +11,9 @@ drawing st_nand2_1 and st_nor2_1, D9 by the channel-length study, D10 to D14 by 
 for fingers and the sizing, whose figures are the reviewer's own ngspice and signoff runs on copies and are
 not kept either, D15 and D16 while writing the DC benches, D17 and D18 while writing the ring search, D19
 with the keep margins' transient, D20 to D25 by a fresh review of the ring search, whose figures are the
-reviewer's own ngspice runs on stand-ins and copies and are not kept in the repository, and D26 to D32 while
-writing the characteriser. A row whose part is not built yet names its row in signoff/pending.
+reviewer's own ngspice runs on stand-ins and copies and are not kept in the repository, D26 to D33 while
+writing the characteriser, and D34 to D37 by a fresh review of the characteriser's plan, whose figures are the
+reviewer's own ngspice runs on the extracted cells and are not kept in the repository. A row whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -59,9 +60,9 @@ writing the characteriser. A row whose part is not built yet names its row in si
        magnitude.
      - The first characterisation run checks liberty on st_inv_1 at all four corners. If one view cannot
        serve, the 0.5 V corners move to a configuration of their own (see S1).
-     - That run passed the single view (D26), but its delay of 0.403 ns cannot lie in the 0.5 V tables, which
-       start at 36.1 ns, so the 0.5 V corners moved to signoff/stcells_0v50.toml with models CELL_0v50.v. Its
-       liberty check passes for every cell at both corners (CI run on aec9f02).
+     - That run passed the single view (D26), but its delay of 0.403 ns cannot lie in the 0.5 V tables, whose
+       delays start at 72.8 ns (tt_025C_0v50), so the 0.5 V corners moved to signoff/stcells_0v50.toml with models CELL_0v50.v. Its
+       liberty check passes for every cell at both corners (CI run on 5c36296).
    * - R5
      - high
      - The first block needed about 1,150 um2 of cells against a slot of a few hundred.
@@ -74,8 +75,8 @@ writing the characteriser. A row whose part is not built yet names its row in si
        arc took 19 minutes in loading alone.
      - Decks include a corner's model files directly. One session per cell and corner. Studies stay out of
        ``make`` and CI.
-     - The CI step times in the README: characterisation of every cell at four corners in 12 sessions and 12
-       pre-runs (CI run on aec9f02).
+     - The CI step times in the README: characterisation of every cell at four corners in 336 s on two cores,
+       12 main sessions and 12 pre-runs (CI run on 5c36296).
    * - R7
      - medium
      - The mismatch row ran each cell's whole deck, ring search included, 30 times.
@@ -97,7 +98,7 @@ writing the characteriser. A row whose part is not built yet names its row in si
        every output has crossed.
      - stcells/characterise.py: the pre-run's window and each load's window are quadrupled or doubled in the
        session until every output lies within 2% of its rail. tests/test_characterise.py lengthens a window of
-       1 ps. ``signoff run`` (arcs, CI run on aec9f02) holds every table at both 0.5 V corners.
+       1 ps. ``signoff run`` (arcs, CI run on 5c36296) holds every table at both 0.5 V corners.
    * - R10
      - high
      - The ring search stepped on below the first non-start and voided the whole run, DC figures included.
@@ -138,7 +139,7 @@ writing the characteriser. A row whose part is not built yet names its row in si
      - ``make signoff`` runs every configuration in signoff/ (all but the limits files) and fails if any run
        fails. .ci/run calls that target.
      - The Makefile's signoff target, which runs signoff/stcells.toml and signoff/stcells_0v50.toml in .ci/run
-       (CI run on aec9f02). The hysteresis rows and the N2 fault now run in stcells_0v50.toml.
+       (CI run on 5c36296). The hysteresis rows and the N2 fault now run in stcells_0v50.toml.
    * - S2
      - high
      - Each DUT output reaches the pins through a digital ebufn_1, so the sense line shows one bit and the
@@ -456,14 +457,14 @@ writing the characteriser. A row whose part is not built yet names its row in si
      - The 0.5 V corners have a configuration and models of their own (R4), so each configuration's range is
        that of one voltage. No row is pending, since the split leaves nothing failing.
      - The one-view run in the README (Characterisation). ``signoff run`` on both configurations (CI run on
-       aec9f02).
+       5c36296).
    * - D27
      - high
      - The pre-run took its time step from the 1 ps input edge. At 0.5 V a window of microseconds then held 1.28
        million points, and the session timed out after 600 s.
      - The pre-run's step is its window over 2,000, and its first window grows ten times for every 0.4 V below
        1.8 V, so a 0.5 V pre-run starts at 1.8 us.
-     - The characterisation step of .ci/run (CI run on aec9f02).
+     - The characterisation step of .ci/run, 336 s on two cores (CI run on 5c36296).
    * - D28
      - high
      - The greatest load first came from 100 times the slew at the least load, as in the kit's inv_1 grid. Our
@@ -485,7 +486,9 @@ writing the characteriser. A row whose part is not built yet names its row in si
      - Each load is a circuit of its own in the session, with its own window and a step of a tenth of the
        fastest output slew at that load. Against a run at 8,000 steps a window, st_inv_1's delays and slews at tt
        (1.8 V and 0.5 V) moved by at most 1.5%, and its energies by up to 6.6% (D31).
-     - tests/test_characterise.py (two groups with their own steps). ``signoff run`` (arcs, CI run on aec9f02).
+     - tests/test_characterise.py (two groups with their own steps). ``signoff run`` (arcs, CI run on 5c36296).
+       The fresh review (D34 to D37) found the same two faults, a step that follows the window and a time far over
+       budget, in its own runs of the plan.
    * - D31
      - medium
      - At 0.5 V the inner nodes go on drawing current through subthreshold devices for tens of microseconds after
@@ -493,9 +496,9 @@ writing the characteriser. A row whose part is not built yet names its row in si
        one read to a window that no longer grows, and a load's window ends before that.
      - None in the characteriser: a window long enough would cost several times the session. The second method
        integrates until two doublings each move the energy by less than 1%, and holds the Liberty within 10%.
-       At st_inv_1's middle point at tt, 0.5 V the Liberty lay 2.5% (rise) and 2.9% (fall) below it, and at the
-       least slew and load 3.3% and 4.8%.
-     - ``make second-methods`` (stcells.liberty_methods, CI run on aec9f02), at the middle point only.
+       At st_inv_1's middle point at tt, 0.5 V the Liberty lay 2.5% (rise) and 2.9% (fall) below it (CI run on
+       5c36296), and at the least slew and load 3.3% and 4.8% in a run on the working tree before commit 40f0ead.
+     - ``make second-methods`` (stcells.liberty_methods, CI run on 5c36296), at the middle point only.
    * - D32
      - low
      - Two faults of the first characteriser, found by its tests: a wrdata file whose first line was blank raised
@@ -504,3 +507,43 @@ writing the characteriser. A row whose part is not built yet names its row in si
      - read_outputs refuses a blank header, and the deck's loop stops lengthening the window after its last run.
      - tests/test_characterise.py (test_outputs_with_a_blank_first_line_fail,
        test_unsettled_session_names_its_last_transient).
+   * - D33
+     - medium
+     - ring_khz had no second method, so a bench that measured the wrong node or edge pair could report a wrong
+       frequency unseen.
+     - ``make second-methods`` holds st_inv_1's ring_khz at tt, 0.5 V within 10% of 1/(6 t) from the Liberty
+       delays at the ring's own loads, with each stage's slews taken from the one before.
+     - tests/test_ring_frequency.py (flat tables by hand, 1e-6 either side of 10% in both directions, a missing
+       figure or file). The CI run on 5c36296 (README, Rings).
+   * - D34
+     - high
+     - Slew grows with a knee where the input slew meets the cell's own, and seven geometric points do not follow
+       it. On the reviewer's wider grid (271 fF) a slew interpolated between points missed ngspice by up to 9.7%
+       (st_nor2_1, ss_025C_0v50). signoff's arcs check tries one point between grid points at the 0.5 V corners.
+     - None in the characteriser, which does not simulate its own midpoints. With the narrower grid of D28 a
+       probe of all 36 geometric midpoints against the committed lib/ of commit 5c36296, which is not kept, found
+       at most 4.9% (st_inv_1, ss_025C_0v50, fall slew), 4.2% (st_nor2_1, ss_025C_0v50), 3.4% (st_nand2_1,
+       tt_025C_0v50) and 2.1% (st_inv_1, tt_025C_1v80). Every between-point item of signoff's arcs check passes.
+     - ``signoff run`` (arcs, between points, CI run on 5c36296). No test of every midpoint.
+   * - D35
+     - medium
+     - Most of a leakage figure is ngspice's gmin. st_inv_1 with A low draws 3.36 pA at tt, 0.5 V with the
+       default gmin of 1e-12 and 0.88 pA at 1e-15, and signoff's arcs check prints both.
+     - None: the Liberty, signoff's check and the second method all run at the default gmin, so they agree with
+       each other and not with a lower gmin. The README says so beside the leakage.
+     - ``signoff run`` (arcs, leakage items, CI run on 5c36296).
+   * - D36
+     - low
+     - Taking the greatest delay, slew and energy of the side states apart can give a slew of no state at all,
+       while signoff re-simulates the state of the delay. No built cell has two side states on one pin yet.
+     - At each point the side state of the greatest delay gives the slew and the energy too.
+     - tests/test_characterise.py (test_slowest_takes_the_state_of_the_greatest_delay, slews and energies
+       against the delays, both orders).
+   * - D37
+     - medium
+     - After the split, the pending rows of cells not built would still have named stcells, the new
+       configuration would have lacked Liberty paths and rebuilt entries for CELL_0v50.v, and liberty-parser was
+       not in pyproject.toml, so a fresh environment could not import it.
+     - Rows under stcells_0v50, lib on each corner, rebuilt entries, ``make views`` copying CELL_0v50.v, the
+       dependency, and ``make liberty`` as the issue names the target.
+     - .ci/run on a clean clone (CI run on 5c36296).

@@ -40,10 +40,9 @@ START_SHARE = 0.1  # an output must start within this share of the swing from it
 SETTLE_SHARE = 0.02  # and end within this share of the other rail
 WINDOW_STEPS = 2000  # the pre-run's time step is at most its window over this
 STEPS_PER_EDGE = 10  # a load's time step is at most the fastest output slew at that load over this
-TRTOL = 7
 PRE_STOP = 1e-9  # s, the pre-run's first stop time at 1.8 V, quadrupled until every output has settled
 PRE_SLOWING = 0.4  # V, the first stop time is ten times longer for each this much below 1.8 V
-PRE_RUNS = 12
+PRE_RUNS = 12  # transients at most
 MAIN_RUNS = 8  # the main run's stop time is doubled at most this many times less one
 STOP_MARGIN = 3  # the main run's first stop: the slowest ramp and this many extrapolated responses
 
@@ -187,7 +186,7 @@ class Group:
 
 def circuit(cell, corner, netlist, instances, states):
     ports = ports_of(netlist, cell.name)
-    lines = [netlist.strip(), "vhi hi 0 {vdd}", f".option trtol={TRTOL}"]
+    lines = [netlist.strip(), "vhi hi 0 {vdd}"]
 
     # LEAKAGE, ONE INSTANCE AN INPUT STATE
     for number, state in enumerate(states):
@@ -436,14 +435,18 @@ def energy(vdd, charge, before, after, start, output_half, stop, load, edge):
 
 
 def slowest(results):
-    """One table of the greatest delay, slew and energy at each point over the side states of a pin and edge."""
+    """One table of a pin and edge: at each point the side state of the greatest delay, with its own slew and energy.
+
+    signoff re-simulates a table point in the side state that its delay is taken from, so the slew and energy must
+    come from that state too. The pin's capacitance is the greatest over the states.
+    """
     merged = Table()
-    for result in results:
-        for name in ("delay", "slew", "energy"):
-            target, source = getattr(merged, name), getattr(result, name)
-            for point, value in source.items():
-                target[point] = max(target.get(point, -math.inf), value)
-        merged.capacitance = max(merged.capacitance, result.capacitance)
+    for point in results[0].delay:
+        chosen = max(results, key=lambda result: result.delay[point])
+        merged.delay[point] = chosen.delay[point]
+        merged.slew[point] = chosen.slew[point]
+        merged.energy[point] = chosen.energy[point]
+    merged.capacitance = max(result.capacitance for result in results)
     return merged
 
 

@@ -107,16 +107,18 @@ def test_output_stopping_half_way_names_the_arc():
 # SLOWEST OVER SIDE STATES
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_slowest_takes_the_greatest_at_each_point(reverse):
+def test_slowest_takes_the_state_of_the_greatest_delay(reverse):
     first = Table({(0, 0): 1e-10, (0, 1): 3e-10}, {(0, 0): 5e-11, (0, 1): 2e-11},
                   {(0, 0): -1e-15, (0, 1): 4e-15}, 1e-15)
     second = Table({(0, 0): 2e-10, (0, 1): 1e-10}, {(0, 0): 4e-11, (0, 1): 6e-11},
                    {(0, 0): -2e-15, (0, 1): 5e-15}, 2e-15)
     tables = [second, first] if reverse else [first, second]
     merged = characterise.slowest(tables)
+
+    # The slews and energies run against the delays, so each must follow its delay's state, not its own greatest
     assert merged.delay == {(0, 0): 2e-10, (0, 1): 3e-10}
-    assert merged.slew == {(0, 0): 5e-11, (0, 1): 6e-11}
-    assert merged.energy == {(0, 0): -1e-15, (0, 1): 5e-15}
+    assert merged.slew == {(0, 0): 4e-11, (0, 1): 2e-11}
+    assert merged.energy == {(0, 0): -2e-15, (0, 1): 4e-15}
     assert merged.capacitance == 2e-15
 
 

@@ -158,7 +158,12 @@ The ring start is checked by two plain transients of the bench's ring, 10 mV abo
 
 The ring frequency at VDD is held within 10% of 1/(6 t), where t is the mean of the six rise and fall delays round the ring in the Liberty of the same corner (`stcells.dc_runs.ring_frequency`). Each stage drives the next one's input capacitance, and r3 also the tap's st_inv_1 and 2 fF. Each stage's input slews are the previous stage's output slews, run round the ring until they settle:
 
-RING_TABLE
+| ring frequency of st_inv_1 at tt_025C_0v50 | kHz |
+|---|---|
+| bench (ring_khz) | 284.2 |
+| 1/(6 t) from the Liberty, stage loads 2.54, 2.54 and 7.07 fF | 271.1 |
+
+The Liberty's ring runs 4.6% slower than the bench's, from the CI run on commit 5c36296.
 
 ## Characterisation
 
@@ -174,7 +179,7 @@ The files are written and read with the liberty-parser package from PyPI. Its wr
 
 ### One Verilog view or two
 
-Before any other cell was characterised, `signoff run --only liberty` ran on st_inv_1 and the tap at all four corners with one view, whose specify delays came from tt_025C_1v80 (0.4032 ns rise and 0.1652 ns fall). It passed, 49 of 49 items, because signoff holds each delay within the range of its tables over every corner of the configuration, 0.05043 to 12,410 ns (design review D26). The run was made on the working tree before commit 40f0ead, with the configuration in build/, and the same view passes the specify item against the committed lib/ of commit aec9f02. The 0.5 V tables start at 36.1 ns, so one delay cannot lie in the ranges of both voltages, and the 0.5 V corners moved to signoff/stcells_0v50.toml with models of their own, CELL_0v50.v, whose delays come from tt_025C_0v50. Each model's specify delays are the middle points (index 3, 3) of the cell_rise and cell_fall tables of its voltage.
+Before any other cell was characterised, `signoff run --only liberty` ran on st_inv_1 and the tap at all four corners with one view, whose specify delays came from tt_025C_1v80 (0.4032 ns rise and 0.1652 ns fall). It passed, 49 of 49 items, because signoff holds each delay within the range of its tables over every corner of the configuration, 0.05043 to 12,410 ns (design review D26). The run was made on the working tree before commit 40f0ead, with the configuration in build/, and the same view passes the specify item against the committed lib/ of commit aec9f02. st_inv_1's 0.5 V delay tables start at 72.8 ns (tt_025C_0v50), so one delay cannot lie in the ranges of both voltages, and the 0.5 V corners moved to signoff/stcells_0v50.toml with models of their own, CELL_0v50.v, whose delays come from tt_025C_0v50. Each model's specify delays are the middle points (index 3, 3, the geometric middle of each index) of the cell_rise and cell_fall tables of its voltage.
 
 ### Figures at one table point
 
@@ -205,9 +210,15 @@ At 1.8 V our cells are 1.6 to 5.6 times slower than the kit's at the same point 
 
 ### Checks of the tables
 
-In `signoff run` of the CI run on aec9f02, the arcs check re-simulated a table point of every delay and slew table, and a point between grid points at the 0.5 V corners, within ARCS_WORST. `make second-methods` holds st_inv_1's leakage in state !A and its rise and fall energies at the middle table point, at tt, 0.5 V, within 10% of runs of their own (stcells.liberty_methods). The leakage comes from a separate operating point, and each energy from a separate transient whose window runs on until two doublings each move the energy by less than 1% (design review D31). From the same run:
+In `signoff run` of the CI run on commit 5c36296, the arcs check re-simulated a table point of every delay and slew table, and a point between grid points at the 0.5 V corners, within 0.72% at the 1.8 V corners and 1.25% at the 0.5 V corners, and 3.87% at the point between grid points (st_inv_1's fall slew at ss_025C_0v50). Energies lay within 0.99% and 4.89% of its own runs, where the bound is a factor of 1.35. Each input's capacitance lies at the top of signoff's range over the side states, since we keep the greatest. Leakage is taken at ngspice's default gmin of 1e-12, which carries most of it at 0.5 V: st_inv_1 with A low gives 1.68 pW at tt, 0.5 V, and 0.44 pW at a gmin of 1e-15 in the same check (design review D35). `make second-methods` holds st_inv_1's leakage in state !A and its rise and fall energies at the middle table point, at tt, 0.5 V, within 10% of runs of their own (stcells.liberty_methods). The leakage comes from a separate operating point, and each energy from a separate transient whose window runs on until two doublings each move the energy by less than 1% (design review D31). From the same run:
 
-METHODS_TABLE
+| figure | second method | Liberty | difference |
+|---|---|---|---|
+| leakage_power when !A (nW) | 0.00168004 | 0.00168005 | -0.00% |
+| rise_power of Y from A at (324 ns, 3.84 fF) (pJ) | 0.00120546 | 0.00117654 | +2.46% |
+| fall_power of Y from A at (324 ns, 3.84 fF) (pJ) | 0.000452337 | 0.000439629 | +2.89% |
+
+Read only to the output's settling, the same transients give 0.001094 pJ and 0.0003606 pJ, 7% and 18% below the Liberty, because the inner nodes go on drawing current through subthreshold devices long after the output has settled. The characteriser's windows end between the two, so its energies at 0.5 V lie a few percent low (D31). Both checks share the gmin of D35, so the leakage line checks the characteriser's bookkeeping, not the physics.
 
 ## Figures
 
@@ -222,27 +233,39 @@ st_inv_1 is double height and five sites wide. Its li1 crossings of the middle r
 
 ## CI and budgets
 
-.ci/run installs what it uses, runs `make test`, rebuilds every view, runs our own checks, extraction, the benches' second methods and kit figures and the whole `signoff run`, prints signoff/pending and each step's wall time. It fails when any step fails.
+.ci/run installs what it uses, runs `make test`, rebuilds every view, runs our own checks, extraction, characterisation, the second methods and kit figures and the whole `signoff run` on both configurations, prints signoff/pending and each step's wall time. It fails when any step fails.
 
 | step | budget on 2 cores | measured |
 |---|---|---|
-| set-up and pytest | 4 min | 123 s |
-| cells, schematics, LEF | 3 min (with own checks and extraction) | 6 s |
-| own checks | | 11 s |
+| set-up and pytest | 4 min | 151 s |
+| cells, schematics, LEF | 3 min (with own checks and extraction) | 5 s |
+| own checks | | 14 s |
 | extraction | | 5 s |
-| second methods and kit figures | | 182 s |
-| characterisation | 10 min | not built |
+| characterisation and Verilog | 10 min | 336 s |
+| second methods and kit figures | | 168 s |
 | block | 6 min | not built |
-| signoff run | 27 min | 212 s (spec 165 s, with the six ring benches and 30 mismatch runs; faults 45 s) |
+| signoff run | 27 min | 206 s for both configurations (stcells_0v50: spec 137 s with the six ring benches and 30 mismatch runs, arcs 95 s, faults 43 s) |
 
-The measured column is from .ci/run on a clean clone of commit 2f14c33 under `taskset -c 0,1`, with an empty HOME. The machine ran slower in that run than in the one on commit bc3a4fc: signoff's logic check, which this change does not touch, took 127 s against 83 s. The kit figures run our three cells again beside the kit's, so that both come from one runner, which doubles their cost. Each bench session of `signoff run` in the same run, from its deck's writing to its post script's end:
+The measured column is from .ci/run on a clean clone of commit 5c36296 under `taskset -c 0,1`, with an empty HOME. signoff's logic check takes its step from the Liberty now and took 19 s and 24 s, against 127 s with the fixed step of 20 us. The kit figures run our three cells again beside the kit's, so that both come from one runner, which doubles their cost.
+
+Characterisation time of each cell and corner in the same run: the pre-run and the main session in ngspice, two sessions at once.
+
+| cell | tt_025C_1v80 | ss_100C_1v60 | tt_025C_0v50 | ss_025C_0v50 |
+|---|---|---|---|---|
+| st_inv_1 | 12.8 s | 10.0 s | 15.7 s | 13.0 s |
+| st_nand2_1 | 51.8 s | 43.7 s | 56.4 s | 42.5 s |
+| st_nor2_1 | 99.9 s | 76.4 s | 104.1 s | 64.9 s |
+| st_tapvpwrvgnd_1 | 0.2 s | 0.1 s | 0.1 s | 0.2 s |
+
+st_nor2_1 costs most because its slow rise through the series p-channel devices lengthens every load's window, while its fast fall sets the time step. Each bench session of `signoff run` in the same run, from its deck's writing to its post script's end:
 
 | bench | tt_025C_0v50 | ss_025C_0v50 |
 |---|---|---|
-| st_inv_1 | 34.5 s | 34.9 s |
-| st_nand2_1 | 44.9 s | 44.1 s |
-| st_nor2_1 | 40.2 s | 40.2 s |
+| st_inv_1 | 24.6 s | 15.1 s |
+| st_nand2_1 | 39.4 s | 40.8 s |
+| st_nor2_1 | 39.8 s | 32.4 s |
 | mismatch | 2.6 s a sample, 30 samples | |
+
  The tests include one reduced point of the channel-length study (L = 0.18 um, three samples) and a reduced sizing run of st_inv_1 (two samples), each held to the committed result. Neither whole study is part of CI: on an eight-core machine the channel-length study took 22 s and the sizing 66 s with six ngspice workers.
 
 ## Documents
