@@ -2,7 +2,6 @@
 
 import argparse
 import itertools
-import math
 import re
 import shutil
 import sys
@@ -289,24 +288,34 @@ def measure(times, wave, vdd, instance, where):
     return Edge(found[DELAY_AT] - instance.input_half, abs(found[SLEW_HIGH] - found[SLEW_LOW]), found[DELAY_AT])
 
 
-def read_outputs(path, names):
-    """{name: (times, wave)} of a wrdata file with one time column and a column a vector."""
+def read_columns(path, columns):
+    """numpy rows of a wrdata file whose header names exactly these columns, time first and rising."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise CharacteriseError(f"cannot read {path}: {error}") from None
     if not lines:
         raise CharacteriseError(f"{path} is empty")
-    heads = lines[0].split()
-    wanted = [f"v(y{name})" for name in names]
-    if not heads or heads[0] != "time" or [head.lower() for head in heads[1:]] != wanted:
-        raise CharacteriseError(f"{path}: columns {' '.join(heads[:4])} ... are not time and the outputs")
+    heads = [head.lower() for head in lines[0].split()]
+    if heads != list(columns):
+        raise CharacteriseError(f"{path}: columns {' '.join(heads[:4])} ... are not {' '.join(columns[:4])} ...")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if len(rows) < 2 or any(len(row) != len(columns) for row in rows):
+        raise CharacteriseError(f"{path}: {len(rows)} rows that do not fill {len(columns)} columns")
     try:
-        data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+        data = np.array([[float(value) for value in row] for row in rows])
     except ValueError as error:
         raise CharacteriseError(f"{path}: a row is not numbers ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(heads) or len(data) < 2:
-        raise CharacteriseError(f"{path}: {len(data)} rows that do not fill {len(heads)} columns")
+    if not np.all(np.isfinite(data)):
+        raise CharacteriseError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise CharacteriseError(f"{path}: the times do not increase")
+    return data
+
+
+def read_outputs(path, names):
+    """{name: (times, wave)} of a wrdata file with one time column and a column a vector."""
+    data = read_columns(path, ["time"] + [f"v(y{name})" for name in names])
     return {name: (data[:, 0], data[:, column + 1]) for column, name in enumerate(names)}
 
 

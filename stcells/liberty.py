@@ -189,12 +189,17 @@ def find_cell(library_group, name, where):
     return found[0]
 
 
-def timing(cell_group_found, output, pin, where):
+def related(cell_group_found, output, pin, kind, where):
+    """The group of this kind (timing, internal_power) on the output whose related_pin is pin."""
     for pin_group in cell_group_found.get_groups("pin", output):
-        for found in pin_group.get_groups("timing"):
+        for found in pin_group.get_groups(kind):
             if str(found["related_pin"]).strip('"') == pin:
                 return found
-    raise LibertyError(f"{where}: no timing of {output} related to {pin}")
+    raise LibertyError(f"{where}: no {kind} of {output} related to {pin}")
+
+
+def timing(cell_group_found, output, pin, where):
+    return related(cell_group_found, output, pin, "timing", where)
 
 
 def table_array(timing_group, name, where):
@@ -226,11 +231,7 @@ def interpolate(index_1, index_2, values, first, second, where):
 
 
 def power(cell_group_found, output, pin, where):
-    for pin_group in cell_group_found.get_groups("pin", output):
-        for found in pin_group.get_groups("internal_power"):
-            if str(found["related_pin"]).strip('"') == pin:
-                return found
-    raise LibertyError(f"{where}: no internal_power of {output} related to {pin}")
+    return related(cell_group_found, output, pin, "internal_power", where)
 
 
 def figures(library_group, cell, output, pin, first=None, second=None, where=""):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stcells import liberty, spice
+from stcells import characterise, liberty, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -66,27 +66,10 @@ def difference(figure, reference, where):
 def read_wave(path, columns=COLUMNS):
     """(times, {column: values}) of a wrdata file with one time column and the named vectors."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MethodError(f"cannot read {path}: {error}") from None
-    if not lines:
-        raise MethodError(f"{path} is empty")
-    heads = [head.lower() for head in lines[0].split()]
-    if heads != list(columns):
-        raise MethodError(f"{path}: columns {' '.join(heads)!r}, not {' '.join(columns)!r}")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if len(rows) < 2 or any(len(row) != len(columns) for row in rows):
-        raise MethodError(f"{path}: {len(rows)} rows that do not fill {len(columns)} columns")
-    try:
-        data = np.array([[float(value) for value in row] for row in rows])
-    except ValueError as error:
-        raise MethodError(f"{path}: a row is not numbers ({error})") from None
-    if not np.all(np.isfinite(data)):
-        raise MethodError(f"{path}: a value is not finite")
-    times = data[:, 0]
-    if np.any(np.diff(times) <= 0):
-        raise MethodError(f"{path}: the times do not increase")
-    return times, {name: data[:, column] for column, name in enumerate(columns) if column}
+        data = characterise.read_columns(path, columns)
+    except characterise.CharacteriseError as error:
+        raise MethodError(str(error)) from None
+    return data[:, 0], {name: data[:, column] for column, name in enumerate(columns) if column}
 
 
 def charge(times, current, start, stop):

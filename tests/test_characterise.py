@@ -227,8 +227,8 @@ def test_outputs_read(tmp_path):
 @pytest.mark.parametrize("text, message", [
     (None, "cannot read"),
     ("", "is empty"),
-    (" time v(y1) v(y0)\n 0.0 1.8 0.0\n 1e-9 0.0 1.8\n", "are not time and the outputs"),
-    (" time v(a0) v(a1)\n 0.0 1.8 0.0\n 1e-9 0.0 1.8\n", "are not time and the outputs"),
+    (" time v(y1) v(y0)\n 0.0 1.8 0.0\n 1e-9 0.0 1.8\n", "are not time v\\(y0\\) v\\(y1\\)"),
+    (" time v(a0) v(a1)\n 0.0 1.8 0.0\n 1e-9 0.0 1.8\n", "are not time v\\(y0\\) v\\(y1\\)"),
     (" time v(y0) v(y1)\n 0.0 1.8 0.0\n 1e-9 0.0 1.8o\n", "a row is not numbers"),
     (" time v(y0) v(y1)\n 0.0 1.8\n 1e-9 0.0\n", "rows that do not fill 3 columns"),
     (" time v(y0) v(y1)\n", "rows that do not fill 3 columns"),
