@@ -28,9 +28,9 @@ The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice and `sign
 | `views` | copies the rebuilt CDL, Verilog and LEF into cells/CELL/ and the Liberty into lib/, where signoff holds them equal to the rebuilt ones |
 | `checks` | our stand-ins for what signoff does not judge here (below) |
 | `extract` | build/extracted/CELL.spice from `signoff extract` |
-| `lib` | build/lib/stcells__CORNER.lib, every cell at the four corners (set `JOBS=N` for N ngspice sessions at once) |
+| `lib` (or `liberty`) | build/lib/stcells__CORNER.lib, every cell at the four corners (set `JOBS=N` for N ngspice sessions at once) |
 | `verilog` | build/verilog/CELL.v with the delays of tt_025C_1v80 and CELL_0v50.v with those of tt_025C_0v50, read from build/lib |
-| `second-methods` | st_inv_1's figures at tt, 0.5 V against a slower ramp, a DC sweep, the hand value, a loop of two cells under stepped noise and plain ring transients, and its Liberty leakage and energy against runs of their own (below); fails beyond their limits |
+| `second-methods` | st_inv_1's figures at tt, 0.5 V against a slower ramp, a DC sweep, the hand value, a loop of two cells under stepped noise, plain ring transients and the Liberty's ring frequency, and its Liberty leakage and energy against runs of their own (below); fails beyond their limits |
 | `kit-figures` | the kit's inv_1, nand2_1 and nor2_1 extracted and measured by our decks, rings included, at both 0.5 V corners |
 | `signoff` | build/signoff/stcells/report.json and build/signoff/stcells_0v50/report.json |
 | `studies` | doc/channel_length.md, then cells/sizes.toml and doc/sizing.md, not part of `make` (set `JOBS=N` for N ngspice sessions at once) |
@@ -171,7 +171,7 @@ The Liberty's ring runs 4.6% slower than the bench's, from the CI run on commit 
 
 - **Index ranges.** A short pre-run drives every arc edge with a 1 ps input edge into 0.5 fF and 20 fF. The loads run from 0.5 fF to the load at which the slower edge reaches 1.5 ns (the kit's default_max_transition) at tt_025C_1v80, and every corner keeps that load, so a cell's loads do not move with the supply. The input transitions of each corner run from its least output slew at 0.5 fF to its greatest at the greatest load, over both edges, so a driver's slew of either edge lies in range. Both indices are geometric, seven points, three digits.
 - **Main session.** Every arc, input edge and side state at all 49 points is an instance of the extracted cell with its own supply (VPWR and VPB), input ramp and load. Each load column is a circuit of its own in the session, with a time step of a tenth of the fastest output slew at that load and a window from the pre-run. The window doubles until every output lies within 2% of its rail. One more instance per input state gives the leakage from an operating point.
-- **Measures.** Delays and slews come from the first crossings after the ramp starts. An output must start within 10% of one rail and end within 2% of the other, or the run stops with the cell, corner and arc named. Nothing is filled in. A table entry is the slowest side state that the arc allows. The central cells have one side state per arc.
+- **Measures.** Delays and slews come from the first crossings after the ramp starts. An output must start within 10% of one rail and end within 2% of the other, or the run stops with the cell, corner and arc named. Nothing is filled in. At each table point the side state with the greatest delay gives the delay, the slew and the energy (design review D36). The central cells have one side state per arc.
 - **Energy, capacitance and leakage.** Internal energy is the supply's charge times VDD from the ramp's start to the window's end, less the leakage of the state before the output's 50% crossing and of the state after it, and less C VDD^2 for a rising output. Pin capacitance is the input's charge over the swing at the middle table point, rise and fall apart. Leakage is given for each input state, and cell_leakage_power is their mean.
 - **Tap.** The kit's Liberty lists no tap cell. st_tapvpwrvgnd_1 is listed as the kit lists its decap cells, with area, power pins and leakage.
 
