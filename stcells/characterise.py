@@ -559,21 +559,20 @@ def run_all(cells, corners, jobs=None, work=WORK, out=OUT, netlists=EXTRACTED, r
     # The greatest load is the same at every corner, from the pre-run at REFERENCE, so a cell's loads do not move
     # with the supply. Its input transitions come from each corner's own pre-run.
     with spice.Simulator(work, jobs) as simulator:
-        wanted = sorted({(cell.name, corner.name) for cell, corner, _ in items}
-                        | {(cell.name, REFERENCE) for cell, _, _ in items})
-        texts = {cell.name: (cell, text) for cell, _, text in items}
-        logic = [key for key in wanted if texts[key[0]][0].inputs]
-        found = simulator.map(lambda key: pre_run(simulator, texts[key[0]][0], spice.CORNERS[key[1]],
-                                                  texts[key[0]][1]), logic)
-        responses = {key: value for key, (value, _) in zip(logic, found)}
-        pre_seconds = {key: seconds for key, (_, seconds) in zip(logic, found)}
+        logic = {cell.name: (cell, text) for cell, _, text in items if cell.inputs}
+        keys = sorted({(name, corner.name) for name in logic for corner in [*corners, spice.CORNERS[REFERENCE]]})
+        found = dict(zip(keys, simulator.map(
+            lambda key: pre_run(simulator, logic[key[0]][0], spice.CORNERS[key[1]], logic[key[0]][1]), keys)))
         grids = {}
-        for cell, corner, _ in items:
-            if cell.inputs:
-                load_high = greatest_load(responses[(cell.name, REFERENCE)].values())
-                grids[(cell.name, corner.name)] = span_grid(responses[(cell.name, corner.name)].values(), load_high)
-        results = simulator.map(lambda item: characterise(simulator, *item, grids.get((item[0].name, item[1].name)),
-                                                          pre_seconds.get((item[0].name, item[1].name), 0.0)), items)
+        for (name, corner_name), (responses, _) in found.items():
+            load_high = greatest_load(found[(name, REFERENCE)][0].values())
+            grids[(name, corner_name)] = span_grid(responses.values(), load_high)
+
+        def one(item):
+            key = (item[0].name, item[1].name)
+            return characterise(simulator, *item, grids.get(key), found[key][1] if key in found else 0.0)
+
+        results = simulator.map(one, items)
     written = []
     for corner in corners:
         chosen = [result for result in results if result.corner == corner]
