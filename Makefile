@@ -65,10 +65,12 @@ extract: cells
 
 # BENCHES OUTSIDE SIGNOFF
 # The DC figures of st_inv_1 at tt, 0.5 V against a ramp ten times slower, a DC sweep, the hand value
-# and a loop of two cells under stepped noise; its Liberty leakage and energy against runs of their own
+# and a loop of two cells under stepped noise; its Liberty leakage and energy against runs of their own;
+# ls_lh_1's bench delays against one edge each
 second-methods: extract
 	$(PY) -m stcells.dc_runs methods
 	$(PY) -m stcells.liberty_methods
+	$(PY) -m stcells.shifter_methods
 
 # The nearest kit cells measured by our decks, for the README's comparison
 kit-figures: extract

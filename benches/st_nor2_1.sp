@@ -13,13 +13,14 @@ vub ub 0 pwl(0 0 10 0)
 * RING
 * Three stages on a supply of their own, held at 0 through the DC sweeps. Input B of each stage is tied to VGND,
 * where it does not control the output. The tap r3 carries what the block hangs on it: the st_inv_1 that makes
-* the shifter's complement input, and 2 fF standing in for the input of ls_lh_1, which is not drawn yet. Wiring
+* the shifter's complement input, and the inputs of ls_lh_1, which runs from VDDH. Wiring
 * between the stages is not modelled until the block is routed.
 xr1 r3 vgnd vgnd vgnd vring vring r1 st_nor2_1
 xr2 r1 vgnd vgnd vgnd vring vring r2 st_nor2_1
 xr3 r2 vgnd vgnd vgnd vring vring r3 st_nor2_1
 xtap r3 vgnd vgnd vring vring tap st_inv_1
-ctap r3 vgnd 2f
+xls r3 tap vgnd vgnd vddh vddh shifted ls_lh_1
+vddh vddh 0 {vddh}
 vring vring 0 0
 .ic v(r1)=0
 

@@ -12,8 +12,11 @@ for fingers and the sizing, whose figures are the reviewer's own ngspice and sig
 not kept either, D15 and D16 while writing the DC benches, D17 and D18 while writing the ring search, D19
 with the keep margins' transient, D20 to D25 by a fresh review of the ring search, whose figures are the
 reviewer's own ngspice runs on stand-ins and copies and are not kept in the repository, D26 to D33 while
-writing the characteriser, and D34 to D37 by a fresh review of the characteriser's plan, whose figures are the
-reviewer's own ngspice runs on the extracted cells and are not kept in the repository. A row whose part is not built yet names its row in signoff/pending.
+writing the characteriser, D34 to D37 by a fresh review of the characteriser's plan, whose figures are the
+reviewer's own ngspice runs on the extracted cells and are not kept in the repository, D38 to D48 by a fresh
+review of the level shifter's plan, whose figures are the reviewer's own ngspice runs on schematic netlists of
+the planned devices with the extracted st_inv_1 and its reading of signoff's source, none of it kept in the
+repository, and D49 and D50 while building the shifter. A row whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -547,3 +550,100 @@ reviewer's own ngspice runs on the extracted cells and are not kept in the repos
      - Rows under stcells_0v50, lib on each corner, rebuilt entries, ``make views`` copying CELL_0v50.v, the
        dependency, and ``make liberty`` as the issue names the target.
      - .ci/run on a clean clone (CI run on 5c36296).
+   * - D38
+     - high
+     - signoff takes an input's drive from VPWR's bias unless ``levels`` names the input, so ls_lh_1's A and
+       A_N would have been driven to 1.8 V at the 0.5 V corners, where the tables are taken from 0.5 V.
+     - ``levels`` gives A and A_N the swing 0 to the corner's VDD in both configurations.
+     - ``signoff run`` (liberty, logic and arcs items of ls_lh_1 at all four corners).
+   * - D39
+     - medium
+     - VPB is tied to VDDH in the shifter, but the library maps VPB to the corner's VDD, so the liberty check
+       would have found a pin at the wrong voltage.
+     - The shifter's VPWR and VPB pg_pins take the voltage VDDH, and the library maps VDDL (the corner's VDD)
+       and VDDH (1.8 V). A and A_N carry input_signal_level VDDL and no related_power_pin, since the cell has
+       no pin on VDDL.
+     - tests/test_shifter.py (test_shifter_liberty_names_both_supplies); ``signoff run`` (liberty).
+   * - D40
+     - low
+     - A corner parameter for VDDH is not needed, since signoff evaluates ``bias`` as arithmetic.
+     - None: vddh stays a corner parameter of the limits files, because the benches use it too, and so the
+       value is written once.
+     - ``signoff validate`` of both configurations, in every ``signoff run``.
+   * - D41
+     - high
+     - The shifter does not follow eight times the st_inv_1 ring's rate above about 1.0 V of VDDL: it fails
+       from 1.05 V at tt and at ss, and at ss 100 C with 1.6 V. At tt and 1.8 V the shortest period it
+       follows is 1.15 ns against a ring period of 1.79 ns. Widening NO, or the p-channel legs, still failed at
+       1.1 V.
+     - None in the cell. The specification's rows, and the bench's search, are at the 0.5 V corners, from the
+       corner's VDD down. At 1.8 V the shifter follows the ST ring itself with a margin of 1.55 in period, but
+       not the static reference rings to come, which need a divider inside VDDL or a slower read-out at high
+       VDDL. The block carries this as its row todo:block:fast_rings in signoff/pending.
+     - None yet; the block's read-out bench at tt_025C_1v80.
+   * - D42
+     - medium
+     - The planning figures came from one 1.02 um input device, while the layout draws 0.51 um fingers, which
+       fall in another model bin: as fingers the lowest VDDL was 0.18 V at tt and 0.20 V at ss, not 0.16 V at
+       both.
+     - The CDL has one device a finger, as for every cell, and the bench runs on the extracted cell.
+     - ``signoff run`` (spec rows of ls_lh_1 on the extracted netlist).
+   * - D43
+     - medium
+     - With two fingers a pair, mismatch moved the lowest VDDL a long way: over 30 samples at tt the worst
+       needed 0.30 V, and at 0.25 V three samples never raised X. The worst at ss needed 0.34 V.
+     - N1 and N2 have three fingers each (worst sample 0.20 V at tt and 0.22 V at ss), drawn alike in the two
+       halves, which made the cell eight sites wide.
+     - None in CI: the rows are taken on the nominal cell, and no mismatch run of the shifter's bench is kept.
+   * - D44
+     - medium
+     - The planning probe counted a ring as running without checking its swing, so it took ring periods at
+       0.11 and 0.13 V, where by the ring benches' rule the ring has stopped (at about 0.16 V at tt and 0.20 V
+       at ss).
+     - The bench's trial fails unless the ring's last three periods swing through 10% and 90% of VDDL, and
+       the bench prints ring_limited when the ring, not the shifter, ended the search.
+     - tests/test_shifter.py (test_search_names_a_ring_that_stops_first, test_ring_just_past_its_swing_limit).
+   * - D45
+     - medium
+     - Ideal complementary inputs hide what the block's drive does. With A from a running ring and A_N from
+       the tap's st_inv_1, A_N lags A by 687 ns (rise) and 468 ns (fall) at tt, 0.5 V, so A to X takes 629 and
+       682 ns, the duty-cycle error reaches -27% at tt, 0.17 V and +34% at tt, 1.8 V, and a cycle costs 582 fJ.
+     - None in the cell's bench, which measures the cell itself as its row is written. The block's drive is
+       the read-out bench's business (todo:block:readout_bench), which must carry the complement from the tap.
+     - None yet; the block's read-out bench.
+   * - D46
+     - low
+     - At ss and VDDL = 0.17 V, below the shifter's lowest working VDDL, with A held high n1 settles near
+       0.84 V, X reads 0.05 V and 2.7 uA flows from VDDH.
+     - None: the state lies below the lowest working VDDL at ss. The README says so.
+     - None.
+   * - D47
+     - low
+     - The bench's first rule passed a half period wherever X touched the rail at any instant, so an inverted X
+       passed every trial. The stand-in test of an inverted shifter found it.
+     - X is read at the end of each half period, as A's next edge begins, and must then lie within 10% of
+       the rail of that half.
+     - tests/test_shifter.py (test_missing_or_garbled_output_gives_no_figure, the inverted and the mid-rail
+       stand-ins).
+   * - D48
+     - medium
+     - The characteriser took a cell's input transitions from its own output slews, under 1 ns for the
+       shifter at every corner, while its drivers on VDDL have slews of up to 2.9 us at tt, 0.5 V.
+     - A shifter's input transitions span the least and greatest of the other cells' at the same corner.
+     - tests/test_shifter.py (test_driver_slews_span_the_fastest_and_slowest_driver, both orders, and
+       test_no_driver_at_the_corner_fails); ``signoff run`` (arcs of ls_lh_1).
+   * - D49
+     - medium
+     - Under its drivers' slow ramps the shifter's main session took 344 s at tt, 0.5 V, because each load's
+       group kept the time step of the fast output through the slowest ramp. A step 20 times longer kept the
+       delays within 0.7% but put the output slews 57% and the energies 19% off.
+     - A shifter's session has one group a load and input transition, each with a window for its own ramp.
+       At tt, 0.5 V that took 92 s, with the same delays, slews within 0.1% and energies within 14% of the
+       single group a load, whose longer windows take in more of the inner nodes' tail (D31).
+     - The characterisation times in .ci/run.
+   * - D50
+     - medium
+     - The bench's square-wave sources kept ticking while the ring ran, and every edge is a breakpoint, so a
+       trial at low VDDL took minutes.
+     - The sources are held still while the ring runs.
+     - The bench's session time in ``signoff run``.

@@ -26,13 +26,15 @@ RAMP_SHARE = SLEW_HIGH - SLEW_LOW  # a straight input ramp crosses 20% to 80% in
 
 # GRID
 POINTS = 7
+# A shifter's output slew is flat while its own flip outruns the input ramp and grows with the ramp beyond, and
+# seven input transitions left 9.6% between points at that bend, so a shifter takes more
+SHIFTER_SLEWS = 11
 LOAD_LOW = 0.5e-15  # F, the kit's least load
 PROBE_LOAD = 20e-15  # F, the pre-run's second load, for the slope of slew against load
 FAST_EDGE = 1e-12  # s, the pre-run's input edge, 20% to 80%
 MAX_TRANSITION = 1.5e-9  # s, the kit's default_max_transition, which sets the greatest load at REFERENCE
 REFERENCE = "tt_025C_1v80"
 DIGITS = 3  # significant digits of an index value
-MIDDLE = POINTS // 2  # the table point of pin capacitance and the Verilog delays
 
 # TRANSIENTS
 START_SHARE = 0.1  # an output must start within this share of the swing from its rail
@@ -92,8 +94,8 @@ def arcs(cell):
     """Every (pin, side state) under which the output follows the pin, with its sense."""
     tree = function_tree(cell)
     found = []
-    for pin in cell.inputs:
-        others = [name for name in cell.inputs if name != pin]
+    for pin in cell.free_inputs:
+        others = [name for name in cell.free_inputs if name != pin]
         senses = set()
         for levels in itertools.product((False, True), repeat=len(others)):
             side = tuple(zip(others, levels))
@@ -112,7 +114,14 @@ def arcs(cell):
 
 
 def input_states(cell):
-    return [tuple(zip(cell.inputs, levels)) for levels in itertools.product((False, True), repeat=len(cell.inputs))]
+    """Every state of the inputs that the function names; a complement input takes the other level."""
+    free = cell.free_inputs
+    return [tuple(zip(free, levels)) for levels in itertools.product((False, True), repeat=len(free))]
+
+
+def swing(cell, corner):
+    """V at VPWR, which the output swings to: the corner's VDD, or the cell's own supply for a shifter."""
+    return cell.vpwr if cell.vpwr is not None else corner.vdd
 
 
 def when(state):
@@ -151,7 +160,16 @@ def ports_of(netlist, cell):
 
 
 def connect(ports, cell, levels, supply, output, inputs):
-    """The instance's nodes in port order: inputs by levels or nodes, VGND and VNB to ground, VPWR and VPB to supply."""
+    """The instance's nodes in port order: inputs by levels or nodes, VGND and VNB to ground, VPWR and VPB to supply.
+
+    A complement input takes the other level of its input, or the node named as its input's with a "b" in front.
+    """
+    levels, inputs = dict(levels), dict(inputs)
+    for pin, of in cell.complements:
+        if of in levels:
+            levels[pin] = not levels[of]
+        if of in inputs:
+            inputs[pin] = "b" + inputs[of]
     nodes = []
     for port in ports:
         if port in inputs:
@@ -169,8 +187,8 @@ def connect(ports, cell, levels, supply, output, inputs):
     return " ".join(nodes)
 
 
-def ramp_source(instance, node):
-    low, high = ("0", "{vdd}") if instance.edge == "rise" else ("{vdd}", "0")
+def ramp_source(instance, node, opposite=False):
+    low, high = ("0", "{vdd}") if (instance.edge == "rise") != opposite else ("{vdd}", "0")
     end = instance.start + instance.ramp
     return f"v{node} {node} 0 pwl(0 {low} {instance.start:.6g} {low} {end:.6g} {high})"
 
@@ -185,23 +203,26 @@ class Group:
 
 def circuit(cell, corner, netlist, instances, states):
     ports = ports_of(netlist, cell.name)
+    supply = "{vdd}" if cell.vpwr is None else f"{cell.vpwr:g}"
     lines = [netlist.strip(), "vhi hi 0 {vdd}"]
 
     # LEAKAGE, ONE INSTANCE AN INPUT STATE
     for number, state in enumerate(states):
         nodes = connect(ports, cell, dict(state), f"l{number}", f"ly{number}", {})
-        lines += [f"vl{number} l{number} 0 {{vdd}}", f"xl{number} {nodes} {cell.name}"]
+        lines += [f"vl{number} l{number} 0 {supply}", f"xl{number} {nodes} {cell.name}"]
 
     # ARCS, EACH WITH ITS OWN SUPPLY, RAMP AND LOAD
     for instance in instances:
         name = instance.name
         nodes = connect(ports, cell, dict(instance.arc.side), f"p{name}", f"y{name}", {instance.arc.pin: f"a{name}"})
-        lines += [f"vp{name} p{name} 0 {{vdd}}", ramp_source(instance, f"a{name}"),
+        lines += [f"vp{name} p{name} 0 {supply}", ramp_source(instance, f"a{name}"),
                   f"x{name} {nodes} {cell.name}", f"c{name} y{name} 0 {instance.load:.6g}"]
+        if cell.complements:
+            lines.append(ramp_source(instance, f"ba{name}", opposite=True))
     return spice.deck(f"{cell.name} characterisation", corner, "\n".join(lines))
 
 
-def transient(number, group, vdd, runs, growth):
+def transient(number, group, vdd, runs, growth, complements=False):
     """Control lines of one group: a transient lengthened until every output has settled, then its measures."""
     # The loop's variables live in the const plot, which every transient's plot can see
     step = f"{group.step:.6g}" if group.step else f"window / {WINDOW_STEPS}"
@@ -223,6 +244,8 @@ def transient(number, group, vdd, runs, growth):
         name = instance.name
         lines += [f"meas tran qp{name} integ i(vp{name}) from={instance.start:.6g} to=$&window",
                   f"meas tran qa{name} integ i(va{name}) from={instance.start:.6g} to=$&window"]
+        if complements:
+            lines.append(f"meas tran qb{name} integ i(vba{name}) from={instance.start:.6g} to=$&window")
     return lines
 
 
@@ -239,7 +262,7 @@ def deck(cell, corner, netlist, groups, states, runs, growth):
             for state in range(len(states)):
                 control += [f"let leak{state} = i(vl{state})", f"print leak{state}"]
         if group.instances:
-            control += transient(number, group, corner.vdd, runs, growth)
+            control += transient(number, group, swing(cell, corner), runs, growth, bool(cell.complements))
         control.append("remcirc")
     text = f"* {cell.name} characterisation at {corner.name}\n" + "\n".join(control + [".endc"]) + "\n.end\n"
     return text, files
@@ -323,8 +346,9 @@ def session(simulator, cell, corner, netlist, groups, states, runs, growth, wher
     """(measures, {instance: (times, wave)}, {instance: its group's last window}) of one ngspice session."""
     text, files = deck(cell, corner, netlist, groups, states, runs, growth)
     needs = [f"leak{number}" for number in range(len(states))]
+    kinds = "pab" if cell.complements else "pa"
     for number, group in enumerate(groups):
-        needs += [f"settled{number}", f"window{number}"] + [f"q{kind}{i.name}" for i in group.instances for kind in "pa"]
+        needs += [f"settled{number}", f"window{number}"] + [f"q{kind}{i.name}" for i in group.instances for kind in kinds]
     folder = simulator.folder(f"{cell.name}_{corner.name}_{where}")
 
     def timed():
@@ -392,20 +416,33 @@ def greatest_load(responses):
     return min(LOAD_LOW + (MAX_TRANSITION - found.slew) / found.slew_slope for found in responses)
 
 
-def span_grid(responses, load_high):
+def span_grid(responses, load_high, drivers=None):
     """Index ranges of one corner: loads up to load_high, and input transitions from the least slew at the least
-    load to the greatest at load_high, over both edges, so that a driver's slew of either edge lies in range."""
+    load to the greatest at load_high, over both edges, so that a driver's slew of either edge lies in range.
+
+    drivers, (least, greatest) in s, gives the input transitions instead, for a cell driven by other cells.
+    """
     if load_high <= LOAD_LOW * 2:
         raise CharacteriseError(f"the greatest load {load_high:.3g} F leaves no range above {LOAD_LOW:.3g} F")
     slew_low = min(found.slew for found in responses)
     slew_high = max(found.at(load_high)[1] for found in responses)
+    if drivers:
+        slew_low, slew_high = drivers
     loads = geometric(LOAD_LOW, load_high)
     windows, steps = [], []
     for load in loads:
         at = [found.at(load) for found in responses]
         windows.append(slew_high / RAMP_SHARE + STOP_MARGIN * max(delay + slew for delay, slew in at))
         steps.append(min(slew for _, slew in at) / STEPS_PER_EDGE)
-    return Grid(geometric(slew_low, slew_high), loads, windows, steps)
+    return Grid(geometric(slew_low, slew_high, SHIFTER_SLEWS if drivers else POINTS), loads, windows, steps)
+
+
+def driver_slews(grids, corner_name, drivers, cell):
+    """(least, greatest) input transition over the grids of the driving cells at one corner."""
+    found = [grids[(name, corner_name)].slews for name in drivers if (name, corner_name) in grids]
+    if not found:
+        raise CharacteriseError(f"{cell} at {corner_name}: no cell on VDDL to take the input transitions from")
+    return min(slews[0] for slews in found), max(slews[-1] for slews in found)
 
 
 def pre_run(simulator, cell, corner, netlist):
@@ -418,7 +455,7 @@ def pre_run(simulator, cell, corner, netlist):
     found, waves, _ = session(simulator, cell, corner, netlist, [Group(instances, first)], [], PRE_RUNS, 4, "pre-run")
     points = {}
     for instance, (arc, edge, load) in zip(instances, keys):
-        measured = measure(*waves[instance.name], corner.vdd, instance, f"{cell.name} at {corner.name}, pre-run")
+        measured = measure(*waves[instance.name], swing(cell, corner), instance, f"{cell.name} at {corner.name}, pre-run")
         points.setdefault((arc, edge), {})[load] = (measured.delay, measured.slew)
     responses = {key: response(found_points, f"{cell.name} at {corner.name}, arc {key[0].label(key[1])}")
                  for key, found_points in points.items()}
@@ -476,28 +513,35 @@ def characterise(simulator, cell, corner, netlist, grid, seconds=0.0):
     states = input_states(cell)
     if not cell.inputs:
         found, _, _ = session(simulator, cell, corner, netlist, [], states, 1, 2, "leakage")
-        leakage = {when(state): -found[f"leak{n}"] * corner.vdd for n, state in enumerate(states)}
+        leakage = {when(state): -found[f"leak{n}"] * swing(cell, corner) for n, state in enumerate(states)}
         return CellResult(cell, corner, None, [], {}, {}, leakage, found["seconds"])
 
     cell_arcs = arcs(cell)
     start = grid.slews[0]
-    # One group a load: a small load's fast edges need short time steps, which a large load's window need not take
+    # One group a load: a small load's fast edges need short time steps, which a large load's window need not take.
+    # A shifter's fast output under its drivers' slow input ramps would hold every load's short step through the
+    # slowest ramp, so it gets one group a load and input transition, each with a window for its own ramp.
     groups = []
     count = 0
+    split = cell.vpwr is not None
     for j, load in enumerate(grid.loads):
-        members = []
+        members = {}
         for arc, edge in itertools.product(cell_arcs, ("rise", "fall")):
             for i, slew in enumerate(grid.slews):
-                members.append(Instance(f"{count}", arc, edge, slew, load, start, (i, j)))
+                members.setdefault(i if split else None, []).append(Instance(f"{count}", arc, edge, slew, load, start, (i, j)))
                 count += 1
-        groups.append(Group(members, grid.windows[j] + start, grid.steps[j]))
+        for i, chosen in members.items():
+            window = grid.windows[j] if i is None else grid.windows[j] - (grid.slews[-1] - grid.slews[i]) / RAMP_SHARE
+            groups.append(Group(chosen, window + start, grid.steps[j]))
     instances = [instance for group in groups for instance in group.instances]
     found, waves, windows = session(simulator, cell, corner, netlist, groups, states, MAIN_RUNS, 2, "main run")
 
-    vdd = corner.vdd
+    vdd, supply = corner.vdd, swing(cell, corner)
+    middle = (len(grid.slews) // 2, len(grid.loads) // 2)  # the table point of pin capacitance
+    complement = {of: pin for pin, of in cell.complements}
     leakage = {}
     for number, state in enumerate(states):
-        leakage[when(state)] = -found[f"leak{number}"] * vdd
+        leakage[when(state)] = -found[f"leak{number}"] * supply
         if leakage[when(state)] < 0:
             raise CharacteriseError(f"{cell.name} at {corner.name}: negative leakage in state {when(state)}")
 
@@ -506,21 +550,24 @@ def characterise(simulator, cell, corner, netlist, grid, seconds=0.0):
     where = f"{cell.name} at {corner.name}"
     for instance in instances:
         arc, edge = instance.arc, instance.edge
-        measured = measure(*waves[instance.name], vdd, instance, where)
+        measured = measure(*waves[instance.name], supply, instance, where)
         output_edge = arc.output_edge(edge)
         rest = dict(arc.side)
-        before = leakage[when(tuple((pin, rest.get(pin, edge == "fall")) for pin in cell.inputs))]
-        after = leakage[when(tuple((pin, rest.get(pin, edge == "rise")) for pin in cell.inputs))]
+        before = leakage[when(tuple((pin, rest.get(pin, edge == "fall")) for pin in cell.free_inputs))]
+        after = leakage[when(tuple((pin, rest.get(pin, edge == "rise")) for pin in cell.free_inputs))]
         table = per_state.setdefault((arc, output_edge), Table())
         table.delay[instance.point] = measured.delay
         table.slew[instance.point] = measured.slew
-        table.energy[instance.point] = energy(vdd, found[f"qp{instance.name}"], before, after, instance.start,
+        table.energy[instance.point] = energy(supply, found[f"qp{instance.name}"], before, after, instance.start,
                                               measured.output_half, windows[instance.name], instance.load,
                                               output_edge)
-        if instance.point == (MIDDLE, MIDDLE):
-            charge = found[f"qa{instance.name}"]
-            key = (arc.pin, edge)
-            capacitance[key] = max(capacitance.get(key, 0.0), abs(charge) / vdd)
+        if instance.point == middle:
+            charges = [(arc.pin, edge, found[f"qa{instance.name}"])]
+            if arc.pin in complement:
+                charges.append((complement[arc.pin], "fall" if edge == "rise" else "rise", found[f"qb{instance.name}"]))
+            for pin, pin_edge, charge in charges:
+                key = (pin, pin_edge)
+                capacitance[key] = max(capacitance.get(key, 0.0), abs(charge) / vdd)
 
     tables = {}
     for (arc, output_edge) in per_state:
@@ -567,6 +614,14 @@ def run_all(cells, corners, jobs=None, work=WORK, out=OUT, netlists=EXTRACTED, r
         for (name, corner_name), (responses, _) in found.items():
             load_high = greatest_load(found[(name, REFERENCE)][0].values())
             grids[(name, corner_name)] = span_grid(responses.values(), load_high)
+
+        # A level shifter is driven by the library's cells on VDDL, so its input transitions span theirs
+        drivers = [name for name, (cell, _) in logic.items() if cell.vpwr is None]
+        for (name, corner_name), (responses, _) in found.items():
+            if logic[name][0].vpwr is not None:
+                load_high = greatest_load(found[(name, REFERENCE)][0].values())
+                grids[(name, corner_name)] = span_grid(responses.values(), load_high,
+                                                       driver_slews(grids, corner_name, drivers, name))
 
         def one(item):
             key = (item[0].name, item[1].name)

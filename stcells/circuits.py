@@ -8,7 +8,8 @@ from pathlib import Path
 
 from stcells import tech
 
-KINDS = ("schmitt", "static", "tap")
+KINDS = ("schmitt", "static", "tap", "shifter")
+TYPES = {"nfet": (tech.NFET, "VNB"), "pfet": (tech.PFET, "VPB")}
 
 
 class CircuitError(Exception):
@@ -23,6 +24,15 @@ class Cell:
     inputs: tuple[str, ...] = ()
     output: str = ""
     pulldown: str | tuple | None = None  # pin name, or ("&" series | "|" parallel, part, part, ...)
+    complements: tuple = ()  # (pin, the input it complements), which switch together
+    vpwr: float | None = None  # V at VPWR at every corner, for a cell whose output swings to another supply
+    drawn: tuple = ()  # (Device, Size) of a cell whose devices are listed in cell.toml
+
+    @property
+    def free_inputs(self):
+        """The inputs that the function names, without their complements."""
+        paired = {pin for pin, _ in self.complements}
+        return tuple(pin for pin in self.inputs if pin not in paired)
 
 
 @dataclass(frozen=True)
@@ -154,6 +164,8 @@ def load_cell(name, root="."):
         raise CircuitError(f"{name}: kind {kind!r} is not one of {', '.join(KINDS)}")
     if kind == "tap":
         return Cell(name, kind)
+    if kind == "shifter":
+        return load_shifter(name, table)
 
     for key in ("function", "inputs", "output", "pulldown"):
         if key not in table:
@@ -166,6 +178,43 @@ def load_cell(name, root="."):
             raise CircuitError(f"{name}: input {pin} appears {used.count(pin)} times in the pull-down network")
     parse(table["function"], name, inputs, "!&^|")
     return Cell(name, kind, table["function"], inputs, table["output"], pulldown)
+
+
+def load_shifter(name, table):
+    """A level shifter: its devices, sizes and complement inputs are listed in cell.toml."""
+    for key in ("function", "inputs", "output", "complement", "vpwr", "devices"):
+        if key not in table:
+            raise CircuitError(f"{name}: cell.toml has no {key}")
+    inputs = tuple(table["inputs"])
+    complements = tuple(table["complement"].items())
+    for pin, of in complements:
+        if pin not in inputs or of not in inputs or pin == of:
+            raise CircuitError(f"{name}: complement {pin} of {of} must pair two different inputs")
+    function = parse(table["function"], name, inputs, "!&^|")
+    if any(pin in dict(complements) for pin in pins(function)):
+        raise CircuitError(f"{name}: the function must name {', '.join(of for _, of in complements)}, not a complement")
+    vpwr = table["vpwr"]
+    if isinstance(vpwr, bool) or not isinstance(vpwr, (int, float)) or vpwr <= 0:
+        raise CircuitError(f"{name}: vpwr {vpwr!r} is not a supply in V")
+    ports = {*inputs, table["output"], "VGND", "VPWR"}
+    drawn = []
+    for device, entry in table["devices"].items():
+        if not isinstance(entry, dict) or set(entry) != {"type", "drain", "gate", "source", "width", "fingers"}:
+            raise CircuitError(f"{name}: device {device} needs type, drain, gate, source, width and fingers")
+        if entry["type"] not in TYPES:
+            raise CircuitError(f"{name}: device {device} is of type {entry['type']!r}, not nfet or pfet")
+        model, body = TYPES[entry["type"]]
+        for terminal in ("drain", "gate", "source"):
+            node = entry[terminal]
+            if node in {"VNB", "VPB"} or (node[:1].isupper() and node not in ports):
+                raise CircuitError(f"{name}: device {device} has {terminal} on {node}, which is no port of the cell")
+        drawn.append((Device(device, model, entry["drain"], entry["gate"], entry["source"], body),
+                      check_size(name, device, {"width": entry["width"], "fingers": entry["fingers"]})))
+    used = {node for device, _ in drawn for node in (device.drain, device.gate, device.source)}
+    for port in ports - used:
+        raise CircuitError(f"{name}: port {port} meets no device")
+    return Cell(name, "shifter", table["function"], inputs, table["output"], None, complements, float(vpwr),
+                tuple(drawn))
 
 
 # TOPOLOGY
@@ -192,6 +241,8 @@ def place(tree, out, rail, prefix, model, body, count=None):
 def devices(cell):
     if cell.kind == "tap":
         return []
+    if cell.kind == "shifter":
+        return [device for device, _ in cell.drawn]
     y, pulldown, pullup = cell.output, cell.pulldown, dual(cell.pulldown)
     if cell.kind == "static":
         return place(pulldown, y, "VGND", "N", tech.NFET, "VNB") + place(pullup, y, "VPWR", "P", tech.PFET, "VPB")
@@ -224,6 +275,8 @@ def sizes_of(cell, sizes):
     names = [device.name for device in devices(cell)]
     if not names:
         return {}
+    if cell.kind == "shifter":
+        return {device.name: size for device, size in cell.drawn}
     table = sizes.get(cell.name)
     if table is None:
         raise CircuitError(f"{cell.name}: sizes.toml has no table for the cell")
@@ -231,23 +284,26 @@ def sizes_of(cell, sizes):
     for name in names:
         if name not in table:
             raise CircuitError(f"{cell.name}: sizes.toml has no width for device {name}")
-        entry = table[name]
-        if not isinstance(entry, dict) or set(entry) != {"width", "fingers"}:
-            raise CircuitError(f"{cell.name}: device {name} is {entry!r}, not {{ width = um, fingers = count }}")
-        width, fingers = entry["width"], entry["fingers"]
-        if isinstance(width, bool) or not isinstance(width, (int, float)):
-            raise CircuitError(f"{cell.name}: device {name} has width {width!r}, not a number in um")
-        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-            raise CircuitError(f"{cell.name}: device {name} has {fingers!r} fingers, not a whole number of 1 or more")
-        if width < tech.MIN_WIDTH - 1e-9:
-            raise CircuitError(f"{cell.name}: device {name} is {width} um wide, under the {tech.MIN_WIDTH} um minimum")
-        if abs(width * 100 - round(width * 100)) > 1e-6:
-            raise CircuitError(f"{cell.name}: device {name} is {width} um wide, off the 0.01 um grid")
-        found[name] = Size(round(width, 2), fingers)
+        found[name] = check_size(cell.name, name, table[name])
     for name in table:
         if name not in names:
             raise CircuitError(f"{cell.name}: sizes.toml sizes device {name}, which the cell does not have")
     return found
+
+
+def check_size(cell, name, entry):
+    if not isinstance(entry, dict) or set(entry) != {"width", "fingers"}:
+        raise CircuitError(f"{cell}: device {name} is {entry!r}, not {{ width = um, fingers = count }}")
+    width, fingers = entry["width"], entry["fingers"]
+    if isinstance(width, bool) or not isinstance(width, (int, float)):
+        raise CircuitError(f"{cell}: device {name} has width {width!r}, not a number in um")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise CircuitError(f"{cell}: device {name} has {fingers!r} fingers, not a whole number of 1 or more")
+    if width < tech.MIN_WIDTH - 1e-9:
+        raise CircuitError(f"{cell}: device {name} is {width} um wide, under the {tech.MIN_WIDTH} um minimum")
+    if abs(width * 100 - round(width * 100)) > 1e-6:
+        raise CircuitError(f"{cell}: device {name} is {width} um wide, off the 0.01 um grid")
+    return Size(round(width, 2), fingers)
 
 
 def sizes_table(entries):

@@ -27,7 +27,7 @@ SLOWER = 10  # the second ramp is this many times slower than the bench's
 DC_STEPS = 1000  # points of the DC sweep from 0 to VDD
 RING_SIDE = 0.010  # V, the ring's plain transients lie this far above and below the found start
 RING_PERIODS = 100  # the plain transients last this many periods of the ring at the found start
-TAP_LOAD = "st_inv_1"  # the cell on each ring's tap, which stays ours when a kit cell takes the ring's place
+TAP_LOADS = ("st_inv_1", "ls_lh_1")  # the cells on each ring's tap, which stay ours when a kit cell forms the ring
 
 WITHOUT_HSA = tuple(line for line in spice.INIT if "ngbehavior" not in line)
 
@@ -66,7 +66,7 @@ def bench_deck(cell, corner, instead=None, netlists=EXTRACTED, sweeps=True, sear
         # The ring's tap load is the block's, our own inverter, whichever cell forms the ring
         body = "\n".join(line if line.startswith("xtap ") else re.sub(rf"\b{re.escape(cell)}\b", instead, line)
                          for line in body.splitlines())
-    includes = "".join(f".include {netlist(name, netlists)}\n" for name in dict.fromkeys((used, TAP_LOAD)))
+    includes = "".join(f".include {netlist(name, netlists)}\n" for name in dict.fromkeys((used, *TAP_LOADS)))
     return spice.deck(title.lstrip("* "), corner, includes + body)
 
 
@@ -217,14 +217,13 @@ def second_methods(work=WORK / "methods"):
 LIBERTY = ROOT / "build" / "lib"
 FREQUENCY_LIMIT = 0.10  # the bench's ring_khz against the Liberty's, as a share of the Liberty's
 RING_STAGES = 3
-TAP_PF = 0.002  # the ring benches' ctap on r3, in place of ls_lh_1's input
 
 
 def ring_loads(library_group, cell, where):
-    """pF on each stage: the next stage's input A, and on r3 also the tap's st_inv_1 and ctap."""
+    """pF on each stage: the next stage's input A, and on r3 also the tap's st_inv_1 and the shifter's A."""
     following = liberty.pin_capacitance(library_group, cell, "A", where)
-    tap = liberty.pin_capacitance(library_group, TAP_LOAD, "A", where)
-    return [following] * (RING_STAGES - 1) + [following + tap + TAP_PF]
+    tap = sum(liberty.pin_capacitance(library_group, load, "A", where) for load in TAP_LOADS)
+    return [following] * (RING_STAGES - 1) + [following + tap]
 
 
 def frequency_misses(bench_khz, liberty_khz, limit=FREQUENCY_LIMIT):

@@ -49,7 +49,9 @@ def table(name, template, slews, loads, values, scale):
                                     ("values", lines)])
 
 
-def header(corner):
+def header(corner, vddh=None, sizes=((7, 7),)):
+    """The library's attributes and templates, one pair a table size (input transitions, loads). vddh is the VPWR
+    of the level shifters among its cells, if any."""
     name = f"{LIBRARY}__{corner.name}"
     process = 1.0
     attributes = [
@@ -85,21 +87,34 @@ def header(corner):
     ]
     attributes += [("voltage_map", [f'"{pin}"', number(0.0 if kind in ("primary_ground", "pwell") else corner.vdd)])
                    for pin, kind, _, _ in SUPPLY_PINS]
+    if vddh is not None:
+        attributes += [("voltage_map", ['"VDDL"', number(corner.vdd)]), ("voltage_map", ['"VDDH"', number(vddh)])]
     groups = [
         group("operating_conditions", [f'"{corner.name}"'],
               [("voltage", number(corner.vdd)), ("process", number(process)), ("temperature", number(corner.temp)),
                ("tree_type", quoted("balanced_tree"))]),
-        group("lu_table_template", ['"del_1_7_7"'],
-              [("variable_1", "input_net_transition"), ("variable_2", "total_output_net_capacitance"),
-               ("index_1", [quoted("1, 2, 3, 4, 5, 6, 7")]), ("index_2", [quoted("1, 2, 3, 4, 5, 6, 7")])]),
-        group("power_lut_template", ['"power_outputs_1"'],
-              [("variable_1", "input_transition_time"), ("variable_2", "total_output_net_capacitance"),
-               ("index_1", [quoted("1, 2, 3, 4, 5, 6, 7")]), ("index_2", [quoted("1, 2, 3, 4, 5, 6, 7")])]),
     ]
+    for rows, columns in sorted(sizes):
+        delay, power = templates(rows, columns)
+        index_1, index_2 = (quoted(", ".join(str(k) for k in range(1, count + 1))) for count in (rows, columns))
+        groups += [group("lu_table_template", [f'"{delay}"'],
+                         [("variable_1", "input_net_transition"), ("variable_2", "total_output_net_capacitance"),
+                          ("index_1", [index_1]), ("index_2", [index_2])]),
+                   group("power_lut_template", [f'"{power}"'],
+                         [("variable_1", "input_transition_time"), ("variable_2", "total_output_net_capacitance"),
+                          ("index_1", [index_1]), ("index_2", [index_2])])]
     return name, attributes, groups
 
 
-def supply_pins(pins):
+def templates(rows, columns):
+    """Names of the delay and power templates of a table size, the kit's for 7 x 7."""
+    if (rows, columns) == (7, 7):
+        return "del_1_7_7", "power_outputs_1"
+    return f"del_1_{rows}_{columns}", f"power_outputs_{rows}_{columns}"
+
+
+def supply_pins(pins, high=False):
+    """pg_pin groups; with high, VPWR and VPB take the voltage VDDH, as a level shifter's do."""
     found = []
     for pin, kind, bias, connection in pins:
         attributes = [("pg_type", kind)]
@@ -107,14 +122,14 @@ def supply_pins(pins):
             attributes.append(("related_bias_pin", quoted(bias)))
         if connection:
             attributes.append(("physical_connection", connection))
-        attributes.append(("voltage_name", quoted(pin)))
+        attributes.append(("voltage_name", quoted("VDDH" if high and pin in ("VPWR", "VPB") else pin)))
         found.append(group("pg_pin", [f'"{pin}"'], attributes))
     return found
 
 
-def points(table, name, count):
+def points(table, name, rows, columns):
     values = getattr(table, name)
-    return [[values[(i, j)] for j in range(count)] for i in range(count)]
+    return [[values[(i, j)] for j in range(columns)] for i in range(rows)]
 
 
 def cell_group(result, area):
@@ -127,34 +142,40 @@ def cell_group(result, area):
         return group("cell", [f'"{cell.name}"'], attributes, supply_pins(TAP_PINS))
     for state, value in leakage.items():
         groups.append(group("leakage_power", [], [("value", number(value / NW)), ("when", quoted(state))]))
-    groups += supply_pins(SUPPLY_PINS)
+    shifter = cell.vpwr is not None
+    if shifter:
+        # The inputs swing to the library's own supply, VDDL, which the cell has no pin for
+        attributes += [("is_level_shifter", quoted("true")), ("level_shifter_type", "LH")]
+    groups += supply_pins(SUPPLY_PINS, high=shifter)
 
     grid = result.grid
     slew_high = grid.slews[-1]
     for pin in cell.inputs:
         rise, fall = result.capacitance[(pin, "rise")], result.capacitance[(pin, "fall")]
+        level = [("input_signal_level", quoted("VDDL")), ("level_shifter_data_pin", quoted("true"))] if shifter else []
+        power = [] if shifter else [("related_power_pin", quoted("VPWR"))]
         groups.append(group("pin", [f'"{pin}"'], [
             ("capacitance", number((rise + fall) / 2 / PF)), ("clock", quoted("false")), ("direction", "input"),
-            ("fall_capacitance", number(fall / PF)), ("max_transition", number(slew_high / NS)),
-            ("related_ground_pin", quoted("VGND")), ("related_power_pin", quoted("VPWR")),
-            ("rise_capacitance", number(rise / PF))]))
+            ("fall_capacitance", number(fall / PF)), *level, ("max_transition", number(slew_high / NS)),
+            ("related_ground_pin", quoted("VGND")), *power, ("rise_capacitance", number(rise / PF))]))
 
-    count = len(grid.slews)
+    size = (len(grid.slews), len(grid.loads))
+    delay, power = templates(*size)
     powers, timings = [], []
     greatest = 0.0
-    for pin in cell.inputs:
+    for pin in cell.free_inputs:
         rise, fall = result.tables[(pin, "rise")], result.tables[(pin, "fall")]
         sense = next(arc.sense for arc in result.arcs if arc.pin == pin)
         greatest = max(greatest, *rise.slew.values(), *fall.slew.values())
         powers.append(group("internal_power", [], [("related_pin", quoted(pin))], [
-            table("fall_power", "power_outputs_1", grid.slews, grid.loads, points(fall, "energy", count), PJ),
-            table("rise_power", "power_outputs_1", grid.slews, grid.loads, points(rise, "energy", count), PJ)]))
+            table("fall_power", power, grid.slews, grid.loads, points(fall, "energy", *size), PJ),
+            table("rise_power", power, grid.slews, grid.loads, points(rise, "energy", *size), PJ)]))
         timings.append(group("timing", [], [("related_pin", quoted(pin)), ("timing_sense", sense),
                                             ("timing_type", "combinational")], [
-            table("cell_fall", "del_1_7_7", grid.slews, grid.loads, points(fall, "delay", count), NS),
-            table("cell_rise", "del_1_7_7", grid.slews, grid.loads, points(rise, "delay", count), NS),
-            table("fall_transition", "del_1_7_7", grid.slews, grid.loads, points(fall, "slew", count), NS),
-            table("rise_transition", "del_1_7_7", grid.slews, grid.loads, points(rise, "slew", count), NS)]))
+            table("cell_fall", delay, grid.slews, grid.loads, points(fall, "delay", *size), NS),
+            table("cell_rise", delay, grid.slews, grid.loads, points(rise, "delay", *size), NS),
+            table("fall_transition", delay, grid.slews, grid.loads, points(fall, "slew", *size), NS),
+            table("rise_transition", delay, grid.slews, grid.loads, points(rise, "slew", *size), NS)]))
     function = cell.function.replace(" ", "")
     groups.append(group("pin", [f'"{cell.output}"'], [
         ("direction", "output"), ("function", quoted(f"({function})")),
@@ -165,7 +186,11 @@ def cell_group(result, area):
 
 
 def library(corner, results, areas):
-    name, attributes, groups = header(corner)
+    supplies = {result.cell.vpwr for result in results if result.cell.vpwr is not None}
+    if len(supplies) > 1:
+        raise LibertyError(f"{corner.name}: the level shifters have VPWR at {sorted(supplies)} V, not one VDDH")
+    sizes = {(len(result.grid.slews), len(result.grid.loads)) for result in results if result.grid} | {(7, 7)}
+    name, attributes, groups = header(corner, supplies.pop() if supplies else None, sizes)
     cells = [cell_group(result, areas[result.cell.name]) for result in sorted(results, key=lambda r: r.cell.name)]
     text = str(group("library", [f'"{name}"'], attributes, groups + cells))
     return f"/* Generated by stcells.characterise from the extracted netlists at {corner.name} */\n{text}\n"

@@ -41,6 +41,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    params: tuple = ()  # (name, value) of the corner's own parameters, such as vddh
 
 
 def load_corners(path):
@@ -51,7 +52,8 @@ def load_corners(path):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SpiceError(f"cannot read the corners of {path}: {error}") from None
     try:
-        found = {table["name"]: Corner(table["name"], table["process"], float(table["vdd"]), float(table["temp"]))
+        found = {table["name"]: Corner(table["name"], table["process"], float(table["vdd"]), float(table["temp"]),
+                                       tuple((key, float(value)) for key, value in table.get("params", {}).items()))
                  for table in tables}
     except (KeyError, TypeError, ValueError) as error:
         raise SpiceError(f"{path}: a [[corner]] lacks a name, process, vdd or temp ({error})") from None
@@ -91,6 +93,7 @@ def header(corner, seed=None):
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
     lines += [f".include {path}" for path in files]
     lines += [f".option seed={seed or 1}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [f".param {key}={value:g}" for key, value in corner.params]
     return "\n".join(lines) + "\n"
 
 

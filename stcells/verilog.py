@@ -19,7 +19,7 @@ def specify(cell, library_group, where):
         return []
     found = liberty.find_cell(library_group, cell.name, where)
     lines = ["    specify"]
-    for pin in cell.inputs:
+    for pin in cell.free_inputs:
         timing = liberty.timing(found, cell.output, pin, f"{where}, {cell.name}")
         sense = str(timing["timing_sense"]).strip('"')
         polarity = {"negative_unate": "-", "positive_unate": "+"}.get(sense)

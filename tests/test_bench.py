@@ -204,8 +204,9 @@ def test_post_of_an_unknown_cell_fails(tmp_path, monkeypatch):
 
 def test_bench_deck_on_the_schematic_matches_the_sizing(tmp_path):
     # doc/sizing.md gives st_inv_1 117.2 mV of hysteresis centred at 257.6 mV on its schematic (tt, 0.5 V)
-    cell = circuits.load_cell("st_inv_1", ROOT)
-    (tmp_path / "st_inv_1.spice").write_text(spice.subcircuit(cell, circuits.load_sizes(ROOT)))
+    for name in ("st_inv_1", "ls_lh_1"):
+        cell = circuits.load_cell(name, ROOT)
+        (tmp_path / f"{name}.spice").write_text(spice.subcircuit(cell, circuits.load_sizes(ROOT)))
     found, _ = dc_runs.run_bench("st_inv_1", spice.CORNERS["tt_025C_0v50"], tmp_path / "run", netlists=tmp_path,
                                  search=False)
     assert found["hysteresis_mv"] == pytest.approx(117.2, abs=0.5)
@@ -248,7 +249,9 @@ def test_second_methods_without_an_extracted_netlist_fail(tmp_path):
         dc_runs.bench_deck("st_inv_1", spice.CORNERS["tt_025C_0v50"], netlists=tmp_path)
 
 
-@pytest.mark.parametrize("deck", sorted((ROOT / "benches").glob("*.sp")), ids=lambda path: path.name)
+# The shifter's bench has no DC ramp: it drives square waves
+@pytest.mark.parametrize("deck", sorted(path for path in (ROOT / "benches").glob("*.sp") if path.name != "ls_lh_1.sp"),
+                         ids=lambda path: path.name)
 def test_decks_ramp_as_the_sizing_and_the_second_methods_assume(deck):
     # The second methods' slower ramp and the sizing take the bench's ramp to be spice.RAMP in RAMP_STEPS steps
     text = deck.read_text()

@@ -170,7 +170,7 @@ def test_failed_measure_fails():
 
 
 def test_corners_come_from_the_specification():
-    assert spice.CORNERS["ss_025C_0v50"] == spice.Corner("ss_025C_0v50", "ss", 0.5, 25)
+    assert spice.CORNERS["ss_025C_0v50"] == spice.Corner("ss_025C_0v50", "ss", 0.5, 25, (("vddh", 1.8),))
     assert set(spice.CORNERS) == {"tt_025C_1v80", "ss_100C_1v60", "tt_025C_0v50", "ss_025C_0v50"}
 
 

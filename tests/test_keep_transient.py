@@ -73,8 +73,9 @@ def test_noise_moves_each_input_towards_its_switch(held, holder, other):
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
     folder = tmp_path_factory.mktemp("schematic")
-    cell = circuits.load_cell("st_inv_1", ROOT)
-    (folder / "st_inv_1.spice").write_text(spice.subcircuit(cell, circuits.load_sizes(ROOT)))
+    for name in ("st_inv_1", "ls_lh_1"):
+        cell = circuits.load_cell(name, ROOT)
+        (folder / f"{name}.spice").write_text(spice.subcircuit(cell, circuits.load_sizes(ROOT)))
     return folder
 
 

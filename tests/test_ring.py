@@ -155,8 +155,9 @@ def test_may_fail_holds_exactly_the_crossing_measures():
 
 @pytest.mark.parametrize("stand_in", ["missing period", "no swing"])
 def test_a_failed_ring_leaves_the_dc_figures(tmp_path, stand_in):
-    cell = circuits.load_cell("st_inv_1", ROOT)
-    (tmp_path / "st_inv_1.spice").write_text(spice.subcircuit(cell, circuits.load_sizes(ROOT)))
+    for name in ("st_inv_1", "ls_lh_1"):
+        cell = circuits.load_cell(name, ROOT)
+        (tmp_path / f"{name}.spice").write_text(spice.subcircuit(cell, circuits.load_sizes(ROOT)))
     text = dc_runs.bench_deck("st_inv_1", spice.CORNERS["tt_025C_0v50"], netlists=tmp_path)
     # A source that ticks through the 10 s DC sweeps would take minutes, so the stand-in waits for vring
     swinging = "bring r3 0 v = v(vring) > 0.25 ? 0.22 * (1 + sin(2 * pi * 1e5 * time)) : 0"
@@ -269,12 +270,13 @@ def test_no_start_found_is_a_miss():
 
 
 def test_kit_ring_keeps_our_tap_load(tmp_path):
-    for name in ("st_inv_1", "sky130_fd_sc_hd__inv_1"):
+    for name in ("st_inv_1", "sky130_fd_sc_hd__inv_1", "ls_lh_1"):
         (tmp_path / f"{name}.spice").write_text(f".subckt {name} A VGND VNB VPB VPWR Y\n.ends\n")
     text = dc_runs.bench_deck("st_inv_1", spice.CORNERS["tt_025C_0v50"], instead="sky130_fd_sc_hd__inv_1",
                               netlists=tmp_path)
     assert re.findall(r"(?m)^xr\d .* (\S+)$", text) == ["sky130_fd_sc_hd__inv_1"] * 3
     assert re.search(r"(?m)^xtap .* st_inv_1$", text) and re.search(r"(?m)^xdut .* sky130_fd_sc_hd__inv_1$", text)
+    assert re.search(r"(?m)^xls r3 tap .* ls_lh_1$", text)
     assert f".include {ROOT}/benches/ring_search.inc" in text and "$ROOT" not in text
 
 

@@ -7,6 +7,7 @@ from stcells.circuits import Cell
 TT = spice.CORNERS["tt_025C_0v50"]
 INV = Cell("st_inv_1", "schmitt", "!A", ("A",), "Y")
 BUFFER = Cell("st_buf_1", "schmitt", "A", ("A",), "Y")
+SHIFTER = Cell("ls_lh_1", "shifter", "A", ("A", "A_N"), "X", None, (("A_N", "A"),), 1.8)
 
 
 def flat_table(delay, slew):
@@ -17,13 +18,17 @@ def flat_table(delay, slew):
     return table
 
 
-def library(tmp_path, cell, rise, fall, capacitance=2e-15):
+def library(tmp_path, cell, rise, fall, capacitance=2e-15, shifter=2.25e-15):
+    """A library of the ring's cell and the shifter on its tap, with flat tables and the given pin capacitances."""
     grid = Grid(characterise.geometric(10e-9, 3e-6), characterise.geometric(LOAD_LOW, 30e-15), [1e-6] * 7, [1e-9] * 7)
-    tables = {("A", "rise"): flat_table(rise, 100e-9), ("A", "fall"): flat_table(fall, 100e-9)}
-    result = characterise.CellResult(cell, TT, grid, characterise.arcs(cell), tables,
-                                     {("A", "rise"): capacitance, ("A", "fall"): capacitance}, {"!A": 1e-12, "A": 1e-12})
+    results = []
+    for each, pins, farads in ((cell, ("A",), capacitance), (SHIFTER, ("A", "A_N"), shifter)):
+        tables = {("A", "rise"): flat_table(rise, 100e-9), ("A", "fall"): flat_table(fall, 100e-9)}
+        results.append(characterise.CellResult(each, TT, grid, characterise.arcs(each), tables,
+                                               {(pin, edge): farads for pin in pins for edge in ("rise", "fall")},
+                                               {"!A": 1e-12, "A": 1e-12}))
     path = tmp_path / "stcells__tt_025C_0v50.lib"
-    path.write_text(liberty.library(TT, [result], {cell.name: 12.5}))
+    path.write_text(liberty.library(TT, results, {cell.name: 12.5, SHIFTER.name: 20.0}))
     return path
 
 
@@ -35,7 +40,7 @@ def test_period_of_flat_tables(tmp_path):
 
 def test_ring_loads_of_the_bench(tmp_path):
     found = liberty.load(library(tmp_path, INV, 400e-9, 100e-9, capacitance=2.5e-15))
-    assert dc_runs.ring_loads(found, "st_inv_1", "case") == pytest.approx([0.0025, 0.0025, 0.0025 + 0.0025 + 0.002])
+    assert dc_runs.ring_loads(found, "st_inv_1", "case") == pytest.approx([0.0025, 0.0025, 0.0025 + 0.0025 + 0.00225])
 
 
 def test_a_ring_needs_an_inverting_arc(tmp_path):

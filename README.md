@@ -30,7 +30,7 @@ The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice and `sign
 | `extract` | build/extracted/CELL.spice from `signoff extract` |
 | `lib` (or `liberty`) | build/lib/stcells__CORNER.lib, every cell at the four corners (set `JOBS=N` for N ngspice sessions at once) |
 | `verilog` | build/verilog/CELL.v with the delays of tt_025C_1v80 and CELL_0v50.v with those of tt_025C_0v50, read from build/lib |
-| `second-methods` | st_inv_1's figures at tt, 0.5 V against a slower ramp, a DC sweep, the hand value, a loop of two cells under stepped noise, plain ring transients and the Liberty's ring frequency, and its Liberty leakage and energy against runs of their own (below); fails beyond their limits |
+| `second-methods` | st_inv_1's figures at tt, 0.5 V against a slower ramp, a DC sweep, the hand value, a loop of two cells under stepped noise, plain ring transients and the Liberty's ring frequency, its Liberty leakage and energy against runs of their own, and ls_lh_1's bench delays against one edge each (below); fails beyond their limits |
 | `kit-figures` | the kit's inv_1, nand2_1 and nor2_1 extracted and measured by our decks, rings included, at both 0.5 V corners |
 | `signoff` | build/signoff/stcells/report.json and build/signoff/stcells_0v50/report.json |
 | `studies` | doc/channel_length.md, then cells/sizes.toml and doc/sizing.md, not part of `make` (set `JOBS=N` for N ngspice sessions at once) |
@@ -42,6 +42,7 @@ The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice and `sign
 | st_inv_1 | 6 | drc, abutment, lvs, pex, lef, original and logic pass | Liberty at four corners; hysteresis, mismatch, centre and ring-start rows pass; no block yet |
 | st_nand2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | Liberty at four corners; hysteresis, mismatch, centre and ring-start rows pass; no block yet |
 | st_nor2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | Liberty at four corners; hysteresis, mismatch, centre and ring-start rows pass; no block yet |
+| ls_lh_1 | 8 (12 fingers) | drc, abutment, lvs, pex, lef, original and logic pass | Liberty at four corners; lowest-VDDL rows at tt and ss pass, the 200 mV stretch does not; no block yet |
 | st_tapvpwrvgnd_1 | 0 | drc, abutment, lvs, pex and lef pass (original does not apply) | listed in the Liberty with its area and leakage |
 
 Every other cell of the specification, the test block, the A1 and B1 fault, the kit comparison of the characteriser and the remaining studies are still to come, each with its row in signoff/pending.
@@ -99,7 +100,7 @@ In a loop of two equal cells the two keep margins are mirror images and come out
 
 ### Rings
 
-Each central cell's deck also holds a three-stage ring of the extracted cell, searched after the DC sweeps in the same ngspice session by benches/ring_search.inc. The ring runs from a supply of its own, held at 0 V through the DC sweeps. In the st_nand2_1 and st_nor2_1 rings input B sits at its non-controlling level. The ring's tap carries what the block will hang on it: the st_inv_1 that makes the level shifter's complement input, and 2 fF in place of the input of ls_lh_1, which is not drawn yet. The wiring between stages is not modelled until the block is routed. `.ic v(r1)=0` releases the ring from a logic state at t = 0, as the block's enable will.
+Each central cell's deck also holds a three-stage ring of the extracted cell, searched after the DC sweeps in the same ngspice session by benches/ring_search.inc. The ring runs from a supply of its own, held at 0 V through the DC sweeps. In the st_nand2_1 and st_nor2_1 rings input B sits at its non-controlling level. The ring's tap carries what the block will hang on it: the st_inv_1 that makes the level shifter's complement input, and the inputs of an ls_lh_1 on VDDH. The wiring between stages is not modelled until the block is routed. `.ic v(r1)=0` releases the ring from a logic state at t = 0, as the block's enable will.
 
 A supply counts as started when each of the last three periods of the tap swings through 10% and 90% of the supply and the last of them ends within two periods of the transient's end. The search starts at the corner's VDD, tries VDD - 50 mV next and then bisects towards 0 V until the lowest start and the highest non-start below it lie within 10 mV, so it never tries a supply below one that did not start. ring_start_mv is the lowest start, at most 7.0 mV above the true limit from 0.5 V. Each transient lasts 50 periods of a guess, at 200 points a period at VDD, where ring_khz is read, and 80 below it. The first guess is 10 us at 0.5 V, scaled for other supplies. Below VDD the guess is the last start's period, scaled by the slow-down expected from the slope of the two lowest starts, which the step of 50 mV measures before the first long step down. A transient that held fewer than 40 periods, whose period was under half the guess, or with fewer than four rises but a crossing in its second half, runs again with a better guess, at most twice a supply (D17, D20). A search that stays undecided prints no ring_start_mv, and neither does a ring that does not start at VDD, so the row fails in both cases (D22). The search's crossing measures are listed in the bench's `may_fail`, so a ring that does not run never voids the DC figures of the same session (R10, D18).
 
@@ -164,6 +165,46 @@ The ring frequency at VDD is held within 10% of 1/(6 t), where t is the mean of 
 | 1/(6 t) from the Liberty, stage loads 2.54, 2.54 and 7.07 fF | 271.1 |
 
 The Liberty's ring runs 4.6% slower than the bench's, from the CI run on commit 5c36296.
+
+## Level shifter
+
+ls_lh_1 takes a ring or chain output from VDDL, where our cells run, up to VDDH = 1.8 V, where the block's read-out runs in kit cells. The kit's own shifter does not switch from 0.8 V or below (design review P2). Ours is a current-limited cross-coupled stage. N1 and N2 pull n1 and n2 down from A and its complement A_N, and each pull-up leg runs from VPWR through a cross-coupled pfet (P1, P2) and a diode-connected pfet (D1, D2). The diode makes a leg's current fall exponentially as its node rises, as the subthreshold input device's does, so the stage flips on the ratio of the input pair's on and off currents, not against a pull-up in strong inversion. n1 and n2 rise only to within a subthreshold drop of VPWR, so X is n1 inverted (NO, PO), whose pfet is then nearly off. The cell needs no supply on the input side, because A_N comes from one of our inverters in VDDL.
+
+| device | drain | gate | source | W (um) |
+|---|---|---|---|---|
+| N1 | n1 | A | VGND | 3 fingers of 0.51 |
+| N2 | n2 | A_N | VGND | 3 fingers of 0.51 |
+| P1, P2 | d1, d2 | n2, n1 | VPWR | 0.42 |
+| D1, D2 | n1, n2 | n1, n2 | d1, d2 | 0.42 |
+| NO | X | n1 | VGND | 0.42 |
+| PO | X | n1 | VPWR | 0.42 |
+
+Every device is at L = 0.18 um, nfet_01v8_lvt or pfet_01v8 as in every cell. Unlike the ST cells, the devices, their sizes and the complement pair are listed in cells/ls_lh_1/cell.toml (kind `shifter`), from which the CDL is written.
+
+| port | direction | level |
+|---|---|---|
+| A, A_N | input | 0 to VDDL, complementary |
+| X | output | 0 to VPWR |
+| VPWR, VPB | supply | VDDH, 1.8 V at every corner |
+| VGND, VNB | ground | 0 V |
+
+The cell is double height and eight sites wide. N1's three fingers sit in the lower n-channel row and N2's in the upper one, drawn alike, each pair's gates joined by a bar in the npc band and contacted over a drain. On the right the lower p-channel row holds D1, P1 and PO on one diffusion and the upper row P2 and D2, with D1 under P2 and P1 under D2 on two gates that cross the middle rail, so the cross-coupling is drawn in poly. NO sits under PO on their own gate. The first column is 0.37 um in from the left side, so that the pairs' lvtn clears a kit neighbour's hvtp band by 0.38 um. Three fingers a pair rather than two cost a site and hold the lowest VDDL against mismatch (design review D43).
+
+In both sign-off configurations the cell has `bias = {VPWR = "vddh", VPB = "vddh"}`, `levels` that drive A and A_N from 0 to the corner's VDD (the swept VDDL) and read X against 10% and 90% of VDDH, and `legal = "A ^ A_N"`. `vddh` is a parameter of every corner in the limits files. Its Liberty gives VPWR and VPB the voltage VDDH and A and A_N the input_signal_level VDDL, from the library's voltage_map of both, and marks the cell as a level shifter of type LH, as the kit's shifters are marked. The cell has no pin on VDDL, so its inputs have no related_power_pin. The characteriser takes the output's swing, energy and leakage at VPWR, drives A_N with the opposite ramp, and spans the input transitions of the other cells at the same corner, since those drive it (D48). Its output slew bends where the input ramp outruns its own flip, so a shifter has eleven input transitions where the other cells have seven.
+
+### Bench
+
+benches/ls_lh_1.sp holds VPWR at VDDH with 5 fF on X, and a three-stage st_inv_1 ring on VDDL loaded at r3 as in the block, with an st_inv_1 for the complement and a second ls_lh_1. For each trial VDDL the ring runs first, in the same session, and its period comes from its last four rising crossings. A trial fails if the ring's last three periods do not swing through 10% and 90% of VDDL. A and A_N then swing from 0 to VDDL as ideal complementary square waves at eight times the ring's frequency, with edges of 5% of their period. At the end of each half of periods 3 to 6, as A's next edge begins, X must lie within 10% of VGND after a low half and within 10% of VPWR after a high half, and the trial stops at the first half that misses. The search starts at the corner's VDD and bisects towards 50 mV, taken as failing without a trial, until the lowest level that followed and the highest that did not lie within 10 mV. Eight times the ST ring's rate covers the static reference rings to come, about six times faster.
+
+| figure | definition |
+|---|---|
+| lowest_vddl_mv | the lowest VDDL at which X followed |
+| ring_limited | 1 if the trial just below it failed because the ring did not run, 0 if the shifter missed |
+| ring_khz | the ring's frequency at the corner's VDD |
+| period_ns | the square wave's period at the corner's VDD |
+| rise_ns, fall_ns | A's crossing of VDDL/2 to X's crossing of VDDH/2 in the fourth period at the corner's VDD |
+| duty_error_pct | X's high time less half the period, in % of the period (fall_ns less rise_ns) |
+| energy_fj | energy from VPWR over the fourth period at the corner's VDD, the 5 fF load's included |
 
 ## Characterisation
 
