@@ -52,6 +52,7 @@ let half = 0
 let width = 0
 let stop = 0
 let cycle = 0
+let shown = 0
 let low_from = 0
 let low_to = 0
 let high_to = 0
@@ -158,19 +159,20 @@ while trials < 12
     let follows = 1
     let cycle = 2
     while cycle < 6
+      let shown = cycle + 1
       let low_from = cycle * period
       let low_to = low_from + half
       let high_to = low_from + period
       meas tran x_lo find v(x) at=$&low_to
       if x_lo > 0.1 * vddh
         let follows = 0
-        echo "at VDDL $&ls_v V: X is at $&x_lo V at the end of the low half of period $&cycle"
+        echo "at VDDL $&ls_v V: X is at $&x_lo V at the end of the low half of period $&shown"
         break
       end
       meas tran x_hi find v(x) at=$&high_to
       if x_hi < 0.9 * vddh
         let follows = 0
-        echo "at VDDL $&ls_v V: X is at $&x_hi V at the end of the high half of period $&cycle"
+        echo "at VDDL $&ls_v V: X is at $&x_hi V at the end of the high half of period $&shown"
         break
       end
       let cycle = cycle + 1

@@ -16,7 +16,7 @@ writing the characteriser, D34 to D37 by a fresh review of the characteriser's p
 reviewer's own ngspice runs on the extracted cells and are not kept in the repository, D38 to D48 by a fresh
 review of the level shifter's plan, whose figures are the reviewer's own ngspice runs on schematic netlists of
 the planned devices with the extracted st_inv_1 and its reading of signoff's source, none of it kept in the
-repository, and D49 and D50 while building the shifter. A row whose part is not built yet names its row in signoff/pending.
+repository, and D49 to D51 while building the shifter. A row whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -647,3 +647,13 @@ repository, and D49 and D50 while building the shifter. A row whose part is not 
        trial at low VDDL took minutes.
      - The sources are held still while the ring runs.
      - The bench's session time in ``signoff run``.
+   * - D51
+     - medium
+     - Pin capacitance took an input's charge up to the end of the window, so it counted charge drawn after the
+       input had settled, such as the Miller charge of an output that switches late, which loads no edge of the
+       driver. With ls_lh_1's input on the ring's tap the Liberty's st_inv_1 ring ran at 256.8 kHz against the
+       bench's 285.8 kHz at tt, 0.5 V, 11.3% apart against the 10% limit (CI run on d45f354).
+     - The input's charge is taken over its own ramp. At tt, 0.5 V st_inv_1's A fell from 2.54 to 2.16 fF and
+       ls_lh_1's A stayed near 3.2 fF, since its charge flows while its input moves.
+     - ``make second-methods`` (the ring frequency against the Liberty); tests/test_shifter.py
+       (test_settling_of_a_shifter_is_judged_at_its_own_supply, which holds the integration windows).

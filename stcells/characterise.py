@@ -242,10 +242,13 @@ def transient(number, group, vdd, runs, growth, complements=False):
               f"wrdata outputs{number}.txt " + " ".join(f"v(y{i.name})" for i in group.instances)]
     for instance in group.instances:
         name = instance.name
+        # An input's charge is taken over its own ramp: what a cell draws once its input has settled, such as
+        # the Miller charge of an output that switches late, loads no edge of the driver
+        ramp = f"from={instance.start:.6g} to={instance.start + instance.ramp:.6g}"
         lines += [f"meas tran qp{name} integ i(vp{name}) from={instance.start:.6g} to=$&window",
-                  f"meas tran qa{name} integ i(va{name}) from={instance.start:.6g} to=$&window"]
+                  f"meas tran qa{name} integ i(va{name}) {ramp}"]
         if complements:
-            lines.append(f"meas tran qb{name} integ i(vba{name}) from={instance.start:.6g} to=$&window")
+            lines.append(f"meas tran qb{name} integ i(vba{name}) {ramp}")
     return lines
 
 
@@ -528,7 +531,8 @@ def characterise(simulator, cell, corner, netlist, grid, seconds=0.0):
         members = {}
         for arc, edge in itertools.product(cell_arcs, ("rise", "fall")):
             for i, slew in enumerate(grid.slews):
-                members.setdefault(i if split else None, []).append(Instance(f"{count}", arc, edge, slew, load, start, (i, j)))
+                member = Instance(f"{count}", arc, edge, slew, load, start, (i, j))
+                members.setdefault(i if split else None, []).append(member)
                 count += 1
         for i, chosen in members.items():
             window = grid.windows[j] if i is None else grid.windows[j] - (grid.slews[-1] - grid.slews[i]) / RAMP_SHARE

@@ -318,7 +318,8 @@ def pin_capacitance(library_group, cell, pin, where):
 # THE README'S TABLE POINT
 
 KIT = {"st_inv_1": "sky130_fd_sc_hd__inv_1", "st_nand2_1": "sky130_fd_sc_hd__nand2_1",
-       "st_nor2_1": "sky130_fd_sc_hd__nor2_1"}
+       "st_nor2_1": "sky130_fd_sc_hd__nor2_1", "ls_lh_1": "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"}
+OUTPUTS = {"ls_lh_1": "X"}  # the others drive Y
 KIT_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 ORDER = ("tt_025C_1v80", "ss_100C_1v60", "tt_025C_0v50", "ss_025C_0v50")
 
@@ -339,11 +340,12 @@ def point_rows(folder, cells=tuple(KIT), corners=ORDER, kit=True):
         ours = load(path)
         theirs = load(kit_library(corner)) if kit and corner in KIT_CORNERS else None
         for cell in cells:
-            found = figures(ours, cell, "Y", "A", where=str(path))
+            output = OUTPUTS.get(cell, "Y")
+            found = figures(ours, cell, output, "A", where=str(path))
             rows.append(f"| {cell} | {corner} | {found['slew']:.4g} | {found['load'] * 1e3:.4g} | "
                         f"{found['cell_rise']:.4g} | {found['cell_fall']:.4g} | {found['energy'] * 1e3:.4g} |")
             if theirs is not None:
-                kit_found = figures(theirs, KIT[cell], "Y", "A", found["slew"], found["load"], f"kit {corner}")
+                kit_found = figures(theirs, KIT[cell], output, "A", found["slew"], found["load"], f"kit {corner}")
                 rows.append(f"| {KIT[cell]} | {corner} | {found['slew']:.4g} | {found['load'] * 1e3:.4g} | "
                             f"{kit_found['cell_rise']:.4g} | {kit_found['cell_fall']:.4g} | "
                             f"{kit_found['energy'] * 1e3:.4g} |")

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from stcells import spice
-from stcells.dc_runs import EXTRACTED, ROOT, netlist
+from stcells.dc_runs import EXTRACTED, ROOT, bench_deck, netlist
 
 WORK = ROOT / "build" / "shifter_methods"
 CELL = "ls_lh_1"
@@ -29,13 +29,7 @@ def first_trial(text):
 
 def bench_figures(corner, folder, netlists=EXTRACTED):
     """period_ns, rise_ns and fall_ns that the bench prints at the corner's VDD."""
-    path = ROOT / "benches" / f"{CELL}.sp"
-    if not path.is_file():
-        raise spice.SpiceError(f"no bench deck {path}")
-    title, _, body = path.read_text().partition("\n")
-    body = re.sub(r"(?mi)^\.end\s*$", "", first_trial(body))
-    includes = "".join(f".include {netlist(name, netlists)}\n" for name in (CELL, "st_inv_1"))
-    found = spice.run(spice.deck(title.lstrip("* "), corner, includes + body), folder, needs=FIGURES)
+    found = spice.run(first_trial(bench_deck(CELL, corner, netlists=netlists)), folder, needs=FIGURES)
     return {name: found[name] for name in FIGURES}
 
 

@@ -83,7 +83,11 @@ def test_settling_of_a_shifter_is_judged_at_its_own_supply():
     instance = characterise.Instance("3", characterise.arcs(SHIFTER)[0], "rise", 1e-9, LOAD_LOW, 2e-9)
     lines = characterise.transient(0, characterise.Group([instance], 1e-6), 1.8, 4, 2, complements=True)
     assert "  let settled = settled & (v(y3)[last] >= 1.764)" in lines
-    assert any(line.startswith("meas tran qb3 integ i(vba3)") for line in lines)
+    # the input charges end with the input's ramp, 1 ns / 0.6 after its start
+    ramp_end = f"{2e-9 + 1e-9 / characterise.RAMP_SHARE:.6g}"
+    assert f"meas tran qa3 integ i(va3) from=2e-09 to={ramp_end}" in lines
+    assert f"meas tran qb3 integ i(vba3) from=2e-09 to={ramp_end}" in lines
+    assert "meas tran qp3 integ i(vp3) from=2e-09 to=$&window" in lines
 
 
 def grid(slews):

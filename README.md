@@ -213,7 +213,7 @@ benches/ls_lh_1.sp holds VPWR at VDDH with 5 fF on X, and a three-stage st_inv_1
 - **Index ranges.** A short pre-run drives every arc edge with a 1 ps input edge into 0.5 fF and 20 fF. The loads run from 0.5 fF to the load at which the slower edge reaches 1.5 ns (the kit's default_max_transition) at tt_025C_1v80, and every corner keeps that load, so a cell's loads do not move with the supply. The input transitions of each corner run from its least output slew at 0.5 fF to its greatest at the greatest load, over both edges, so a driver's slew of either edge lies in range. Both indices are geometric, seven points, three digits.
 - **Main session.** Every arc, input edge and side state at all 49 points is an instance of the extracted cell with its own supply (VPWR and VPB), input ramp and load. Each load column is a circuit of its own in the session, with a time step of a tenth of the fastest output slew at that load and a window from the pre-run. The window doubles until every output lies within 2% of its rail. One more instance per input state gives the leakage from an operating point.
 - **Measures.** Delays and slews come from the first crossings after the ramp starts. An output must start within 10% of one rail and end within 2% of the other, or the run stops with the cell, corner and arc named. Nothing is filled in. At each table point the side state with the greatest delay gives the delay, the slew and the energy (design review D36). The central cells have one side state per arc.
-- **Energy, capacitance and leakage.** Internal energy is the supply's charge times VDD from the ramp's start to the window's end, less the leakage of the state before the output's 50% crossing and of the state after it, and less C VDD^2 for a rising output. Pin capacitance is the input's charge over the swing at the middle table point, rise and fall apart. Leakage is given for each input state, and cell_leakage_power is their mean.
+- **Energy, capacitance and leakage.** Internal energy is the supply's charge times VDD from the ramp's start to the window's end, less the leakage of the state before the output's 50% crossing and of the state after it, and less C VDD^2 for a rising output. Pin capacitance is the input's charge during its own ramp over the swing, at the middle table point, rise and fall apart. Charge drawn once the input has settled, such as the Miller charge of an output that switches late, loads no edge of the driver (design review D51). Leakage is given for each input state, and cell_leakage_power is their mean.
 - **Tap.** The kit's Liberty lists no tap cell. st_tapvpwrvgnd_1 is listed as the kit lists its decap cells, with area, power pins and leakage.
 
 The files are written and read with the liberty-parser package from PyPI. Its writer puts a group's attributes before its subgroups, which OpenSTA and Yosys read without complaint.
