@@ -16,7 +16,7 @@ writing the characteriser, D34 to D37 by a fresh review of the characteriser's p
 reviewer's own ngspice runs on the extracted cells and are not kept in the repository, D38 to D48 by a fresh
 review of the level shifter's plan, whose figures are the reviewer's own ngspice runs on schematic netlists of
 the planned devices with the extracted st_inv_1 and its reading of signoff's source, none of it kept in the
-repository, and D49 to D51 while building the shifter. A row whose part is not built yet names its row in signoff/pending.
+repository, and D49 to D52 while building the shifter. A row whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -657,3 +657,12 @@ repository, and D49 to D51 while building the shifter. A row whose part is not b
        ls_lh_1's A stayed near 3.2 fF, since its charge flows while its input moves.
      - ``make second-methods`` (the ring frequency against the Liberty); tests/test_shifter.py
        (test_settling_of_a_shifter_is_judged_at_its_own_supply, which holds the integration windows).
+   * - D52
+     - medium
+     - With ls_lh_1 on each ring's tap in place of 2 fF, every ring starts later. st_nand2_1's ring starts at
+       260.2 mV (tt) and 288.3 mV (ss) against 196.9 and 246.1 mV, 11.7 mV under its 300 mV row at ss, and the
+       kit's rings no longer start at ss, 0.5 V. Why the shifter loads st_nand2_1's ring more than its pin
+       capacitance suggests was not probed.
+     - None yet: every ring-start row passes. The block decides what each ring's tap drives, and its read-out
+       bench carries the same loads (todo:block).
+     - ``signoff run`` (ring-start rows, CI run on a439a34).

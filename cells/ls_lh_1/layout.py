@@ -33,12 +33,11 @@ def build(sizes=None):
     pairs = stack(length, [size["N1"]], [], [fingers["N1"]])  # source, drain, source, ...
     lower = stack(length, [size["D1"], size["P1"], size["PO"]], [False, True])  # n1, d1, VPWR, X
     upper = stack(length, [size["P2"], size["D2"]], [False])  # VPWR, d2, n2
-    inverter = stack(length, [size["NO"]], [])  # VGND, X
     half = tech.LI_WIDTH / 2
     contact = tech.LICON / 2
     pad = contact + tech.LICON_POLY_ENC  # half width of an upright poly contact's pad
     bar = contact + tech.LICON_POLY_ENC_END  # as tall as an upright pad, so no notch is left beside a gate
-    reach = contact + tech.LI_LICON_ENC_END  # li1 past an upright contact, which links beside it keep to
+    reach = contact + tech.LI_LICON_ENC_END  # li1 past an upright contact, and so the height of a link beside one
 
     # COLUMNS
     left = LEFT

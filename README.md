@@ -106,26 +106,26 @@ A supply counts as started when each of the last three periods of the tap swings
 
 ### Results
 
-The figures of the CI run on commit 2f14c33 (`.ci/run` on a clean clone under `taskset -c 0,1`), with the nearest kit cells measured by the same decks on their netlists from `signoff extract` (`make kit-figures`, same run). A kit cell's ring keeps our st_inv_1 and the 2 fF on its tap:
+The figures of the CI run on commit a439a34 (`.ci/run` on a clean clone under `taskset -c 0,1`), with the nearest kit cells measured by the same decks on their netlists from `signoff extract` (`make kit-figures`, same run). A kit cell's ring keeps our st_inv_1 and ls_lh_1 on its tap:
 
 | corner | cell | hysteresis (mV) | centre error (mV) | pattern shift (mV) | keep 0 (mV) | keep 1 (mV) | ring start (mV) | ring at VDD (kHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_0v50 | st_inv_1 | 117.4 | 7.9 |  | 290.8 | 290.8 | 161.7 | 284.2 |
-| tt_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.0 | 41.2 |  | 186.3 | 186.3 | 337.5 | 161.7 |
-| tt_025C_0v50 | st_nand2_1 | 122.7 | 6.9 | 30.2 | 293.2 | 293.2 | 196.9 | 225.1 |
-| tt_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 0.0 | 40.3 | 30.0 | 185.4 | 185.4 | 330.5 | 131.7 |
-| tt_025C_0v50 | st_nor2_1 | 124.0 | 3.7 | -28.0 | 293.4 | 293.4 | 147.7 | 132.9 |
-| tt_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.0 | 44.0 | -28.0 | 184.5 | 184.5 | 372.7 | 70.2 |
-| ss_025C_0v50 | st_inv_1 | 113.3 | 6.3 |  | 285.5 | 285.5 | 196.9 | 105.3 |
-| ss_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.1 | 59.7 |  | 167.2 | 167.2 | 443.0 | 28.6 |
-| ss_025C_0v50 | st_nand2_1 | 110.2 | 9.4 | 29.0 | 278.1 | 278.1 | 246.1 | 81.6 |
-| ss_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 0.1 | 62.4 | 36.8 | 160.4 | 160.4 | 421.9 | 24.9 |
-| ss_025C_0v50 | st_nor2_1 | 106.6 | 7.0 | -29.1 | 276.2 | 276.2 | 196.9 | 52.2 |
-| ss_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.1 | 65.2 | -29.5 | 159.6 | 159.6 | 475.0 | 12.3 |
+| tt_025C_0v50 | st_inv_1 | 117.0 | 7.7 |  | 290.8 | 290.8 | 168.8 | 285.8 |
+| tt_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.0 | 41.2 |  | 186.3 | 186.3 | 468.8 | 155.0 |
+| tt_025C_0v50 | st_nand2_1 | 122.7 | 6.9 | 30.3 | 293.2 | 293.2 | 260.2 | 222.3 |
+| tt_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 0.0 | 40.3 | 30.0 | 185.4 | 185.4 | 386.7 | 125.5 |
+| tt_025C_0v50 | st_nor2_1 | 123.9 | 3.8 | -28.1 | 293.4 | 293.4 | 154.7 | 131.6 |
+| tt_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.0 | 44.0 | -28.0 | 184.5 | 184.5 | 481.2 | 67.3 |
+| ss_025C_0v50 | st_inv_1 | 113.2 | 6.3 |  | 285.5 | 285.5 | 210.9 | 106.6 |
+| ss_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.1 | 59.7 |  | 167.2 | 167.2 | no start | no start |
+| ss_025C_0v50 | st_nand2_1 | 110.0 | 9.7 | 28.7 | 278.1 | 278.1 | 288.3 | 80.9 |
+| ss_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 0.1 | 62.4 | 36.8 | 160.4 | 160.4 | no start | no start |
+| ss_025C_0v50 | st_nor2_1 | 107.1 | 7.2 | -29.3 | 276.2 | 276.2 | 203.9 | 51.7 |
+| ss_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.1 | 65.2 | -29.5 | 159.6 | 159.6 | no start | no start |
 
 Our cells' hysteresis, centre error, keep 0 and ring figures equal, to the printed digit, those of `signoff run` in the same run. Every hysteresis, mismatch, centre and ring-start row passes. The least hysteresis of 30 mismatch samples is 94.3 mV for st_inv_1, 104.1 mV for st_nand2_1 and 104.6 mV for st_nor2_1, against 60 mV. The kit cells show no hysteresis at 0.5 V (0.1 mV at most, the ramp's lag), and their centres lie 40 to 65 mV from VDD/2. Their keep margins stay under VDD/2, as for any plain gate, while ours exceed it at both corners. Pattern shifts are alike in both libraries.
 
-Our rings start at 148 to 246 mV and the kit's at 330 to 475 mV, so every kit ring would miss the 300 mV row at both corners. The kit's cells use pfet_01v8_hvt, and at 0.5 V their rings run at 53% to 59% of the frequency of ours at tt and 24% to 31% at ss. Since the ring joined the decks, the DC figures of the same sessions differ from the run on commit 831f4de by up to 0.5 mV (st_nor2_1's hysteresis at ss, 107.1 mV then), the size of the trip points' step noise, because the ring's nodes share the transient's time steps.
+Our rings start at 155 to 288 mV and the kit's at 387 to 481 mV at tt, and not at all at ss, so every kit ring would miss the 300 mV row at both corners. The kit's cells use pfet_01v8_hvt, and at 0.5 V their rings run at 51% to 56% of the frequency of ours at tt. With ls_lh_1 on the tap in place of 2 fF, every ring starts later: st_inv_1 at 168.8 mV (tt) and 210.9 mV (ss) against 161.7 and 196.9 mV with 2 fF in the CI run on 2f14c33, st_nor2_1 at 154.7 and 203.9 mV against 147.7 and 196.9 mV, and st_nand2_1 at 260.2 and 288.3 mV against 196.9 and 246.1 mV, 11.7 mV under its row at ss (design review D52). The kit's rings stopped starting at ss. The DC figures of the same sessions moved by up to 0.5 mV (st_nor2_1's hysteresis at ss, 106.6 mV then), the size of the trip points' step noise, because the tap's nodes share the transient's time steps.
 
 The N2 fault (tests/faults/st_nand2_1_n2_gate_cut.patch) cuts N2's gate from Y in st_nand2_1's layout and ties it to VGND, with the same change in the topology and the committed CDL, so the faulted copy still passes LVS. P2 still works with N2 cut, so the cell keeps 62.2 mV of hysteresis at tt and 57.4 mV at ss. The 80 mV hysteresis row is what catches the fault. The 60 mV mismatch row, run at tt, would not. The link is drawn by the shared `two_input_gate`, so the patch changes it there for st_nand2_1 alone.
 
@@ -133,7 +133,7 @@ The N2 fault (tests/faults/st_nand2_1_n2_gate_cut.patch) cuts N2's gate from Y i
 
 | method | VT+ (mV) | VT- (mV) | hysteresis (mV) | centre (mV) |
 |---|---|---|---|---|
-| bench | 316.59 | 199.18 | 117.40 | 257.89 |
+| bench | 316.17 | 199.18 | 116.99 | 257.68 |
 | ramp 10 times slower | 316.53 | 199.30 | 117.23 | 257.92 |
 | DC sweep without hsa | 316.74 | 199.26 | 117.47 | 258.00 |
 
@@ -153,18 +153,18 @@ The ring start is checked by two plain transients of the bench's ring, 10 mV abo
 
 | supply (mV) | search | plain transient | period (us) |
 |---|---|---|---|
-| 161.72 | lowest start | | |
-| 171.72 | | starts | 1184.3 |
-| 151.72 | | does not start | 1749.2 |
+| 168.75 | lowest start | | |
+| 178.75 | | starts | 1016.7 |
+| 158.75 | | does not start | 1521.5 |
 
-The ring frequency at VDD is held within 10% of 1/(6 t), where t is the mean of the six rise and fall delays round the ring in the Liberty of the same corner (`stcells.dc_runs.ring_frequency`). Each stage drives the next one's input capacitance, and r3 also the tap's st_inv_1 and 2 fF. Each stage's input slews are the previous stage's output slews, run round the ring until they settle:
+The ring frequency at VDD is held within 10% of 1/(6 t), where t is the mean of the six rise and fall delays round the ring in the Liberty of the same corner (`stcells.dc_runs.ring_frequency`). Each stage drives the next one's input capacitance, and r3 also the inputs of the tap's st_inv_1 and ls_lh_1. Each stage's input slews are the previous stage's output slews, run round the ring until they settle:
 
 | ring frequency of st_inv_1 at tt_025C_0v50 | kHz |
 |---|---|
-| bench (ring_khz) | 284.2 |
-| 1/(6 t) from the Liberty, stage loads 2.54, 2.54 and 7.07 fF | 271.1 |
+| bench (ring_khz) | 285.8 |
+| 1/(6 t) from the Liberty, stage loads 2.16, 2.16 and 7.49 fF | 275.5 |
 
-The Liberty's ring runs 4.6% slower than the bench's, from the CI run on commit 5c36296.
+The Liberty's ring runs 3.6% slower than the bench's, from the CI run on commit a439a34. With the pin capacitance taken to the end of each window, as before D51, the same check read 256.8 kHz, 11.3% apart (CI run on d45f354).
 
 ## Level shifter
 
@@ -206,6 +206,32 @@ benches/ls_lh_1.sp holds VPWR at VDDH with 5 fF on X, and a three-stage st_inv_1
 | duty_error_pct | X's high time less half the period, in % of the period (fall_ns less rise_ns) |
 | energy_fj | energy from VPWR over the fourth period at the corner's VDD, the 5 fF load's included |
 
+### Results
+
+From `signoff run` in .ci/run on a clean clone of commit a439a34 under `taskset -c 0,1`:
+
+| figure | tt_025C_0v50 | ss_025C_0v50 |
+|---|---|---|
+| lowest VDDL | 211.7 mV | 239.8 mV |
+| the trial below it failed by | the shifter | the shifter |
+| ring at VDD, with the shifter on its tap | 286.7 kHz | 106.4 kHz |
+| square wave's period at VDD | 436.0 ns | 1175.0 ns |
+| rise delay at VDD | 30.52 ns | 113.7 ns |
+| fall delay at VDD | 23.55 ns | 85.19 ns |
+| duty-cycle error at VDD | -1.60% | -2.43% |
+| energy a cycle from VPWR at VDD | 204.1 fJ | 344.6 fJ |
+
+Both rows pass (at most 300 mV at tt and 500 mV at ss). The 200 mV stretch at tt is missed and stands in signoff/pending. At tt the trials followed at 500, 275, 219 and 212 mV and missed at 205 mV, where X reached only 1.51 V by the end of a high half, and at 191 mV. The ring itself stopped only further down, at 163 mV, and ring_limited is 0 at both corners, so the shifter, not the ring, sets the limit. The cell is 20.02 um2 with 5.80 fF of extracted wiring, against 35.03 um2 for the kit's lpflow_lsbuf_lh_hl_isowell_tap_1, which does not switch from 0.8 V or below.
+
+`make second-methods` holds the bench's delays at tt, 0.5 V within 10% of plain transients of the extracted cell, each driven by one edge of A and the opposite edge of A_N, with the bench's edge time, from a state held for twenty bench delays. Swapped edges would miss by -19% (rise) and +38% (fall). From the same run:
+
+| ls_lh_1 at tt_025C_0v50, VDDL = VDD | rise (ns) | fall (ns) |
+|---|---|---|
+| bench, square wave of 436.0 ns | 30.52 | 23.55 |
+| plain transient, one edge of 21.8 ns | 32.44 | 24.73 |
+
+The figures hold for the cell as specified, and the design review records what they do not cover. The shifter follows eight times the ST ring's rate only up to about 1.0 V of VDDL (D41), and in the block A_N comes from an st_inv_1, whose delay dominates the path (D45). Below its lowest VDDL at ss the held-high state draws microamperes from VDDH (D46). Its mismatch was probed only by the review (D43).
+
 ## Characterisation
 
 `make lib` characterises every cell at the four corners with `python -m stcells.characterise`, on the netlists from `signoff extract`, and writes Liberty with the kit's conventions: 50% delay thresholds, 20% to 80% slews, ns, pF, nW and mA, 7 x 7 NLDM tables and a straight input ramp. The committed files are lib/stcells__CORNER.lib, held equal to the rebuilt ones by signoff's rebuilt check. Each cell and corner is one ngspice session in its own folder, with one thread and the corner's model files included one by one. The sessions share a worker pool as wide as the cores.
@@ -224,7 +250,7 @@ Before any other cell was characterised, `signoff run --only liberty` ran on st_
 
 ### Figures at one table point
 
-The arc from A to Y at each cell's middle table point, from the committed lib/ of commit aec9f02 (`python -m stcells.liberty --lib lib`), beside the kit cell read from the kit's own Liberty at the same slew and load, interpolated as STA does. Energy is rise_power plus fall_power, since the kit splits the two differently.
+The arc from A to the output at each cell's middle table point, from the committed lib/ of commit a439a34 (`python -m stcells.liberty --lib lib`), beside the kit cell read from the kit's own Liberty at the same slew and load, interpolated as STA does. The ST cells' rows are those of commit aec9f02 to the printed digit. Energy is rise_power plus fall_power, since the kit splits the two differently.
 
 | cell | corner | slew (ns) | load (fF) | rise delay (ns) | fall delay (ns) | rise + fall energy (fJ) |
 |---|---|---|---|---|---|---|
@@ -234,20 +260,26 @@ The arc from A to Y at each cell's middle table point, from the committed lib/ o
 | sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 0.305 | 3.77 | 0.1488 | 0.09813 | 5.092 |
 | st_nor2_1 | tt_025C_1v80 | 0.22 | 2.46 | 0.8463 | 0.1674 | 46.07 |
 | sky130_fd_sc_hd__nor2_1 | tt_025C_1v80 | 0.22 | 2.46 | 0.1504 | 0.07417 | 10.05 |
+| ls_lh_1 | tt_025C_1v80 | 0.201 | 5.18 | 0.1334 | 0.6062 | 52.21 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | tt_025C_1v80 | 0.201 | 5.18 | 0.2816 | 0.24 | 128.1 |
 | st_inv_1 | ss_100C_1v60 | 0.312 | 3.84 | 0.5963 | 0.2714 | 25.52 |
 | sky130_fd_sc_hd__inv_1 | ss_100C_1v60 | 0.312 | 3.84 | 0.1751 | 0.1637 | 4.53 |
 | st_nand2_1 | ss_100C_1v60 | 0.477 | 3.77 | 0.7295 | 0.4862 | 34.33 |
 | sky130_fd_sc_hd__nand2_1 | ss_100C_1v60 | 0.477 | 3.77 | 0.2465 | 0.2453 | 4.206 |
 | st_nor2_1 | ss_100C_1v60 | 0.341 | 2.46 | 1.233 | 0.2757 | 34.56 |
 | sky130_fd_sc_hd__nor2_1 | ss_100C_1v60 | 0.341 | 2.46 | 0.2536 | 0.174 | 8.351 |
+| ls_lh_1 | ss_100C_1v60 | 0.315 | 5.18 | 0.198 | 0.747 | 56.08 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | ss_100C_1v60 | 0.315 | 5.18 | 0.5197 | 0.4336 | 100.6 |
 | st_inv_1 | tt_025C_0v50 | 324 | 3.84 | 849.4 | 314.1 | 1.616 |
 | st_nand2_1 | tt_025C_0v50 | 496 | 3.77 | 1042 | 553.1 | 2.294 |
 | st_nor2_1 | tt_025C_0v50 | 324 | 2.46 | 1588 | 306.7 | 2.463 |
+| ls_lh_1 | tt_025C_0v50 | 325 | 5.18 | 239.6 | 215.3 | 413.9 |
 | st_inv_1 | ss_025C_0v50 | 1030 | 3.84 | 2335 | 1063 | 1.604 |
 | st_nand2_1 | ss_025C_0v50 | 1550 | 3.77 | 2781 | 1891 | 2.117 |
 | st_nor2_1 | ss_025C_0v50 | 1010 | 2.46 | 3976 | 1019 | 2.295 |
+| ls_lh_1 | ss_025C_0v50 | 1030 | 5.18 | 806.9 | 739.6 | 572 |
 
-At 1.8 V our cells are 1.6 to 5.6 times slower than the kit's at the same point and draw 4 to 9 times the energy. The kit ships no 0.5 V tables, so the 0.5 V comparison waits for the kit cells' own characterisation (todo:kit_comparison).
+At 1.8 V our cells are 1.6 to 5.6 times slower than the kit's at the same point and draw 4 to 9 times the energy. ls_lh_1 rises faster than the kit's shifter and falls 2.5 times slower at tt, 1.8 V, because its n1 rises through the diode-limited leg, and it draws 41% of the kit shifter's energy. The kit ships no 0.5 V tables, so the 0.5 V comparison waits for the kit cells' own characterisation (todo:kit_comparison).
 
 ### Checks of the tables
 
@@ -268,7 +300,7 @@ Read only to the output's settling, the same transients give 0.001094 pJ and 0.0
 | area | 12.51 um2 (5 sites) | 17.52 um2 (7 sites) | 17.52 um2 (7 sites) | 3.75 um2 each (sky130_fd_sc_hd__inv_1, __nand2_1, __nor2_1) | `signoff run` in .ci/run on commit f339b73 (lvs figure) |
 | extracted wiring capacitance | 4.63 fF | 6.37 fF | 6.47 fF | | the same run (pex figure) |
 
-st_tapvpwrvgnd_1 is 2.50 um2 (1 site, double height) against 1.25 um2 for the single-height sky130_fd_sc_hd__tapvpwrvgnd_1, from the same run.
+st_tapvpwrvgnd_1 is 2.50 um2 (1 site, double height) against 1.25 um2 for the single-height sky130_fd_sc_hd__tapvpwrvgnd_1, from the same run. ls_lh_1 is 20.02 um2 (8 sites) with 5.80 fF of extracted wiring, against 35.03 um2 for the kit's lpflow_lsbuf_lh_hl_isowell_tap_1, from `signoff run` in .ci/run on commit a439a34.
 
 st_inv_1 is double height and five sites wide. Its li1 crossings of the middle rail keep 0.26 um from the cell's sides, clear of a neighbour's li1 rail, and these two columns set the width.
 
@@ -278,34 +310,36 @@ st_inv_1 is double height and five sites wide. Its li1 crossings of the middle r
 
 | step | budget on 2 cores | measured |
 |---|---|---|
-| set-up and pytest | 4 min | 151 s |
-| cells, schematics, LEF | 3 min (with own checks and extraction) | 5 s |
-| own checks | | 14 s |
-| extraction | | 5 s |
-| characterisation and Verilog | 10 min | 336 s |
-| second methods and kit figures | | 168 s |
+| set-up and pytest | 4 min | 179 s |
+| cells, schematics, LEF | 3 min (with own checks and extraction) | 7 s |
+| own checks | | 17 s |
+| extraction | | 7 s |
+| characterisation and Verilog | 10 min | 461 s |
+| second methods and kit figures | | 300 s |
 | block | 6 min | not built |
-| signoff run | 27 min | 206 s for both configurations (stcells_0v50: spec 137 s with the six ring benches and 30 mismatch runs, arcs 95 s, faults 43 s) |
+| signoff run | 27 min | 349 s for both configurations (stcells_0v50: spec 238 s with the eight ring and shifter benches and 30 mismatch runs, arcs 195 s, logic 104 s, faults 80 s, some of them at once) |
 
-The measured column is from .ci/run on a clean clone of commit 5c36296 under `taskset -c 0,1`, with an empty HOME. signoff's logic check takes its step from the Liberty now and took 19 s and 24 s, against 127 s with the fixed step of 20 us. The kit figures run our three cells again beside the kit's, so that both come from one runner, which doubles their cost.
+The measured column is from .ci/run on a clean clone of commit a439a34 under `taskset -c 0,1`, with an empty HOME, about 22 minutes in all. The kit figures run our three cells again beside the kit's, so that both come from one runner, which doubles their cost.
 
 Characterisation time of each cell and corner in the same run: the pre-run and the main session in ngspice, two sessions at once.
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | tt_025C_0v50 | ss_025C_0v50 |
 |---|---|---|---|---|
-| st_inv_1 | 12.8 s | 10.0 s | 15.7 s | 13.0 s |
-| st_nand2_1 | 51.8 s | 43.7 s | 56.4 s | 42.5 s |
-| st_nor2_1 | 99.9 s | 76.4 s | 104.1 s | 64.9 s |
-| st_tapvpwrvgnd_1 | 0.2 s | 0.1 s | 0.1 s | 0.2 s |
+| ls_lh_1 | 25.6 s | 28.9 s | 134.5 s | 122.7 s |
+| st_inv_1 | 11.8 s | 10.2 s | 13.8 s | 12.2 s |
+| st_nand2_1 | 46.7 s | 40.4 s | 49.9 s | 44.4 s |
+| st_nor2_1 | 92.1 s | 87.2 s | 89.7 s | 64.6 s |
+| st_tapvpwrvgnd_1 | 0.3 s | 0.4 s | 0.4 s | 0.1 s |
 
-st_nor2_1 costs most because its slow rise through the series p-channel devices lengthens every load's window, while its fast fall sets the time step. Each bench session of `signoff run` in the same run, from its deck's writing to its post script's end:
+ls_lh_1 costs most at 0.5 V: its input transitions run to its drivers' slowest, several microseconds, while its fast output sets a short time step, even with one group a load and transition (design review D49). st_nor2_1 follows because its slow rise through the series p-channel devices lengthens every load's window, while its fast fall sets the time step. Each bench session of `signoff run` in the same run, from its deck's writing to its log's end:
 
 | bench | tt_025C_0v50 | ss_025C_0v50 |
 |---|---|---|
-| st_inv_1 | 24.6 s | 15.1 s |
-| st_nand2_1 | 39.4 s | 40.8 s |
-| st_nor2_1 | 39.8 s | 32.4 s |
-| mismatch | 2.6 s a sample, 30 samples | |
+| st_inv_1 | 38.8 s | 28.8 s |
+| st_nand2_1 | 74.4 s | 59.1 s |
+| st_nor2_1 | 55.5 s | 58.9 s |
+| ls_lh_1 | 29.8 s | 28.0 s |
+| mismatch | 2.5 s a sample, 30 samples | |
 
  The tests include one reduced point of the channel-length study (L = 0.18 um, three samples) and a reduced sizing run of st_inv_1 (two samples), each held to the committed result. Neither whole study is part of CI: on an eight-core machine the channel-length study took 22 s and the sizing 66 s with six ngspice workers.
 
