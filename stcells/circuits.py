@@ -206,13 +206,15 @@ def load_shifter(name, table):
         model, body = TYPES[entry["type"]]
         for terminal in ("drain", "gate", "source"):
             node = entry[terminal]
+            if not isinstance(node, str) or not node:
+                raise CircuitError(f"{name}: device {device} has {terminal} {node!r}, not a net name")
             if node in {"VNB", "VPB"} or (node[:1].isupper() and node not in ports):
                 raise CircuitError(f"{name}: device {device} has {terminal} on {node}, which is no port of the cell")
         drawn.append((Device(device, model, entry["drain"], entry["gate"], entry["source"], body),
                       check_size(name, device, {"width": entry["width"], "fingers": entry["fingers"]})))
     used = {node for device, _ in drawn for node in (device.drain, device.gate, device.source)}
-    for port in ports - used:
-        raise CircuitError(f"{name}: port {port} meets no device")
+    if unused := sorted(ports - used):
+        raise CircuitError(f"{name}: port {', '.join(unused)} meets no device")
     return Cell(name, "shifter", table["function"], inputs, table["output"], None, complements, float(vpwr),
                 tuple(drawn))
 

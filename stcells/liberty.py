@@ -114,7 +114,7 @@ def templates(rows, columns):
 
 
 def supply_pins(pins, high=False):
-    """pg_pin groups; with high, VPWR and VPB take the voltage VDDH, as a level shifter's do."""
+    """pg_pin groups; with high, VPWR and VPB take the voltage VDDH, for a level shifter."""
     found = []
     for pin, kind, bias, connection in pins:
         attributes = [("pg_type", kind)]

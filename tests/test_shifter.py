@@ -41,6 +41,7 @@ def test_shifter_devices_and_sizes():
     ('drain = "X"', 'drain = "x1"', "port X meets no device"),
     ('type = "pfet", drain = "X"', 'type = "pmos", drain = "X"', "not nfet or pfet"),
     ('vpwr = 1.8', 'vpwr = "high"', "not a supply"),
+    ('gate = "A_N"', 'gate = 3', "not a net name"),
 ])
 def test_bad_shifter_descriptions_fail(tmp_path, old, new, message):
     root = shifter_copy(tmp_path, old, new)
