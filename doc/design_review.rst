@@ -192,7 +192,8 @@ repository, and D49 to D52 while building the shifter. A row whose part is not b
        divider and driver, which breaks the 900 um2 goal.
      - ls_lh_1 takes each ring out of VDDL, and the merge, divider and output buffer are 1.8 V kit cells in
        VDDH. div_out is a 1.8 V level.
-     - Not built: todo:cell:ls_lh_1, todo:block, todo:block:readout_bench.
+     - ls_lh_1's bench and rows in ``signoff run`` (CI run on a439a34). Not built: todo:block,
+       todo:block:readout_bench.
    * - T3
      - medium
      - With 2k+1 stages the difference of the two port delays is F - R for every k, so an edge-dependent
@@ -205,7 +206,8 @@ repository, and D49 to D52 while building the shifter. A row whose part is not b
      - No cell that the plan allowed could be the first divider stage when the first block is built.
      - The divider is in VDDH kit cells after ls_lh_1, which comes before the block. st_dfxtp_1 divides one
        ring inside VDDL as a measured cell.
-     - Not built: todo:cell:ls_lh_1, todo:cell:st_dfxtp_1, todo:block.
+     - ls_lh_1's bench: lowest VDDL 211.7 mV at tt and 239.8 mV at ss against rows of 300 and 500 mV (``signoff
+       run``, CI run on a439a34). Not built: todo:cell:st_dfxtp_1, todo:block.
    * - T5
      - medium
      - A port check requiring every port to meet our cells directly fails on every correct block, because
