@@ -230,7 +230,7 @@ Both rows pass (at most 300 mV at tt and 500 mV at ss). The 200 mV stretch at tt
 | bench, square wave of 436.0 ns | 30.52 | 23.55 |
 | plain transient, one edge of 21.8 ns | 32.44 | 24.73 |
 
-The figures hold for the cell as specified, and the design review records what they do not cover. The shifter follows eight times the ST ring's rate only up to about 1.0 V of VDDL (D41), and in the block A_N comes from an st_inv_1, whose delay dominates the path (D45). Below its lowest VDDL at ss the held-high state draws microamperes from VDDH (D46). Its mismatch was probed only by the review (D43).
+The figures hold for the cell as specified, and the design review records what they do not cover. The shifter follows eight times the ST ring's rate only up to about 1.0 V of VDDL (D41), and in the block A_N comes from an st_inv_1, whose delay dominates the path (D45). Below its lowest VDDL at ss the held-high state draws microamperes from VDDH (D46). Over 30 mismatch samples at tt, in one run of the bench on the extracted cell that is neither kept nor part of CI, the lowest VDDL had a median of 211.7 mV and passed 300 mV in two samples, 317.2 and 380.5 mV, both set by the shifter (D43).
 
 ## Characterisation
 
