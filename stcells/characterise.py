@@ -120,8 +120,8 @@ def input_states(cell):
 
 
 def swing(cell, corner):
-    """V at VPWR, which the output swings to: the corner's VDD, or the cell's own supply for a shifter."""
-    return cell.vpwr if cell.vpwr is not None else corner.vdd
+    """V at VPWR, which the output swings to: the corner's VDD, or for a shifter the corner parameter it names."""
+    return corner.vdd if cell.vpwr is None else corner.param(cell.vpwr)
 
 
 def when(state):
@@ -203,7 +203,7 @@ class Group:
 
 def circuit(cell, corner, netlist, instances, states):
     ports = ports_of(netlist, cell.name)
-    supply = "{vdd}" if cell.vpwr is None else f"{cell.vpwr:g}"
+    supply = f"{{{cell.vpwr or 'vdd'}}}"
     lines = [netlist.strip(), "vhi hi 0 {vdd}"]
 
     # LEAKAGE, ONE INSTANCE AN INPUT STATE
@@ -658,7 +658,7 @@ def main(argv=None):
         sys.exit(f"stcells.characterise: no corner {error}")
     try:
         results, written = run_all(cells, corners, args.jobs, work=args.work, out=args.out)
-    except (CharacteriseError, circuits.CircuitError, spice.SpiceError) as error:
+    except (CharacteriseError, circuits.CircuitError, spice.SpiceError, liberty.LibertyError) as error:
         sys.exit(f"stcells.characterise: {error}; no Liberty written")
     for result in results:
         print(f"{result.cell.name} at {result.corner.name}: {result.seconds:.1f} s in ngspice")

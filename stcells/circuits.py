@@ -25,7 +25,7 @@ class Cell:
     output: str = ""
     pulldown: str | tuple | None = None  # pin name, or ("&" series | "|" parallel, part, part, ...)
     complements: tuple = ()  # (pin, the input it complements), which switch together
-    vpwr: float | None = None  # V at VPWR at every corner, for a cell whose output swings to another supply
+    vpwr: str | None = None  # the corner parameter at VPWR, for a cell whose output swings to another supply
     drawn: tuple = ()  # (Device, Size) of a cell whose devices are listed in cell.toml
 
     @property
@@ -194,8 +194,8 @@ def load_shifter(name, table):
     if any(pin in dict(complements) for pin in pins(function)):
         raise CircuitError(f"{name}: the function must name {', '.join(of for _, of in complements)}, not a complement")
     vpwr = table["vpwr"]
-    if isinstance(vpwr, bool) or not isinstance(vpwr, (int, float)) or vpwr <= 0:
-        raise CircuitError(f"{name}: vpwr {vpwr!r} is not a supply in V")
+    if not isinstance(vpwr, str) or not re.fullmatch(r"[A-Za-z_]\w*", vpwr):
+        raise CircuitError(f"{name}: vpwr {vpwr!r} does not name a corner parameter")
     ports = {*inputs, table["output"], "VGND", "VPWR"}
     drawn = []
     for device, entry in table["devices"].items():
@@ -215,7 +215,7 @@ def load_shifter(name, table):
     used = {node for device, _ in drawn for node in (device.drain, device.gate, device.source)}
     if unused := sorted(ports - used):
         raise CircuitError(f"{name}: port {', '.join(unused)} meets no device")
-    return Cell(name, "shifter", table["function"], inputs, table["output"], None, complements, float(vpwr),
+    return Cell(name, "shifter", table["function"], inputs, table["output"], None, complements, vpwr,
                 tuple(drawn))
 
 

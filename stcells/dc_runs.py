@@ -63,7 +63,7 @@ def bench_deck(cell, corner, instead=None, netlists=EXTRACTED, sweeps=True, sear
         body = re.sub(r"(?m)^\.include \S*ring_search\.inc\n?", "", body)
     used = instead or cell
     if instead:
-        # The ring's tap load is the block's, our own inverter, whichever cell forms the ring
+        # The ring's tap load is the block's, our own inverter and shifter, whichever cell forms the ring
         body = "\n".join(line if line.startswith("xtap ") else re.sub(rf"\b{re.escape(cell)}\b", instead, line)
                          for line in body.splitlines())
     includes = "".join(f".include {netlist(name, netlists)}\n" for name in dict.fromkeys((used, *TAP_LOADS)))

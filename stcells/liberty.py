@@ -186,7 +186,7 @@ def cell_group(result, area):
 
 
 def library(corner, results, areas):
-    supplies = {result.cell.vpwr for result in results if result.cell.vpwr is not None}
+    supplies = {corner.param(result.cell.vpwr) for result in results if result.cell.vpwr is not None}
     if len(supplies) > 1:
         raise LibertyError(f"{corner.name}: the level shifters have VPWR at {sorted(supplies)} V, not one VDDH")
     sizes = {(len(result.grid.slews), len(result.grid.loads)) for result in results if result.grid} | {(7, 7)}

@@ -43,6 +43,12 @@ class Corner:
     temp: float
     params: tuple = ()  # (name, value) of the corner's own parameters, such as vddh
 
+    def param(self, name):
+        for key, value in self.params:
+            if key == name:
+                return value
+        raise SpiceError(f"corner {self.name} has no parameter {name}")
+
 
 def load_corners(path):
     """{name: Corner} of the specification's [[corner]] tables."""

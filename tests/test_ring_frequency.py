@@ -7,7 +7,7 @@ from stcells.circuits import Cell
 TT = spice.CORNERS["tt_025C_0v50"]
 INV = Cell("st_inv_1", "schmitt", "!A", ("A",), "Y")
 BUFFER = Cell("st_buf_1", "schmitt", "A", ("A",), "Y")
-SHIFTER = Cell("ls_lh_1", "shifter", "A", ("A", "A_N"), "X", None, (("A_N", "A"),), 1.8)
+SHIFTER = Cell("ls_lh_1", "shifter", "A", ("A", "A_N"), "X", None, (("A_N", "A"),), "vddh")
 
 
 def flat_table(delay, slew):

@@ -30,17 +30,17 @@ def test_shifter_devices_and_sizes():
     sizes = circuits.sizes_of(SHIFTER, circuits.load_sizes(ROOT))
     assert sizes["N1"] == circuits.Size(0.51, 3)
     assert SHIFTER.free_inputs == ("A",)
-    assert SHIFTER.vpwr == 1.8
+    assert SHIFTER.vpwr == "vddh"
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('vpwr = 1.8', 'supply = 1.8', "no vpwr"),
+    ('vpwr = "vddh"', 'supply = "vddh"', "no vpwr"),
     ('complement = { A_N = "A" }', 'complement = { A_N = "B" }', "must pair two different inputs"),
     ('function = "A"', 'function = "A_N"', "not a complement"),
     ('gate = "A_N"', 'gate = "A_M"', "no port of the cell"),
     ('drain = "X"', 'drain = "x1"', "port X meets no device"),
     ('type = "pfet", drain = "X"', 'type = "pmos", drain = "X"', "not nfet or pfet"),
-    ('vpwr = 1.8', 'vpwr = "high"', "not a supply"),
+    ('vpwr = "vddh"', 'vpwr = 1.8', "does not name a corner parameter"),
     ('gate = "A_N"', 'gate = 3', "not a net name"),
 ])
 def test_bad_shifter_descriptions_fail(tmp_path, old, new, message):
@@ -61,6 +61,12 @@ def test_outputs_swing_to_the_shifters_own_supply():
     assert characterise.swing(circuits.load_cell("st_inv_1", ROOT), LOW) == 0.5
 
 
+def test_corner_without_the_shifters_supply_fails():
+    bare = spice.Corner("bare", "tt", 0.5, 25)
+    with pytest.raises(spice.SpiceError, match="corner bare has no parameter vddh"):
+        characterise.swing(SHIFTER, bare)
+
+
 @pytest.mark.parametrize("levels, inputs, a, a_n", [({"A": True}, {}, "hi", "0"), ({"A": False}, {}, "0", "hi"),
                                                     ({}, {"A": "a7"}, "a7", "ba7")])
 def test_complement_takes_the_other_level_or_the_opposite_ramp(levels, inputs, a, a_n):
@@ -75,8 +81,9 @@ def test_shifter_circuit_drives_the_complement_the_other_way():
     text = characterise.circuit(SHIFTER, LOW, netlist, [instance], characterise.input_states(SHIFTER))
     assert re.search(r"(?m)^va3 a3 0 pwl\(0 0 2e-09 0 \S+ \{vdd\}\)$", text)
     assert re.search(r"(?m)^vba3 ba3 0 pwl\(0 \{vdd\} 2e-09 \{vdd\} \S+ 0\)$", text)
-    assert re.search(r"(?m)^vp3 p3 0 1\.8$", text)
-    assert re.search(r"(?m)^vl0 l0 0 1\.8$", text)
+    assert re.search(r"(?m)^vp3 p3 0 \{vddh\}$", text)
+    assert re.search(r"(?m)^vl0 l0 0 \{vddh\}$", text)
+    assert ".param vddh=1.8" in text
     assert "x3 a3 ba3 0 0 p3 p3 y3 ls_lh_1" in text
 
 
@@ -152,10 +159,11 @@ def test_shifter_liberty_names_both_supplies(tmp_path):
 
 
 def test_two_vddh_levels_in_one_library_fail():
+    corner = spice.Corner(LOW.name, "tt", 0.5, 25, (("vddh", 1.8), ("vddio", 3.3)))
     other = shifter_result()
-    other.cell = circuits.Cell("ls_lh_2", "shifter", "A", ("A", "A_N"), "X", None, (("A_N", "A"),), 3.3)
+    other.cell = circuits.Cell("ls_lh_2", "shifter", "A", ("A", "A_N"), "X", None, (("A_N", "A"),), "vddio")
     with pytest.raises(liberty.LibertyError, match="not one VDDH"):
-        liberty.library(LOW, [shifter_result(), other], {"ls_lh_1": 20.0, "ls_lh_2": 20.0})
+        liberty.library(corner, [shifter_result(), other], {"ls_lh_1": 20.0, "ls_lh_2": 20.0})
 
 
 # SECOND METHOD

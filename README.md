@@ -190,7 +190,7 @@ Every device is at L = 0.18 um, nfet_01v8_lvt or pfet_01v8 as in every cell. Unl
 
 The cell is double height and eight sites wide. N1's three fingers sit in the lower n-channel row and N2's in the upper one, drawn alike, each pair's gates joined by a bar in the npc band and contacted over a drain. On the right the lower p-channel row holds D1, P1 and PO on one diffusion and the upper row P2 and D2, with D1 under P2 and P1 under D2 on two gates that cross the middle rail, so the cross-coupling is drawn in poly. NO sits under PO on their own gate. The first column is 0.37 um in from the left side, so that the pairs' lvtn clears a kit neighbour's hvtp band by 0.38 um. Three fingers a pair rather than two cost a site and hold the lowest VDDL against mismatch (design review D43).
 
-In both sign-off configurations the cell has `bias = {VPWR = "vddh", VPB = "vddh"}`, `levels` that drive A and A_N from 0 to the corner's VDD (the swept VDDL) and read X against 10% and 90% of VDDH, and `legal = "A ^ A_N"`. `vddh` is a parameter of every corner in the limits files. Its Liberty gives VPWR and VPB the voltage VDDH and A and A_N the input_signal_level VDDL, from the library's voltage_map of both, and marks the cell as a level shifter of type LH, as the kit's shifters are marked. The cell has no pin on VDDL, so its inputs have no related_power_pin. The characteriser takes the output's swing, energy and leakage at VPWR, drives A_N with the opposite ramp, and spans the input transitions of the other cells at the same corner, since those drive it (D48). Its output slew bends where the input ramp outruns its own flip, so a shifter has eleven input transitions where the other cells have seven.
+In both sign-off configurations the cell has `bias = {VPWR = "vddh", VPB = "vddh"}`, `levels` that drive A and A_N from 0 to the corner's VDD (the swept VDDL) and read X against 10% and 90% of VDDH, and `legal = "A ^ A_N"`. `vddh` is a parameter of every corner in the limits files, and cell.toml names it (`vpwr = "vddh"`), so the benches, signoff and the characteriser take VDDH from one place. Its Liberty gives VPWR and VPB the voltage VDDH and A and A_N the input_signal_level VDDL, from the library's voltage_map of both, and marks the cell as a level shifter of type LH, as the kit's shifters are marked. The cell has no pin on VDDL, so its inputs have no related_power_pin. The characteriser takes the output's swing, energy and leakage at VPWR, drives A_N with the opposite ramp, and spans the input transitions of the other cells at the same corner, since those drive it (D48). Its output slew bends where the input ramp outruns its own flip, so a shifter has eleven input transitions where the other cells have seven.
 
 ### Bench
 
