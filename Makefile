@@ -75,15 +75,17 @@ extract: cells
 
 # BENCHES OUTSIDE SIGNOFF
 # The DC figures of st_inv_1 at tt, 0.5 V against a ramp ten times slower, a DC sweep, the hand value
-# and a loop of two cells under stepped noise; its Liberty leakage and energy against runs of their own;
-# ls_lh_1's bench delays against one edge each
+# and a loop of two cells under stepped noise, its ring and read-out starts against plain transients;
+# its Liberty leakage and energy against runs of their own; ls_lh_1's bench delays against one edge each;
+# the push of n1's edges on r3 with A on r3 and with the buffered tap
 second-methods: extract
 	$(PY) -m stcells.dc_runs methods
 	$(PY) -m stcells.liberty_methods
 	$(PY) -m stcells.shifter_methods
+	$(PY) -m stcells.tap_kick
 
-# The nearest kit cells measured by our decks, and their tables at one point beside ours, for the README's
-# comparison. Reads build/lib and build/kit_lib, which make lib and make kit-lib write.
+# The nearest kit cells measured by our decks, every ring also with nothing on r3, and their tables at one point
+# beside ours, for the README's comparison. Reads build/lib and build/kit_lib, which make lib and make kit-lib write.
 kit-figures: extract kit-extract
 	$(PY) -m stcells.dc_runs kit
 	$(PY) -m stcells.liberty --lib build/lib --kit-lib build/kit_lib

@@ -12,12 +12,15 @@ va a 0 pulse(0 0 1e3 1 1 1 2e3)
 va_n a_n 0 pulse(0 0 1e3 1 1 1 2e3)
 
 * RING THAT SETS THE RATE
-* Three st_inv_1 on VDDL, loaded at r3 as in the block: an st_inv_1 for the complement and a shifter's input
+* Three st_inv_1 on VDDL, read as in the block: two st_inv_1 in series on r3, and a second ls_lh_1 taking A_N
+* from the first and A from the second, with 5 fF on its output
 xr1 r3 vgnd vgnd vring vring r1 st_inv_1
 xr2 r1 vgnd vgnd vring vring r2 st_inv_1
 xr3 r2 vgnd vgnd vring vring r3 st_inv_1
-xtap r3 vgnd vgnd vring vring tap st_inv_1
-xls r3 tap vgnd vgnd vtap vtap xtap ls_lh_1
+xtap1 r3 vgnd vgnd vring vring tap1 st_inv_1
+xtap2 tap1 vgnd vgnd vring vring tap2 st_inv_1
+xls tap2 tap1 vgnd vgnd vtap vtap ring_x ls_lh_1
+cring_x ring_x vgnd 5f
 vring vring 0 0
 vtap vtap 0 {vddh}
 .ic v(r1)=0

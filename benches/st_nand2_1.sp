@@ -11,14 +11,19 @@ vua ua 0 pwl(0 0 5 1 10 0)
 vub ub 0 pwl(0 1 10 1)
 
 * RING
-* Three stages on a supply of their own, held at 0 through the DC sweeps. Input B of each stage is tied to the
-* ring's supply, where it does not control the output. The tap r3 carries what the block hangs on it: the
-* st_inv_1 that makes the shifter's complement input, and the inputs of ls_lh_1, which runs from VDDH. Wiring between the stages is not modelled until the block is routed.
-xr1 r3 vring vgnd vgnd vring vring r1 st_nand2_1
-xr2 r1 vring vgnd vgnd vring vring r2 st_nand2_1
-xr3 r2 vring vgnd vgnd vring vring r3 st_nand2_1
-xtap r3 vgnd vgnd vring vring tap st_inv_1
-xls r3 tap vgnd vgnd vddh vddh shifted ls_lh_1
+* Three stages on a supply of their own, held at 0 through the DC sweeps. Each B takes the ring's enable, en,
+* at the ring's supply, as in the block.
+* r3 is read as the block reads it: two st_inv_1 in series, and ls_lh_1 on VDDH taking A_N from the first and
+* A from the second, with 5 fF on X. A shifter gate on a ring node would take the ring's edges back through
+* n1's 1.8 V swing (design review D52). Wiring between the stages is not modelled until the block is routed.
+xr1 r3 en vgnd vgnd vring vring r1 st_nand2_1
+xr2 r1 en vgnd vgnd vring vring r2 st_nand2_1
+xr3 r2 en vgnd vgnd vring vring r3 st_nand2_1
+ven en vring 0
+xtap1 r3 vgnd vgnd vring vring tap1 st_inv_1
+xtap2 tap1 vgnd vgnd vring vring tap2 st_inv_1
+xls tap2 tap1 vgnd vgnd vddh vddh x ls_lh_1
+cx x vgnd 5f
 vddh vddh 0 {vddh}
 vring vring 0 0
 .ic v(r1)=0

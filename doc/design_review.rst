@@ -16,8 +16,10 @@ writing the characteriser, D34 to D37 by a fresh review of the characteriser's p
 reviewer's own ngspice runs on the extracted cells and are not kept in the repository, D38 to D48 by a fresh
 review of the level shifter's plan, whose figures are the reviewer's own ngspice runs on schematic netlists of
 the planned devices with the extracted st_inv_1 and its reading of signoff's source, none of it kept in the
-repository, D49 to D52 while building the shifter, and D53 to D55 while characterising the kit's cells and
-running CharLib beside our characteriser. A row whose part is not built yet names its row in signoff/pending.
+repository, D49 to D52 while building the shifter, D53 to D55 while characterising the kit's cells and
+running CharLib beside our characteriser, and D56 and D57 while buffering the rings' taps. V rows come from the
+review of the ring tap, whose probe found the cause of D52, and from the fresh review of the changed test block
+that followed it. A row whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -663,14 +665,96 @@ running CharLib beside our characteriser. A row whose part is not built yet name
      - ``make second-methods`` (the ring frequency against the Liberty); tests/test_shifter.py
        (test_settling_of_a_shifter_is_judged_at_its_own_supply, which holds the integration windows).
    * - D52
-     - medium
+     - high
      - With ls_lh_1 on each ring's tap in place of 2 fF, every ring starts later. st_nand2_1's ring starts at
        260.2 mV (tt) and 288.3 mV (ss) against 196.9 and 246.1 mV, 11.7 mV under its 300 mV row at ss, and the
-       kit's rings no longer start at ss, 0.5 V. Why the shifter loads st_nand2_1's ring more than its pin
-       capacitance suggests was not probed.
-     - None yet: every ring-start row passes. The block decides what each ring's tap drives, and its read-out
-       bench carries the same loads (todo:block).
-     - ``signoff run`` (ring-start rows, CI run on a439a34).
+       kit's rings no longer start at ss, 0.5 V. The cause is V1: n1 swings 1.8 V, and each of its edges pushes
+       A, which sat on r3, back through N1's gate-drain capacitance and the wiring between A and n1. At
+       VDDL = 0.25 V, tt, with r3 driven by two st_nand2_1 from an ideal edge, n1's rise pushes r3 back 31.0 mV
+       and its fall 11.3 mV. With the buffered tap the same edges move r3 by 0.0 and 1.3 mV, and A (the second
+       st_inv_1's output) takes 14.2 and 16.4 mV instead.
+     - Every ring reads r3 through two st_inv_1 in series (V1). st_nand2_1's ring then starts at 189.8 mV at tt,
+       within a bisection step of the probe's 192 mV, and 239.1 mV at ss. Every kit ring starts at ss.
+     - ``python -m stcells.tap_kick`` in ``make second-methods`` (the push-back with A on r3 and buffered, and the
+       charge through pin A drawn out of r3 by a current pulse, which moves r3 within 25% as far); ``signoff run``
+       (ring-start rows).
+   * - V1
+     - high
+     - N1's drain swings 1.8 V, so each edge at A is answered by a charge through N1's gate-drain capacitance
+       that pushes a ring node back. With A on r3 the benches measured the shifter, not the ring (D52), and the
+       block would have built the same load into silicon.
+     - Every ring bench (the three central cells', the ring that sets ls_lh_1's bench rate and the kit's rings of
+       ``make kit-figures``) reads r3 through two st_inv_1 in series, with ls_lh_1's A_N from the first and A
+       from the second and 5 fF on X. The deck writer refuses a ring deck that breaks this. Each ring is also
+       searched with nothing on r3, for the tap's cost.
+     - tests/test_ring_tap.py (every ring bench and kit deck; decks with A on r3, A_N on r2, no shifter and a
+       swapped pair fail); ``signoff run`` (ring-start rows at both 0.5 V corners); ``make kit-figures``.
+   * - V2
+     - medium
+     - An st_inv_1 buffer is as slow as an ST ring stage, so it would not keep up with a reference ring, and a
+       swing rule on the buffer's outputs would misjudge even the ST rings, since A swings short against the
+       shifter's Miller charge.
+     - The ring's start stays judged at r3. Each ring bench also prints readout_start_mv, the lowest VDDL at which
+       X follows the ring (D56), bisected to 10 mV in the same session. st_inv_1 buffers serve the ST and kit
+       rings. The reference rings take buffers of their own cell type when they are built.
+     - tests/test_ring.py (the read-out's search on stand-ins); ``make second-methods`` (plain transients 10 mV
+       either side of st_inv_1's read-out start at tt). Reference rings: todo:cell:ref_nand2_1 and the rows after it.
+   * - V3
+     - high
+     - A constant input tied by a kit tie cell sits at 1.8 V. With B at 1.8 V st_nand2_1 fell in 149.6 ns
+       against 306.5 ns with B at 0.5 V (tt, 0.5 V, 5 fF), so a chain would read half the cell's fall delay.
+     - The st_nand2_1 ring takes its enable en, at the ring's supply, on all three B inputs, and the st_nor2_1
+       ring its active-low en_n on all three, as the block will. The block's port check is to fail any net from
+       a VDDH cell that reaches a VDDL cell other than a tgate_1 select pin.
+     - tests/test_ring_tap.py (a ring with B tied to the supply fails). The port check comes with the block
+       (todo:block:port_buffers).
+   * - V4
+     - high
+     - At VDDL = 0.25 V, tt, a DUT's high output sources a few picoamperes, so a 10 GOhm meter pulls sense and
+       the DUT's node below VDDL/2 together, and a bench comparing the two in one run still passes.
+     - The meter is specified at 10^13 Ohm or more with at most 10 fA of bias, and sense is compared with the
+       same cell's sweep in a run of its own with nothing on its output.
+     - None yet: the array and its bench are not built (todo:block:array_readout).
+   * - V5
+     - medium
+     - The chain's first stage sees the pin's sharp edge, so differences across the rising and the falling run
+       keep that stage's faster answer and F and R would miss the 10% bar.
+     - chain_in is driven with ramps of the chain's own slews, R and F come from the two taps within one run,
+       and a third read-out path measures the read-out's skew.
+     - None yet: the chain is not built (todo:block:delay_chain).
+   * - V6
+     - high
+     - With a buffer and a shifter per ring and per chain tap the structures need about 1,480 um2 of cells
+       against a 900 um2 core.
+     - The first block measures each structure's area, and the rest of the block chooses between a shifter per
+       ring and a merge inside VDDL, and which reference rings and chains ship.
+     - None yet: the block is not built (todo:block).
+   * - D56
+     - medium
+     - Judged at the end of each half of the shifter's input pair, as ls_lh_1's bench judges ideal inputs, X
+       followed the st_inv_1 ring at 500 mV (tt) and at no supply tried below it, down to 493.8 mV. A_N comes
+       from the first st_inv_1 and leads A by a stage, and the shifter turns back on A_N's rise, so X is high
+       from A's rise plus the shifter's delay to A_N's rise. At VDDL = 0.3 V that is 14.4 us of a 79.7 us period,
+       and X is back at 0 V by the end of A's high half. Judged at r3's crossings instead, the buffer's delay put
+       X's edges past the end of each half, and the search read 393.8 mV.
+     - X is judged in its own last three periods as r3 is: each swings through 10% and 90% of VDDH, their mean
+       lies within 10% of the ring's period, so X makes one pulse a ring period, and the last ends within two ring
+       periods of the window's end. The divider in VDDH counts such pulses.
+     - tests/test_ring.py (X just inside and outside each rail, at the ring's rate and past it, stopping before
+       the window's end, stopping while r3 runs, and an undecided search); tests/test_ring_tap.py (the same rule
+       in Python); ``make second-methods``.
+   * - D57
+     - medium
+     - The read-out starts above the ring for st_inv_1 (253.1 mV against 147.7 mV at tt, 260.2 mV against
+       189.8 mV at ss) and st_nor2_1 (175.8 against 140.6 mV, 225.0 against 189.8 mV), so the silicon will show
+       the read-out's start there. Just below it X still makes one pulse a period but no longer reaches 90% of
+       VDDH (1.56 V at 246.1 mV for st_inv_1 at tt), since its high time shrinks as the second st_inv_1 and the
+       shifter slow. The review's probe read X following the st_inv_1 ring down to 152 mV by a rule it did not
+       state.
+     - None in the cells: every ring and read-out starts below 300 mV at both corners. The README gives both
+       starts for every ring and corner, and the block's read-out bench is to carry the same buffer
+       (todo:block:readout_bench).
+     - The ring benches under ``signoff run`` (readout_start_mv); ``make kit-figures``.
    * - D53
      - medium
      - With seven input transitions the kit's cells at tt_025C_0v50 stepped 2.86 apart, from 64.4 ns to 35.2 us,

@@ -163,9 +163,11 @@ def keep_margins(sweep):
 
 # RING
 
-RING_FIGURES = ("ring_khz", "ring_start_mv")
+RING_FIGURES = ("ring_khz", "ring_start_mv", "readout_start_mv")
 RING_UNDECIDED = re.compile(r"^ring at \S+ V: undecided\b", re.M)
 RING_VERDICT = re.compile(r"^ring: no start at the corner's VDD$|" + RING_UNDECIDED.pattern, re.M)
+READOUT_VERDICT = re.compile(r"^read-out: (none, nothing reads r3|X does not follow at the corner's VDD|undecided\b)",
+                             re.M)
 RING_STEP = re.compile(r"^ring at (\S+) V: starts, period (\S+) s", re.M)
 
 
@@ -173,7 +175,8 @@ def ring_figures(log, where):
     """{figure: value} that the ring search printed into an ngspice log.
 
     A ring that does not start at the corner's VDD, or whose search is undecided, prints no ring_start_mv, and
-    says so. A log with neither, or with a figure that is not one number, fails.
+    says so, and so does a read-out whose X does not follow, whose search is undecided or that is not built. A log
+    that lacks a figure and its reason, or with a figure that is not one number, fails.
     """
     found = {}
     for line in log.splitlines():
@@ -190,6 +193,8 @@ def ring_figures(log, where):
         found[name] = number
     if "ring_start_mv" not in found and not RING_VERDICT.search(log):
         raise BenchError(f"{where}: the ring search printed neither ring_start_mv nor a reason for its absence")
+    if "readout_start_mv" not in found and not READOUT_VERDICT.search(log):
+        raise BenchError(f"{where}: the ring search printed neither readout_start_mv nor a reason for its absence")
     return found
 
 
@@ -210,18 +215,87 @@ def ring_runs(points, supply):
     """(started, period in s) of a ring's output: each of its last three periods swings through 10% and 90% of
     the supply, and the last of them ends within two periods of the waveform's end. The period is None with
     fewer than four rising crossings of half the supply."""
-    middle = supply / 2
-    rises = [t0 + (middle - v0) * (t1 - t0) / (v1 - v0)
-             for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 < middle <= v1]
+    rises = _rises(points, supply / 2)
     if len(rises) < 4:
         return False, None
     first, *_, last = rises[-4:]
     period = (last - first) / 3
-    for start, end in zip(rises[-4:], rises[-3:]):
+    if not _swings(points, rises[-4:], supply):
+        return False, period
+    return points[-1][0] - last <= 2 * period, period
+
+
+# RING DECKS
+
+SHIFTER = "ls_lh_1"
+BUFFER = "st_inv_1"
+SUPPLIES = {"0", "vgnd", "vpwr", "vring", "vddh", "vtap"}
+
+
+def instances(text):
+    """(name, nodes, cell) of each subcircuit instance of a deck, in lower case. Every cell here has its inputs
+    first and its output last, around VGND, VNB, VPB and VPWR."""
+    found = []
+    for line in text.lower().splitlines():
+        fields = line.split()
+        if len(fields) >= 7 and fields[0].startswith("x"):
+            found.append((fields[0], fields[1:-1], fields[-1]))
+    return found
+
+
+def ring_tap_misses(text):
+    """Lines naming each way a ring deck breaks the block's read-out: a shifter gate on a ring node, no shifter
+    reading r3 through two st_inv_1 in series (A_N from the first, A from the second), or side inputs of the ring
+    stages that are not all on one enable net."""
+    placed = instances(text)
+    stages = [(name, nodes) for name, nodes, _ in placed if re.fullmatch(r"xr\d+", name)]
+    if not stages:
+        return ["no ring stages xr1, xr2, ... in the deck"]
+    ring = {nodes[-1] for _, nodes in stages}
+    misses = []
+    for name, nodes, cell in placed:
+        if cell == SHIFTER:
+            for pin, node in zip(("A", "A_N"), nodes[:2]):
+                if node in ring:
+                    misses.append(f"{name} takes {pin} on ring node {node}")
+
+    buffers = [(nodes[0], nodes[-1]) for name, nodes, cell in placed
+               if cell == BUFFER and len(nodes) == 6 and not re.fullmatch(r"xr\d+", name)]
+    pairs = {(second, first) for start, first in buffers if start == "r3"
+             for middle, second in buffers if middle == first}
+    if not any(cell == SHIFTER and tuple(nodes[:2]) in pairs for _, nodes, cell in placed):
+        misses.append("no ls_lh_1 reads r3 through two st_inv_1 in series, A_N from the first and A from the second")
+
+    sides = {node for _, nodes in stages for node in nodes[1:-5]}
+    if sides and (len(sides) > 1 or sides & SUPPLIES):
+        misses.append(f"the ring stages' side inputs are on {', '.join(sorted(sides))}, not on one enable net")
+    return misses
+
+
+def readout_runs(points, ring_period, vddh, rate=0.10):
+    """Whether ls_lh_1's X follows a ring of ring_period: each of its last three periods swings through 10% and 90%
+    of vddh, their mean lies within rate of the ring's period, and the last ends within two ring periods of the
+    waveform's end."""
+    rises = _rises(points, vddh / 2)
+    if not ring_period or len(rises) < 4:
+        return False
+    period = (rises[-1] - rises[-4]) / 3
+    return (_swings(points, rises[-4:], vddh) and abs(period - ring_period) <= rate * ring_period
+            and points[-1][0] - rises[-1] <= 2 * ring_period)
+
+
+def _rises(points, middle):
+    return [t0 + (middle - v0) * (t1 - t0) / (v1 - v0) for (t0, v0), (t1, v1) in zip(points, points[1:])
+            if v0 < middle <= v1]
+
+
+def _swings(points, rises, supply):
+    """Whether each period between the rises reaches 10% and 90% of the supply."""
+    for start, end in zip(rises, rises[1:]):
         inside = [v for t, v in points if start <= t <= end]
         if min(inside) > 0.1 * supply or max(inside) < 0.9 * supply:
-            return False, period
-    return points[-1][0] - last <= 2 * period, period
+            return False
+    return True
 
 
 # FIGURES

@@ -27,7 +27,7 @@ SLOWER = 10  # the second ramp is this many times slower than the bench's
 DC_STEPS = 1000  # points of the DC sweep from 0 to VDD
 RING_SIDE = 0.010  # V, the ring's plain transients lie this far above and below the found start
 RING_PERIODS = 100  # the plain transients last this many periods of the ring at the found start
-TAP_LOADS = ("st_inv_1", "ls_lh_1")  # the cells on each ring's tap, which stay ours when a kit cell forms the ring
+TAP_LOADS = ("st_inv_1", "ls_lh_1")  # the cells of each ring's tap, which stay ours when a kit cell forms the ring
 
 WITHOUT_HSA = tuple(line for line in spice.INIT if "ngbehavior" not in line)
 
@@ -47,10 +47,12 @@ def netlist(cell, folder=EXTRACTED):
     return path
 
 
-def bench_deck(cell, corner, instead=None, netlists=EXTRACTED, sweeps=True, search=True):
+def bench_deck(cell, corner, instead=None, netlists=EXTRACTED, sweeps=True, search=True, tap=True):
     """benches/CELL.sp with the corner's models and the extracted cell, which may be another cell of the same ports.
 
-    Without sweeps the deck drops its own .control block, and without search the ring search.
+    Without sweeps the deck drops its own .control block, and without search the ring search. Without tap the ring
+    has nothing on r3: the buffer, the shifter and its load go, and the search reads no X. A deck with its tap
+    must read the ring as the block does.
     """
     path = ROOT / "benches" / f"{cell}.sp"
     if not path.is_file():
@@ -61,21 +63,30 @@ def bench_deck(cell, corner, instead=None, netlists=EXTRACTED, sweeps=True, sear
         body = re.sub(r"(?ms)^\.control$.*?^\.endc$\n?", "", body)
     if not search:
         body = re.sub(r"(?m)^\.include \S*ring_search\.inc\n?", "", body)
+    if tap:
+        if misses := bench.ring_tap_misses(body) if re.search(r"(?m)^xr\d ", body) else []:
+            raise spice.SpiceError(f"{path}: " + "; ".join(misses))
+    else:
+        body = re.sub(r"(?m)^(xtap\d|xls|cx) .*\n", "", body)
+        body = re.sub(r"(?m)^(\.include \S*ring_search\.inc)$", r".control\nset ring_no_readout\n.endc\n\1", body)
     used = instead or cell
     if instead:
-        # The ring's tap load is the block's, our own inverter and shifter, whichever cell forms the ring
-        body = "\n".join(line if line.startswith("xtap ") else re.sub(rf"\b{re.escape(cell)}\b", instead, line)
+        # The ring's tap is the block's, our own buffer and shifter, whichever cell forms the ring
+        body = "\n".join(line if line.startswith("xtap") else re.sub(rf"\b{re.escape(cell)}\b", instead, line)
                          for line in body.splitlines())
     includes = "".join(f".include {netlist(name, netlists)}\n" for name in dict.fromkeys((used, *TAP_LOADS)))
     return spice.deck(title.lstrip("* "), corner, includes + body)
 
 
-def run_bench(cell, corner, folder, instead=None, netlists=EXTRACTED, search=True):
-    """The bench's figures, as its post script and its ring search print them under signoff, and the run's log."""
+def run_bench(cell, corner, folder, instead=None, netlists=EXTRACTED, search=True, tap=True):
+    """The bench's figures, as its post script and its ring search print them under signoff, and the run's log.
+
+    Without tap only the ring search runs, on the ring with nothing on r3.
+    """
     used = instead or cell
-    spice.run(bench_deck(cell, corner, instead, netlists, search=search), folder)
+    spice.run(bench_deck(cell, corner, instead, netlists, sweeps=tap, search=search, tap=tap), folder)
     log = (Path(folder) / "deck.log").read_text()
-    figures = bench.figures(folder, used, bench.cell_inputs(cell, ROOT), corner.vdd)
+    figures = bench.figures(folder, used, bench.cell_inputs(cell, ROOT), corner.vdd) if tap else {}
     if search:
         figures |= bench.ring_figures(log, f"{used} at {corner.name}")
     return figures, log
@@ -134,44 +145,56 @@ def keep_misses(figures, vdd, limit=KEEP_LIMIT):
 
 
 def plain_ring(cell, corner, supply, period, folder, netlists=EXTRACTED):
-    """(started, period) of the bench's ring in one plain transient at supply, judged by bench.ring_runs."""
+    """(started, period, X follows) of the bench's ring in one plain transient at supply, judged by bench.ring_runs
+    and bench.readout_runs."""
     window, step = RING_PERIODS * period, period / 100
     control = "\n".join([".control", "set wr_singlescale", f"alter vring dc = {supply:.6g}",
-                          f"tran {step:.6g} {window:.6g} 0 {step:.6g}", "wrdata ring.dat v(r3)", ".endc"])
+                          f"tran {step:.6g} {window:.6g} 0 {step:.6g}", "wrdata ring.dat v(r3)", "wrdata x.dat v(x)",
+                          ".endc"])
     text = bench_deck(cell, corner, netlists=netlists, sweeps=False, search=False)
     text = text.replace("\n.end\n", f"\n{control}\n.end\n")
     spice.run(text, folder)
-    return bench.ring_runs(bench.read_wave(Path(folder) / "ring.dat", f"{cell} at {supply:g} V"), supply)
+    where = f"{cell} at {supply:g} V"
+    started, found = bench.ring_runs(bench.read_wave(Path(folder) / "ring.dat", where), supply)
+    follows = started and bench.readout_runs(bench.read_wave(Path(folder) / "x.dat", where), found,
+                                             corner.param("vddh"))
+    return started, found, follows
 
 
-def ring_misses(start_mv, above, below, side=RING_SIDE):
+def ring_misses(start_mv, above, below, side=RING_SIDE, what="ring start", runs="the ring starts"):
     """Lines naming each plain transient that disagrees with the search's start, given each one's verdict."""
     misses = []
     if not above:
-        misses.append(f"ring start: the ring does not start {1e3 * side:g} mV above the search's {start_mv:.2f} mV")
+        misses.append(f"{what}: not so {1e3 * side:g} mV above the search's {start_mv:.2f} mV, where {runs}")
     if below:
-        misses.append(f"ring start: the ring starts {1e3 * side:g} mV below the search's {start_mv:.2f} mV")
+        misses.append(f"{what}: {runs} {1e3 * side:g} mV below the search's {start_mv:.2f} mV")
     return misses
 
 
-def ring_check(cell, corner, figures, log, work, netlists=EXTRACTED):
-    """(table lines, misses) of plain transients just above and just below the start that the search found."""
-    if "ring_start_mv" not in figures:
-        return [], [f"ring start: the search found no start of the {cell} ring at {corner.name}"]
-    start = figures["ring_start_mv"] / 1e3
+def ring_check(cell, corner, figures, log, work, netlists=EXTRACTED, figure="ring_start_mv"):
+    """(table lines, misses) of plain transients just above and just below the start that the search found, of the
+    ring (ring_start_mv) or of X following it (readout_start_mv)."""
+    what, runs = (("ring start", "the ring starts") if figure == "ring_start_mv" else
+                  ("read-out start", "X follows the ring"))
+    if figure not in figures:
+        return [], [f"{what}: the search found no {figure} of the {cell} ring at {corner.name}"]
+    start = figures[figure] / 1e3
     starts = bench.ring_steps(log)
     if not starts:
-        raise bench.BenchError(f"{cell} at {corner.name}: the ring search printed ring_start_mv but no start step")
+        raise bench.BenchError(f"{cell} at {corner.name}: the ring search printed {figure} but no start step")
     period = starts[min(starts, key=lambda supply: abs(supply - start))]
-    above = plain_ring(cell, corner, start + RING_SIDE, period, work / "ring_above", netlists)
-    below = plain_ring(cell, corner, start - RING_SIDE, period, work / "ring_below", netlists)
+    verdicts = {}
+    for side, supply in (("above", start + RING_SIDE), ("below", start - RING_SIDE)):
+        started, found, follows = plain_ring(cell, corner, supply, period, work / f"{figure}_{side}", netlists)
+        verdicts[supply] = (started if figure == "ring_start_mv" else follows, started, follows, found)
 
-    lines = [f"ring start found by the search: {1e3 * start:.2f} mV", "",
-             "| plain transient (mV) | starts | period (us) |", "|---|---|---|"]
-    for supply, (started, found) in ((start + RING_SIDE, above), (start - RING_SIDE, below)):
-        lines.append(f"| {1e3 * supply:.2f} | {'yes' if started else 'no'} | "
+    lines = [f"{figure} found by the search: {1e3 * start:.2f} mV", "",
+             "| plain transient (mV) | ring starts | X follows | period (us) |", "|---|---|---|---|"]
+    for supply, (_, started, follows, found) in verdicts.items():
+        lines.append(f"| {1e3 * supply:.2f} | {'yes' if started else 'no'} | {'yes' if follows else 'no'} | "
                      f"{'' if found is None else f'{1e6 * found:.1f}'} |")
-    return lines, ring_misses(figures["ring_start_mv"], above[0], below[0])
+    above, below = (verdict[0] for verdict in verdicts.values())
+    return lines, ring_misses(figures[figure], above, below, what=what, runs=runs)
 
 
 def fresh(folder):
@@ -205,6 +228,9 @@ def second_methods(work=WORK / "methods"):
     lines += loop_lines(figures, loop)
     ring_lines, ring_found = ring_check(cell, corner, figures, log, work)
     lines += [""] + ring_lines
+    readout_lines, readout_found = ring_check(cell, corner, figures, log, work, figure="readout_start_mv")
+    lines += [""] + readout_lines
+    ring_found += readout_found
     frequency_lines, frequency_found = ring_frequency(cell, name, figures)
     lines += [""] + frequency_lines
     misses = [miss for method in methods for miss in trip_misses(figures, method)]
@@ -220,9 +246,9 @@ RING_STAGES = 3
 
 
 def ring_loads(library_group, cell, where):
-    """pF on each stage: the next stage's input A, and on r3 also the tap's st_inv_1 and the shifter's A."""
+    """pF on each stage: the next stage's input A, and on r3 also the input of the tap's first st_inv_1."""
     following = liberty.pin_capacitance(library_group, cell, "A", where)
-    tap = sum(liberty.pin_capacitance(library_group, load, "A", where) for load in TAP_LOADS)
+    tap = liberty.pin_capacitance(library_group, bench.BUFFER, "A", where)
     return [following] * (RING_STAGES - 1) + [following + tap]
 
 
@@ -343,18 +369,17 @@ def loop_lines(figures, loop):
 # KIT CELLS
 
 KIT_FIGURES = {"hysteresis_mv": "hysteresis (mV)", "centre_error_mv": "centre error (mV)",
-               "pattern_shift_mv": "pattern shift (mV)", "snm_keep0_mv": "keep 0 (mV)", "snm_keep1_mv": "keep 1 (mV)",
-               "ring_start_mv": "ring start (mV)", "ring_khz": "ring at VDD (kHz)"}
+               "pattern_shift_mv": "pattern shift (mV)", "snm_keep0_mv": "keep 0 (mV)", "snm_keep1_mv": "keep 1 (mV)"}
+RING_COLUMNS = ("ring start (mV)", "ring start, nothing on r3 (mV)", "read-out start (mV)", "ring at VDD (kHz)",
+                "ring at VDD, nothing on r3 (kHz)")
 
 
-def kit_row(corner, cell, used, figures, log):
-    """A table line of one cell's figures. A ring without figures shows why, not a blank."""
+def kit_row(corner, cell, used, figures):
+    """A table line of one cell's DC figures."""
     values = []
     for key in KIT_FIGURES:
         if key in figures:
             values.append(f"{figures[key]:.1f}")
-        elif key.startswith("ring"):
-            values.append("undecided" if bench.RING_UNDECIDED.search(log) else "no start")
         elif key == "pattern_shift_mv" and len(bench.cell_inputs(cell, ROOT)) > 1:
             raise bench.BenchError(f"{used} at {corner}: no pattern shift from a cell of several inputs")
         else:
@@ -362,19 +387,46 @@ def kit_row(corner, cell, used, figures, log):
     return f"| {corner} | {used} | " + " | ".join(values) + " |"
 
 
-def kit_table(work=WORK / "kit", jobs=None):
-    """Table lines of our central cells and the nearest kit cells, measured by the same decks at the 0.5 V corners."""
+def absence(key, log):
+    """Why the search printed no figure of this key: the search was undecided, or nothing started or followed."""
+    if key == "readout_start_mv":
+        undecided = re.search(r"(?m)^read-out: undecided", log)
+    else:
+        undecided = bench.RING_UNDECIDED.search(log)
+    return "undecided" if undecided else "no start"
+
+
+def ring_row(corner, used, tapped, tapped_log, bare, bare_log):
+    """A table line of one ring with its tap and with nothing on r3. A missing figure shows why, not a blank."""
+    cells = [(tapped, tapped_log, "ring_start_mv"), (bare, bare_log, "ring_start_mv"),
+             (tapped, tapped_log, "readout_start_mv"), (tapped, tapped_log, "ring_khz"), (bare, bare_log, "ring_khz")]
+    values = [f"{figures[key]:.1f}" if key in figures else absence(key, log) for figures, log, key in cells]
+    return f"| {corner} | {used} | " + " | ".join(values) + " |"
+
+
+def kit_tables(work=WORK / "kit", jobs=None):
+    """(DC table, ring table) lines of our central cells and the nearest kit cells, measured by the same decks at
+    the 0.5 V corners, each ring also with nothing on r3."""
     work = fresh(work)
-    runs = [(name, cell, used) for name in LOW_CORNERS for cell, kit in KIT.items() for used in (cell, kit)]
+    runs = [(name, cell, used, tap) for name in LOW_CORNERS for cell, kit in KIT.items() for used in (cell, kit)
+            for tap in (True, False)]
 
     def one(run):
-        name, cell, used = run
-        figures, log = run_bench(cell, spice.CORNERS[name], work / f"{name}_{used}", instead=None if used == cell else used)
-        return kit_row(name, cell, used, figures, log)
+        name, cell, used, tap = run
+        folder = work / f"{name}_{used}{'' if tap else '_bare'}"
+        return run_bench(cell, spice.CORNERS[name], folder, instead=None if used == cell else used, tap=tap)
 
     with ThreadPoolExecutor(jobs or len(os.sched_getaffinity(0))) as pool:
-        rows = list(pool.map(one, runs))
-    return ["| corner | cell | " + " | ".join(KIT_FIGURES.values()) + " |", "|---|---|" + "---|" * len(KIT_FIGURES)] + rows
+        found = dict(zip(runs, pool.map(one, runs)))
+    dc_rows, ring_rows = [], []
+    for name, cell, used, tap in runs:
+        if tap:
+            (figures, log), (bare, bare_log) = found[name, cell, used, True], found[name, cell, used, False]
+            dc_rows.append(kit_row(name, cell, used, figures))
+            ring_rows.append(ring_row(name, used, figures, log, bare, bare_log))
+    dc = ["| corner | cell | " + " | ".join(KIT_FIGURES.values()) + " |", "|---|---|" + "---|" * len(KIT_FIGURES)]
+    ring = ["| corner | cell | " + " | ".join(RING_COLUMNS) + " |", "|---|---|" + "---|" * len(RING_COLUMNS)]
+    return dc + dc_rows, ring + ring_rows
 
 
 def main(argv=None):
@@ -386,7 +438,8 @@ def main(argv=None):
         if args.what == "methods":
             lines, misses = second_methods()
         else:
-            lines, misses = kit_table(), []
+            dc, ring = kit_tables()
+            lines, misses = dc + [""] + ring, []
     except (spice.SpiceError, bench.BenchError, liberty.LibertyError) as error:
         sys.exit(f"stcells.dc_runs: {error}")
     print("\n".join(lines))

@@ -14,10 +14,11 @@ VDD = 0.5
 PERIOD = 10e-6  # the search's first guess at 0.5 V, so a stand-in of this period gets a window of 50 periods
 
 
-def search(folder, *lines, vdd=VDD):
-    """Log of the ring search on a stand-in that drives r3 from vring and time alone."""
-    text = "\n".join(["* ring search on a stand-in", f"vpwr vpwr 0 {vdd:g}", "vring vring 0 0", *lines,
-                      f".include {SEARCH}", ".end"]) + "\n"
+def search(folder, *lines, vdd=VDD, readout=False):
+    """Log of the ring search on a stand-in that drives r3, and with readout tap1, tap2 and x, from vring and time."""
+    bare = [] if readout else [".control", "set ring_no_readout", ".endc"]
+    text = "\n".join(["* ring search on a stand-in", f"vpwr vpwr 0 {vdd:g}", "vring vring 0 0", "vddh vddh 0 1.8",
+                      *lines, *bare, f".include {SEARCH}", ".end"]) + "\n"
     spice.run(text, folder)
     return (Path(folder) / "deck.log").read_text()
 
@@ -182,11 +183,13 @@ ring at 0.25 V: starts, period 0.00024094 s in a window of 0.0120343 s
 ring at 0.125 V: does not start, swing 0.025 to 0.116 V then 0.025 to 0.116 V then 0.025 to 0.116 V
 ring_khz = 2.8431437588e+02
 ring_start_mv = 1.5625000000e+02
+readout_start_mv = 2.5000000000e+02
 """
 
 
 def test_figures_and_starts_of_a_log():
-    assert bench.ring_figures(LOG, "st_inv_1") == {"ring_khz": pytest.approx(284.31437588), "ring_start_mv": 156.25}
+    assert bench.ring_figures(LOG, "st_inv_1") == {"ring_khz": pytest.approx(284.31437588), "ring_start_mv": 156.25,
+                                                   "readout_start_mv": 250.0}
     assert bench.ring_steps(LOG) == {0.5: 3.51723e-06, 0.25: 0.00024094}
 
 
@@ -194,6 +197,9 @@ def test_figures_and_starts_of_a_log():
     (LOG.replace("1.5625000000e+02", "1.56.25"), "st_inv_1 at tt: ring_start_mv is not a number"),
     (LOG + "ring_khz = 2.8e+02\n", "st_inv_1 at tt: ring_khz is printed twice"),
     (LOG.replace("ring_start_mv = 1.5625000000e+02\n", ""), "st_inv_1 at tt: the ring search printed neither"),
+    (LOG.replace("readout_start_mv = 2.5000000000e+02\n", ""), "printed neither readout_start_mv nor a reason"),
+    (LOG.replace("readout_start_mv = 2.5000000000e+02", "readout_start_mv = 2.5e+02x"),
+     "st_inv_1 at tt: readout_start_mv is not a number"),
     ("", "st_inv_1 at tt: the ring search printed neither"),
 ])
 def test_garbled_or_silent_log_fails_with_the_cell_named(log, message):
@@ -204,7 +210,14 @@ def test_garbled_or_silent_log_fails_with_the_cell_named(log, message):
 @pytest.mark.parametrize("verdict", ["ring: no start at the corner's VDD",
                                      "ring at 0.5 V: undecided, the window still does not fit the period"])
 def test_a_stated_absence_gives_no_figure(verdict):
-    assert bench.ring_figures(f"ring at 0.5 V: window refitted to a period of 1E-05 s\n{verdict}\n", "case") == {}
+    log = f"ring at 0.5 V: window refitted to a period of 1E-05 s\n{verdict}\nread-out: undecided, as the ring's search is\n"
+    assert bench.ring_figures(log, "case") == {}
+
+
+@pytest.mark.parametrize("verdict", ["read-out: X does not follow at the corner's VDD", "read-out: undecided",
+                                     "read-out: none, nothing reads r3"])
+def test_a_stated_absence_of_the_read_out_gives_no_figure(verdict):
+    assert bench.ring_figures(f"ring_start_mv = 1.5625000000e+02\n{verdict}\n", "case") == {"ring_start_mv": 156.25}
 
 
 # THE PLAIN TRANSIENT'S JUDGE
@@ -264,9 +277,10 @@ def test_plain_transients_around_the_start(above, below, misses):
     assert len(dc_runs.ring_misses(156.25, above, below)) == misses
 
 
-def test_no_start_found_is_a_miss():
-    lines, misses = dc_runs.ring_check("st_inv_1", spice.CORNERS["tt_025C_0v50"], {}, "", Path("unused"))
-    assert lines == [] and misses == ["ring start: the search found no start of the st_inv_1 ring at tt_025C_0v50"]
+@pytest.mark.parametrize("figure, what", [("ring_start_mv", "ring start"), ("readout_start_mv", "read-out start")])
+def test_no_start_found_is_a_miss(figure, what):
+    lines, misses = dc_runs.ring_check("st_inv_1", spice.CORNERS["tt_025C_0v50"], {}, "", Path("unused"), figure=figure)
+    assert lines == [] and misses == [f"{what}: the search found no {figure} of the st_inv_1 ring at tt_025C_0v50"]
 
 
 def test_kit_ring_keeps_our_tap_load(tmp_path):
@@ -275,14 +289,102 @@ def test_kit_ring_keeps_our_tap_load(tmp_path):
     text = dc_runs.bench_deck("st_inv_1", spice.CORNERS["tt_025C_0v50"], instead="sky130_fd_sc_hd__inv_1",
                               netlists=tmp_path)
     assert re.findall(r"(?m)^xr\d .* (\S+)$", text) == ["sky130_fd_sc_hd__inv_1"] * 3
-    assert re.search(r"(?m)^xtap .* st_inv_1$", text) and re.search(r"(?m)^xdut .* sky130_fd_sc_hd__inv_1$", text)
-    assert re.search(r"(?m)^xls r3 tap .* ls_lh_1$", text)
+    assert re.findall(r"(?m)^xtap\d .* (\S+)$", text) == ["st_inv_1"] * 2
+    assert re.search(r"(?m)^xdut .* sky130_fd_sc_hd__inv_1$", text) and re.search(r"(?m)^xls tap2 tap1 .* ls_lh_1$", text)
     assert f".include {ROOT}/benches/ring_search.inc" in text and "$ROOT" not in text
 
 
 @pytest.mark.parametrize("log, label", [("ring: no start at the corner's VDD\n", "no start"),
                                         ("ring at 0.5 V: undecided, the search ran 30 transients\n", "undecided")])
-def test_kit_row_shows_why_a_ring_has_no_figure(log, label):
+def test_ring_row_shows_why_a_ring_has_no_figure(log, label):
+    tapped = {"ring_start_mv": 480.0, "readout_start_mv": 490.0, "ring_khz": 150.0}
+    row = dc_runs.ring_row("ss_025C_0v50", "sky130_fd_sc_hd__inv_1", tapped, "", {}, log)
+    assert row == f"| ss_025C_0v50 | sky130_fd_sc_hd__inv_1 | 480.0 | {label} | 490.0 | 150.0 | {label} |"
+
+
+@pytest.mark.parametrize("log, label", [("read-out: X does not follow at the corner's VDD\n", "no start"),
+                                        ("read-out: undecided\n", "undecided")])
+def test_ring_row_shows_why_a_read_out_has_no_figure(log, label):
+    figures = {"ring_start_mv": 150.0, "ring_khz": 300.0}
+    row = dc_runs.ring_row("tt_025C_0v50", "st_inv_1", figures, log, figures, "")
+    assert row == f"| tt_025C_0v50 | st_inv_1 | 150.0 | 150.0 | {label} | 300.0 | 300.0 |"
+
+
+def test_kit_row_of_dc_figures():
     figures = {"hysteresis_mv": 0.0, "centre_error_mv": 41.2, "snm_keep0_mv": 186.3, "snm_keep1_mv": 186.3}
-    row = dc_runs.kit_row("ss_025C_0v50", "st_inv_1", "sky130_fd_sc_hd__inv_1", figures, log)
-    assert row.endswith(f"| 186.3 | 186.3 | {label} | {label} |")
+    row = dc_runs.kit_row("ss_025C_0v50", "st_inv_1", "sky130_fd_sc_hd__inv_1", figures)
+    assert row == "| ss_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.0 | 41.2 |  | 186.3 | 186.3 |"
+    with pytest.raises(BenchError, match="no pattern shift"):
+        dc_runs.kit_row("ss_025C_0v50", "st_nand2_1", "sky130_fd_sc_hd__nand2_1", figures)
+
+
+# THE READ-OUT'S SEARCH ON STAND-INS
+
+X_STEP = re.compile(r"^read-out at (\S+) V: (X follows|X swings|X makes fewer|X does not follow|undecided)", re.M)
+RING_FROM = 0.3  # V, the stand-in ring runs above this supply
+
+
+def readout(folder, high=1.8, low=0.0, x_from=0.0, x_period=PERIOD, x_until=None, band=None):
+    """Log of the search on a ring of PERIOD above RING_FROM, with X swinging from low to high at x_period above
+    x_from until x_until. In band, a pair of supplies, r3 never settles to a period."""
+    runs = f"v(vring) > {RING_FROM}"
+    ring = f"{runs} ? v(vring) * v(clock) : 0"
+    if band:
+        ring = f"v(vring) > {band[0]} && v(vring) < {band[1]} ? 0.25 + 0.25 * sin(62.83 * ln(1 + time / 1u)) : {ring}"
+    x = f"{runs} && v(vring) > {x_from} ? {low} + {high - low} * v(xclock) : {low}"
+    if x_until is not None:
+        x = f"time < {x_until} ? ({x}) : {low}"
+    lines = ["vclock clock 0 pulse(0 1 0 1u 1u 4u 10u)", f"br3 r3 0 v = {ring}",
+             f"vxclock xclock 0 pulse(0 1 7u {x_period / 10:g} {x_period / 10:g} {x_period * 0.4:g} {x_period:g})",
+             f"bx x 0 v = {x}"]
+    return search(folder, *lines, readout=True)
+
+
+def readout_steps(log):
+    return [(float(supply), verdict) for supply, verdict in X_STEP.findall(log)]
+
+
+@pytest.mark.parametrize("high, low, follows", [(1.621, 0.0, True), (1.619, 0.0, False),
+                                                (1.8, 0.179, True), (1.8, 0.181, False)])
+def test_x_just_inside_and_outside_each_rail(tmp_path, high, low, follows):
+    log = readout(tmp_path / "run", high=high, low=low)
+    found = bench.ring_figures(log, "stand-in")
+    assert readout_steps(log)[0] == (VDD, "X follows" if follows else "X swings")
+    assert 300.0 <= found["ring_start_mv"] <= 310.0
+    if follows:
+        assert found["readout_start_mv"] == found["ring_start_mv"]
+    else:
+        assert "readout_start_mv" not in found and "read-out: X does not follow at the corner's VDD" in log
+
+
+@pytest.mark.parametrize("x_period, follows", [(10.9e-6, True), (11.1e-6, False), (5e-6, False)])
+def test_x_must_run_at_the_ring_rate(tmp_path, x_period, follows):
+    log = readout(tmp_path / "run", x_period=x_period)
+    assert readout_steps(log)[0] == (VDD, "X follows" if follows else "X swings")
+
+
+@pytest.mark.parametrize("x_until, follows", [(490e-6, True), (487e-6, False)])
+def test_x_must_still_run_at_the_window_end(tmp_path, x_until, follows):
+    # X rises at 7.5 us and every 10 us after, so stopping at 487 us leaves its last rise 22.5 us from the end
+    log = readout(tmp_path / "run", x_until=x_until)
+    assert readout_steps(log)[0] == (VDD, "X follows" if follows else "X swings")
+
+
+def test_x_that_stops_while_r3_runs_sets_the_read_out_start(tmp_path):
+    log = readout(tmp_path / "run", x_from=0.4)
+    found = bench.ring_figures(log, "stand-in")
+    assert 300.0 <= found["ring_start_mv"] <= 310.0
+    assert 400.0 <= found["readout_start_mv"] <= 410.0
+    failed = [supply for supply, verdict in readout_steps(log) if verdict != "X follows"]
+    followed = [supply for supply, verdict in readout_steps(log) if verdict == "X follows"]
+    assert min(followed) == pytest.approx(found["readout_start_mv"] / 1e3, abs=1e-6) and max(failed) < min(followed)
+    assert any(0.3 < supply < 0.4 for supply in failed)
+
+
+def test_an_undecided_read_out_search_prints_no_figure(tmp_path):
+    # The ring's search never tries 390 to 400 mV here, and the read-out's tries 393.75 mV first
+    log = readout(tmp_path / "run", x_from=0.4, band=(0.39, 0.40))
+    found = bench.ring_figures(log, "stand-in")
+    assert 300.0 <= found["ring_start_mv"] <= 310.0
+    assert "readout_start_mv" not in found
+    assert re.search(r"(?m)^read-out at 0\.39375 V: undecided", log) and "read-out: undecided" in log

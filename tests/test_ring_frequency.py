@@ -40,7 +40,8 @@ def test_period_of_flat_tables(tmp_path):
 
 def test_ring_loads_of_the_bench(tmp_path):
     found = liberty.load(library(tmp_path, INV, 400e-9, 100e-9, capacitance=2.5e-15))
-    assert dc_runs.ring_loads(found, "st_inv_1", "case") == pytest.approx([0.0025, 0.0025, 0.0025 + 0.0025 + 0.00225])
+    # r3 drives the next stage and the tap's first st_inv_1, and no longer the shifter's 2.25 fF
+    assert dc_runs.ring_loads(found, "st_inv_1", "case") == pytest.approx([0.0025, 0.0025, 0.0025 + 0.0025])
 
 
 def test_a_ring_needs_an_inverting_arc(tmp_path):

@@ -1,0 +1,11 @@
+* st_nand2_1 ring with each B tied to the ring's supply
+xr1 r3 vring vgnd vgnd vring vring r1 st_nand2_1
+xr2 r1 vring vgnd vgnd vring vring r2 st_nand2_1
+xr3 r2 vring vgnd vgnd vring vring r3 st_nand2_1
+xtap1 r3 vgnd vgnd vring vring tap1 st_inv_1
+xtap2 tap1 vgnd vgnd vring vring tap2 st_inv_1
+xls tap2 tap1 vgnd vgnd vddh vddh x ls_lh_1
+cx x vgnd 5f
+vddh vddh 0 {vddh}
+vring vring 0 0
+.end
