@@ -33,11 +33,9 @@ class Edge:
     edge: str  # of n1, "rise" or "fall"
     start: float  # s, n1's first crossing of 10% or 90% of VDDH
     end: float  # s, its second
-    r3_step: float  # mV against r3's own edge, from start to end
     r3_back: float  # mV, the greatest move of r3 against its own edge between start and end
     back_from: float  # s, where that move starts
     back_to: float  # s, where it ends
-    a_step: float
     a_back: float
 
     @property
@@ -63,20 +61,18 @@ def taps(variant):
 
 
 def measures(vddh):
-    """n1's crossings of 10% and 90% of VDDH on each edge, r3 and A there, and r3 at the end of each half."""
+    """n1's crossings of 10% and 90% of VDDH on each edge, and r3 at the end of each half."""
     halves = {"fall": (0, LEAD + HALF), "rise": (LEAD + HALF, LEAD + 2 * HALF)}
     lines = []
     for edge, (start, end) in halves.items():
         for level, share in (("lo", 0.1), ("hi", 0.9)):
             when = f"when v(xls.n1)={share * vddh:g} {edge}=1 from={start:g} to={end:g}"
-            lines += [f".meas tran t_{level}_{edge} {when}", f".meas tran r3_{level}_{edge} find v(r3) {when}",
-                      f".meas tran a_{level}_{edge} find v(a) {when}"]
+            lines.append(f".meas tran t_{level}_{edge} {when}")
         lines.append(f".meas tran r3_end_{edge} find v(r3) at={end:g}")
     return lines
 
 
-NEEDS = tuple(f"{kind}_{level}_{edge}" for edge in ("fall", "rise") for level in ("lo", "hi")
-              for kind in ("t", "r3", "a")) + ("r3_end_fall", "r3_end_rise")
+NEEDS = tuple(f"t_{level}_{edge}" for edge in ("fall", "rise") for level in ("lo", "hi")) + ("r3_end_fall", "r3_end_rise")
 
 
 def body(variant, vddh, inject=None):
@@ -202,10 +198,7 @@ def edges(variant, found, rows, vddl):
         rising = edge == "fall"
         back, back_from, back_to = pushed_back(window(rows, 1, start, end), rising)
         a_back = pushed_back(window(rows, 2, start, end), rising)[0]
-        result.append(Edge(variant, edge, start, end,
-                           against(found[f"r3_{first}_{edge}"], found[f"r3_{second}_{edge}"], rising),
-                           back, back_from, back_to,
-                           against(found[f"a_{first}_{edge}"], found[f"a_{second}_{edge}"], rising), a_back))
+        result.append(Edge(variant, edge, start, end, back, back_from, back_to, a_back))
     return result
 
 
@@ -234,12 +227,10 @@ def second_misses(ours, injected, limit=LIMIT):
 # TABLE
 
 def table(found):
-    lines = ["| variant | edge of n1 | n1 10-90 (us) | r3 across n1's edge (mV) | r3 pushed back (mV) | "
-             "A across n1's edge (mV) | A pushed back (mV) |", "|---|---|---|---|---|---|---|"]
+    lines = ["| variant | edge of n1 | r3 pushed back (mV) | A pushed back (mV) |", "|---|---|---|---|"]
     for edge in found:
-        a = ("", "") if edge.variant == "A on r3" else (f"{edge.a_step:.2f}", f"{edge.a_back:.2f}")
-        lines.append(f"| {edge.variant} | {edge.edge} | {1e6 * (edge.end - edge.start):.1f} | {edge.r3_step:.2f} | "
-                     f"{edge.r3_back:.2f} | {a[0]} | {a[1]} |")
+        a = "" if edge.variant == "A on r3" else f"{edge.a_back:.2f}"
+        lines.append(f"| {edge.variant} | {edge.edge} | {edge.r3_back:.2f} | {a} |")
     return lines
 
 

@@ -13,8 +13,6 @@ def wave(*rows):
 def found(**changes):
     """Measures of one run whose n1 falls from 100 to 200 us and rises from 600 to 700 us."""
     values = {"t_hi_fall": 100e-6, "t_lo_fall": 200e-6, "t_lo_rise": 600e-6, "t_hi_rise": 700e-6,
-              "r3_hi_fall": 0.20, "r3_lo_fall": 0.24, "r3_lo_rise": 0.05, "r3_hi_rise": 0.03,
-              "a_hi_fall": 0.20, "a_lo_fall": 0.24, "a_lo_rise": 0.05, "a_hi_rise": 0.03,
               "r3_end_fall": 0.249, "r3_end_rise": 0.001}
     return values | changes
 
@@ -61,7 +59,6 @@ def test_a_node_that_never_turns_back_reads_zero(rising, points):
 def test_edges_of_a_run():
     fall, rise = tap_kick.edges("A on r3", found(), tap_kick.read_wave(wave(*ROWS), "case"), 0.25)
     assert (fall.edge, fall.rising, rise.edge, rise.rising) == ("fall", True, "rise", False)
-    assert fall.r3_step == pytest.approx(-40.0) and rise.r3_step == pytest.approx(-20.0)
     assert fall.r3_back == pytest.approx(10.0) and (fall.back_from, fall.back_to) == pytest.approx((150e-6, 200e-6))
     assert rise.r3_back == pytest.approx(10.0) and (rise.back_from, rise.back_to) == pytest.approx((650e-6, 700e-6))
 
@@ -85,8 +82,8 @@ def test_r3_just_within_its_rail_passes(name, value):
 
 
 def test_missing_measure_fails():
-    log = "\n".join(f"{name} = 1e-6" for name in tap_kick.NEEDS if name != "a_lo_rise")
-    with pytest.raises(spice.SpiceError, match="no measure a_lo_rise"):
+    log = "\n".join(f"{name} = 1e-6" for name in tap_kick.NEEDS if name != "t_lo_rise")
+    with pytest.raises(spice.SpiceError, match="no measure t_lo_rise"):
         spice.measures(log, tap_kick.NEEDS, "case")
 
 
@@ -118,13 +115,13 @@ def test_charge_of_a_trapezoid():
 
 def test_injection_carries_the_charge_while_r3_is_pushed_back():
     rows = [[1e-6 * time, 0.2, 0.2, current] for time, current in ((0, 0.0), (10, 20e-12), (30, 20e-12), (40, 0.0))]
-    edge = Edge("A on r3", "fall", 0, 40e-6, -5.0, 3.0, 10e-6, 30e-6, -5.0, 3.0)
+    edge = Edge("A on r3", "fall", 0, 40e-6, 3.0, 10e-6, 30e-6, 3.0)
     start, end, current = tap_kick.injection(edge, rows)
     assert (start, end, current) == pytest.approx((10e-6, 30e-6, 20e-12))
 
 
 def test_no_push_back_leaves_nothing_to_inject():
-    edge = Edge("A on r3", "fall", 0, 40e-6, -5.0, 0.0, 0.0, 0.0, -5.0, 0.0)
+    edge = Edge("A on r3", "fall", 0, 40e-6, 0.0, 0.0, 0.0, 0.0)
     with pytest.raises(spice.SpiceError, match="never pushed back"):
         tap_kick.injection(edge, [[0, 0, 0, 0], [1e-6, 0, 0, 0]])
 
