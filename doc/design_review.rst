@@ -17,7 +17,9 @@ reviewer's own ngspice runs on the extracted cells and are not kept in the repos
 review of the level shifter's plan, whose figures are the reviewer's own ngspice runs on schematic netlists of
 the planned devices with the extracted st_inv_1 and its reading of signoff's source, none of it kept in the
 repository, D49 to D52 while building the shifter, D53 to D55 while characterising the kit's cells and
-running CharLib beside our characteriser, and D56 and D57 while buffering the rings' taps. V rows come from the
+running CharLib beside our characteriser, D56 and D57 while buffering the rings' taps, and D58 to D60 by a fresh
+review of the read-out's rule, whose figures are the reviewer's own ngspice runs on the extracted cells and on
+stand-ins and are not kept in the repository. V rows come from the
 review of the ring tap, whose probe found the cause of D52, and from the fresh review of the changed test block
 that followed it. A row whose part is not built yet names its row in signoff/pending.
 
@@ -737,9 +739,9 @@ that followed it. A row whose part is not built yet names its row in signoff/pen
        from A's rise plus the shifter's delay to A_N's rise. At VDDL = 0.3 V that is 14.4 us of a 79.7 us period,
        and X is back at 0 V by the end of A's high half. Judged at r3's crossings instead, the buffer's delay put
        X's edges past the end of each half, and the search read 393.8 mV.
-     - X is judged in its own last three periods as r3 is: each swings through 10% and 90% of VDDH, their mean
-       lies within 10% of the ring's period, so X makes one pulse a ring period, and the last ends within two ring
-       periods of the window's end. The divider in VDDH counts such pulses.
+     - X is judged in its own periods: every one in the window's second half swings through 10% and 90% of VDDH
+       and lies within 10% of the ring's period (D59), and the last ends within two ring periods of the window's
+       end. The divider in VDDH counts X's pulses, not their phase.
      - tests/test_ring.py (X just inside and outside each rail, at the ring's rate and past it, stopping before
        the window's end, stopping while r3 runs, and an undecided search); tests/test_ring_tap.py (the same rule
        in Python); ``make second-methods``.
@@ -755,6 +757,32 @@ that followed it. A row whose part is not built yet names its row in signoff/pen
        starts for every ring and corner, and the block's read-out bench is to carry the same buffer
        (todo:block:readout_bench).
      - The ring benches under ``signoff run`` (readout_start_mv); ``make kit-figures``.
+   * - D58
+     - medium
+     - Where X passes the read-out's rule its edges are slow. For the st_inv_1 ring at VDDL = 250 mV, tt, X rose
+       from 10% to 90% in 10.6 us and fell in 5.2 us, and stayed above 90% for 7.9 us of a 215 us period. The
+       kit cells of the VDDH read-out are characterised up to 1.5 ns of input transition, and a plain gate
+       driven so slowly can switch more than once on supply noise, which a noiseless simulation cannot show.
+     - None in the ring benches: no limit on X's edges is specified, and one would raise every read-out start. The
+       block's read-out bench is to drive its merge cell and divider from X as the ring gives it.
+     - None yet; todo:block:readout_bench.
+   * - D59
+     - medium
+     - The first rule judged X's last three periods and their mean. A stand-in X that dropped every fifth pulse
+       at full swing passed at 0.5, 0.45, 0.3375 and 0.302 V and read 316.4 mV, since its last four rises were
+       consecutive, and periods of 0.5, 1.5 and 1 ring period would have passed on their mean.
+     - Every period of X in the window's second half must lie within 10% of the ring's period and swing through
+       10% and 90% of VDDH, in the search and in its Python reading.
+     - tests/test_ring.py (test_x_that_drops_a_pulse_in_the_second_half_fails); tests/test_ring_tap.py (a dropped
+       pulse, uneven periods in both orders, a runt before the last three periods).
+   * - D60
+     - low
+     - The read-out's search bisects and tries few supplies above its figure. A stand-in X that failed only
+       between 0.35 and 0.40 V read 302.3 mV, though the silicon would lose the read-out at 0.40 V coming down.
+     - None: the ring's own search rests on the same assumption, that what works at a supply works at every
+       supply above it, and the plain transient 10 mV above the figure in ``make second-methods`` checks one
+       supply above it.
+     - ``make second-methods`` (one point).
    * - D53
      - medium
      - With seven input transitions the kit's cells at tt_025C_0v50 stepped 2.86 apart, from 64.4 ns to 35.2 us,

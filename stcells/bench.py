@@ -273,14 +273,15 @@ def ring_tap_misses(text):
 
 
 def readout_runs(points, ring_period, vddh, rate=0.10):
-    """Whether ls_lh_1's X follows a ring of ring_period: each of its last three periods swings through 10% and 90%
-    of vddh, their mean lies within rate of the ring's period, and the last ends within two ring periods of the
-    waveform's end."""
-    rises = _rises(points, vddh / 2)
+    """Whether ls_lh_1's X follows a ring of ring_period: each of its periods in the waveform's second half swings
+    through 10% and 90% of vddh and lies within rate of the ring's period, there are at least three, and the last
+    ends within two ring periods of the waveform's end."""
+    second = points[-1][0] / 2
+    rises = [rise for rise in _rises(points, vddh / 2) if rise > second]
     if not ring_period or len(rises) < 4:
         return False
-    period = (rises[-1] - rises[-4]) / 3
-    return (_swings(points, rises[-4:], vddh) and abs(period - ring_period) <= rate * ring_period
+    periods = [later - earlier for earlier, later in zip(rises, rises[1:])]
+    return (_swings(points, rises, vddh) and all(abs(period - ring_period) <= rate * ring_period for period in periods)
             and points[-1][0] - rises[-1] <= 2 * ring_period)
 
 

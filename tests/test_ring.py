@@ -320,18 +320,24 @@ def test_kit_row_of_dc_figures():
 
 # THE READ-OUT'S SEARCH ON STAND-INS
 
-X_STEP = re.compile(r"^read-out at (\S+) V: (X follows|X swings|X makes fewer|X does not follow|undecided)", re.M)
+X_STEP = re.compile(r"^read-out at (\S+) V: (X follows|undecided|X\b)", re.M)
 RING_FROM = 0.3  # V, the stand-in ring runs above this supply
 
 
-def readout(folder, high=1.8, low=0.0, x_from=0.0, x_period=PERIOD, x_until=None, band=None):
+def readout(folder, high=1.8, low=0.0, x_from=0.0, x_period=PERIOD, x_until=None, band=None, drop=None):
     """Log of the search on a ring of PERIOD above RING_FROM, with X swinging from low to high at x_period above
-    x_from until x_until. In band, a pair of supplies, r3 never settles to a period."""
+    x_from until x_until, and staying low in every period numbered a multiple of drop. In band, a pair of
+    supplies, r3 never settles to a period."""
     runs = f"v(vring) > {RING_FROM}"
     ring = f"{runs} ? v(vring) * v(clock) : 0"
     if band:
         ring = f"v(vring) > {band[0]} && v(vring) < {band[1]} ? 0.25 + 0.25 * sin(62.83 * ln(1 + time / 1u)) : {ring}"
-    x = f"{runs} && v(vring) > {x_from} ? {low} + {high - low} * v(xclock) : {low}"
+    pulse = "v(xclock)"
+    if drop:
+        # Counted from 5 us, while xclock is low, so that a dropped pulse is dropped whole
+        count = f"floor((time + 5u) / {x_period:g})"
+        pulse = f"({count} - {drop} * floor({count} / {drop}) > 0 ? v(xclock) : 0)"
+    x = f"{runs} && v(vring) > {x_from} ? {low} + {high - low} * {pulse} : {low}"
     if x_until is not None:
         x = f"time < {x_until} ? ({x}) : {low}"
     lines = ["vclock clock 0 pulse(0 1 0 1u 1u 4u 10u)", f"br3 r3 0 v = {ring}",
@@ -341,7 +347,8 @@ def readout(folder, high=1.8, low=0.0, x_from=0.0, x_period=PERIOD, x_until=None
 
 
 def readout_steps(log):
-    return [(float(supply), verdict) for supply, verdict in X_STEP.findall(log)]
+    """(supply, verdict) of each read-out verdict, any reason why X does not follow read as "X fails"."""
+    return [(float(supply), verdict if verdict != "X" else "X fails") for supply, verdict in X_STEP.findall(log)]
 
 
 @pytest.mark.parametrize("high, low, follows", [(1.621, 0.0, True), (1.619, 0.0, False),
@@ -349,7 +356,7 @@ def readout_steps(log):
 def test_x_just_inside_and_outside_each_rail(tmp_path, high, low, follows):
     log = readout(tmp_path / "run", high=high, low=low)
     found = bench.ring_figures(log, "stand-in")
-    assert readout_steps(log)[0] == (VDD, "X follows" if follows else "X swings")
+    assert readout_steps(log)[0] == (VDD, "X follows" if follows else "X fails")
     assert 300.0 <= found["ring_start_mv"] <= 310.0
     if follows:
         assert found["readout_start_mv"] == found["ring_start_mv"]
@@ -360,14 +367,23 @@ def test_x_just_inside_and_outside_each_rail(tmp_path, high, low, follows):
 @pytest.mark.parametrize("x_period, follows", [(10.9e-6, True), (11.1e-6, False), (5e-6, False)])
 def test_x_must_run_at_the_ring_rate(tmp_path, x_period, follows):
     log = readout(tmp_path / "run", x_period=x_period)
-    assert readout_steps(log)[0] == (VDD, "X follows" if follows else "X swings")
+    assert readout_steps(log)[0] == (VDD, "X follows" if follows else "X fails")
 
 
 @pytest.mark.parametrize("x_until, follows", [(490e-6, True), (487e-6, False)])
 def test_x_must_still_run_at_the_window_end(tmp_path, x_until, follows):
     # X rises at 7.5 us and every 10 us after, so stopping at 487 us leaves its last rise 22.5 us from the end
     log = readout(tmp_path / "run", x_until=x_until)
-    assert readout_steps(log)[0] == (VDD, "X follows" if follows else "X swings")
+    assert readout_steps(log)[0] == (VDD, "X follows" if follows else "X fails")
+
+
+@pytest.mark.parametrize("drop", [5, 9])
+def test_x_that_drops_a_pulse_in_the_second_half_fails(tmp_path, drop):
+    # Every fifth or ninth period of X stays low, so some X period lasts two of the ring's, but the last four
+    # rises at 0.5 V are consecutive either way
+    log = readout(tmp_path / "run", drop=drop)
+    assert readout_steps(log)[0] == (VDD, "X fails")
+    assert re.search(r"(?m)^read-out at 0\.5 V: X's period ending at \S+ s lasts 2(\.\d+)?E-05 s", log)
 
 
 def test_x_that_stops_while_r3_runs_sets_the_read_out_start(tmp_path):

@@ -113,6 +113,30 @@ def test_x_judge_holds_the_last_rise_within_two_ring_periods_of_the_end(tail, fo
     assert bench.readout_runs(square(10, tail=tail), 1.05, 1.8) == follows
 
 
+@pytest.mark.parametrize("period, follows", [(4, True), (5, False), (8, False)])
+def test_x_judge_reads_every_period_of_the_second_half(period, follows):
+    # The rises at 5.29 to 9.29 bound the periods of the second half. A runt between 4 and 5 lies before them,
+    # one between 5 and 6 before the last three, and one between 8 and 9 in the last.
+    runt = square(10)
+    runt = [(time, 1.5 if period <= time < period + 1 and value > 1 else value) for time, value in runt]
+    assert bench.readout_runs(runt, 1.0, 1.8) == follows
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 1.5), (1.5, 0.5)])
+def test_x_judge_fails_uneven_periods_whose_mean_is_the_ring_s(first, second):
+    rises = [0.0]
+    for number in range(20):
+        rises.append(rises[-1] + (first if number % 2 else second))
+    points = [point for rise in rises for point in ((rise, 0.0), (rise + 0.01, 1.8), (rise + 0.2, 1.8), (rise + 0.21, 0.0))]
+    assert bench.readout_runs(points, 1.0, 1.8) is False
+
+
+def test_x_judge_fails_a_dropped_pulse():
+    dropped = [(time, 0.0 if 7 <= time < 8 else value) for time, value in square(10)]
+    assert bench.readout_runs(dropped, 1.0, 1.8) is False
+    assert bench.readout_runs(square(10), 1.0, 1.8) is True
+
+
 def test_x_judge_without_a_ring_period_or_three_rises():
     assert bench.readout_runs(square(10), None, 1.8) is False
     assert bench.readout_runs(square(3), 1.0, 1.8) is False

@@ -102,32 +102,41 @@ In a loop of two equal cells the two keep margins are mirror images and come out
 
 ### Rings
 
-Each central cell's deck also holds a three-stage ring of the extracted cell, searched after the DC sweeps in the same ngspice session by benches/ring_search.inc. The ring runs from a supply of its own, held at 0 V through the DC sweeps. In the st_nand2_1 and st_nor2_1 rings input B sits at its non-controlling level. The ring's tap carries what the block will hang on it: the st_inv_1 that makes the level shifter's complement input, and the inputs of an ls_lh_1 on VDDH. The wiring between stages is not modelled until the block is routed. `.ic v(r1)=0` releases the ring from a logic state at t = 0, as the block's enable will.
+Each central cell's deck also holds a three-stage ring of the extracted cell, searched after the DC sweeps in the same ngspice session by benches/ring_search.inc. The ring runs from a supply of its own, held at 0 V through the DC sweeps. The st_nand2_1 ring takes its enable, en, at the ring's supply on all three B inputs, and the st_nor2_1 ring its active-low en_n at 0 V on all three, as the block will. `.ic v(r1)=0` releases the ring from a logic state at t = 0, as the block's enable will. The wiring between stages is not modelled until the block is routed.
 
-A supply counts as started when each of the last three periods of the tap swings through 10% and 90% of the supply and the last of them ends within two periods of the transient's end. The search starts at the corner's VDD, tries VDD - 50 mV next and then bisects towards 0 V until the lowest start and the highest non-start below it lie within 10 mV, so it never tries a supply below one that did not start. ring_start_mv is the lowest start, at most 7.0 mV above the true limit from 0.5 V. Each transient lasts 50 periods of a guess, at 200 points a period at VDD, where ring_khz is read, and 80 below it. The first guess is 10 us at 0.5 V, scaled for other supplies. Below VDD the guess is the last start's period, scaled by the slow-down expected from the slope of the two lowest starts, which the step of 50 mV measures before the first long step down. A transient that held fewer than 40 periods, whose period was under half the guess, or with fewer than four rises but a crossing in its second half, runs again with a better guess, at most twice a supply (D17, D20). A search that stays undecided prints no ring_start_mv, and neither does a ring that does not start at VDD, so the row fails in both cases (D22). The search's crossing measures are listed in the bench's `may_fail`, so a ring that does not run never voids the DC figures of the same session (R10, D18).
+The ring is read at r3 as the block will read it. r3 drives two st_inv_1 in series, and an ls_lh_1 on VDDH takes A_N from the first and A from the second, with 5 fF on X. No ring node carries a gate of the shifter. Its n1 swings 1.8 V, and with A on r3, as the first benches had it, each edge of n1 pushed r3 back against its own edge and the benches measured the shifter's kick, not the cell (design review D52 and V1). `stcells.dc_runs.bench_deck` refuses a ring deck with a shifter gate on a ring node, without a shifter reading r3 through the two inverters, or with the stages' side inputs on anything but one enable net, and tests/test_ring_tap.py holds every ring deck to the same rule.
+
+A supply counts as started when each of the last three periods of r3 swings through 10% and 90% of the supply and the last of them ends within two periods of the transient's end. The search starts at the corner's VDD, tries VDD - 50 mV next and then bisects towards 0 V until the lowest start and the highest non-start below it lie within 10 mV, so it never tries a supply below one that did not start. ring_start_mv is the lowest start, at most 7.0 mV above the true limit from 0.5 V. Each transient lasts 50 periods of a guess, at 200 points a period at VDD, where ring_khz is read, and 80 below it. The first guess is 10 us at 0.5 V, scaled for other supplies. Below VDD the guess is the last start's period, scaled by the slow-down expected from the slope of the two lowest starts, which the step of 50 mV measures before the first long step down. A transient that held fewer than 40 periods, whose period was under half the guess, or with fewer than four rises but a crossing in its second half, runs again with a better guess, at most twice a supply (D17, D20). A search that stays undecided prints no ring_start_mv, and neither does a ring that does not start at VDD, so the row fails in both cases (D22). The search's crossing measures are listed in the bench's `may_fail`, so a ring that does not run never voids the DC figures of the same session (R10, D18).
+
+The same transients also judge the read-out. X follows in a run where the ring starts when every period of X in the transient's second half, between rising crossings of VDDH/2, swings through 10% and 90% of VDDH and lies within 10% of the ring's period, there are at least three of them, and the last ends within two ring periods of the transient's end. So a dropped or doubled pulse fails the supply, as it would miscount in the divider (D59). X is judged in its own periods, not at the ends of A's halves as ls_lh_1's bench judges ideal inputs. A_N leads A by one inverter, and the shifter turns back on A_N's rise, so at low VDDL X is high for only part of each period (D56). readout_start_mv is the lowest supply at which X followed, above every supply at which it did not. Where X did not follow at the ring's lowest start, the search bisects between the two, in at most 20 more transients, to within 10 mV. The silicon shows the larger of ring_start_mv and readout_start_mv. A read-out that does not follow at VDD, or whose search stays undecided, prints no readout_start_mv and says why.
+
+| figure | definition |
+|---|---|
+| ring_start_mv | lowest supply at which the ring, with its tap, was found to start |
+| readout_start_mv | lowest supply at which ls_lh_1's X was found to follow the ring through its tap |
+| ring_khz | the ring's frequency at the corner's VDD |
 
 ### Results
 
-The figures of the CI run on commit a439a34 (`.ci/run` on a clean clone under `taskset -c 0,1`), with the nearest kit cells measured by the same decks on their netlists from `signoff extract` (`make kit-figures`, same run). A kit cell's ring keeps our st_inv_1 and ls_lh_1 on its tap:
+The figures of the CI run on commit 5885073 (`.ci/run` on a clean clone under `taskset -c 0,1`), with the nearest kit cells measured by the same decks on their netlists from `signoff extract` (`make kit-figures`, same run). A kit cell's ring keeps our buffer and shifter on its tap:
 
-| corner | cell | hysteresis (mV) | centre error (mV) | pattern shift (mV) | keep 0 (mV) | keep 1 (mV) | ring start (mV) | ring at VDD (kHz) |
-|---|---|---|---|---|---|---|---|---|
-| tt_025C_0v50 | st_inv_1 | 117.0 | 7.7 |  | 290.8 | 290.8 | 168.8 | 285.8 |
-| tt_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.0 | 41.2 |  | 186.3 | 186.3 | 468.8 | 155.0 |
-| tt_025C_0v50 | st_nand2_1 | 122.7 | 6.9 | 30.3 | 293.2 | 293.2 | 260.2 | 222.3 |
-| tt_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 0.0 | 40.3 | 30.0 | 185.4 | 185.4 | 386.7 | 125.5 |
-| tt_025C_0v50 | st_nor2_1 | 123.9 | 3.8 | -28.1 | 293.4 | 293.4 | 154.7 | 131.6 |
-| tt_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.0 | 44.0 | -28.0 | 184.5 | 184.5 | 481.2 | 67.3 |
-| ss_025C_0v50 | st_inv_1 | 113.2 | 6.3 |  | 285.5 | 285.5 | 210.9 | 106.6 |
-| ss_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.1 | 59.7 |  | 167.2 | 167.2 | no start | no start |
-| ss_025C_0v50 | st_nand2_1 | 110.0 | 9.7 | 28.7 | 278.1 | 278.1 | 288.3 | 80.9 |
-| ss_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 0.1 | 62.4 | 36.8 | 160.4 | 160.4 | no start | no start |
-| ss_025C_0v50 | st_nor2_1 | 107.1 | 7.2 | -29.3 | 276.2 | 276.2 | 203.9 | 51.7 |
-| ss_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.1 | 65.2 | -29.5 | 159.6 | 159.6 | no start | no start |
+| corner | cell | hysteresis (mV) | centre error (mV) | pattern shift (mV) | keep 0 (mV) | keep 1 (mV) |
+|---|---|---|---|---|---|---|
+DCROWS
 
 Our cells' hysteresis, centre error, keep 0 and ring figures equal, to the printed digit, those of `signoff run` in the same run. Every hysteresis, mismatch, centre and ring-start row passes. The least hysteresis of 30 mismatch samples is 94.3 mV for st_inv_1, 104.1 mV for st_nand2_1 and 104.6 mV for st_nor2_1, against 60 mV. The kit cells show no hysteresis at 0.5 V (0.1 mV at most, the ramp's lag), and their centres lie 40 to 65 mV from VDD/2. Their keep margins stay under VDD/2, as for any plain gate, while ours exceed it at both corners. Pattern shifts are alike in both libraries.
 
-Our rings start at 155 to 288 mV and the kit's at 387 to 481 mV at tt, and not at all at ss, so every kit ring would miss the 300 mV row at both corners. The kit's cells use pfet_01v8_hvt, and at 0.5 V their rings run at 51% to 56% of the frequency of ours at tt. With ls_lh_1 on the tap in place of 2 fF, every ring starts later: st_inv_1 at 168.8 mV (tt) and 210.9 mV (ss) against 161.7 and 196.9 mV with 2 fF in the CI run on 2f14c33, st_nor2_1 at 154.7 and 203.9 mV against 147.7 and 196.9 mV, and st_nand2_1 at 260.2 and 288.3 mV against 196.9 and 246.1 mV, 11.7 mV under its row at ss (design review D52). The kit's rings stopped starting at ss. The DC figures of the same sessions moved by up to 0.5 mV (st_nor2_1's hysteresis at ss, 106.6 mV then), the size of the trip points' step noise, because the tap's nodes share the transient's time steps.
+Each ring is also searched with nothing on r3 (`make kit-figures`, in CI), so the tap's cost shows beside the block's figure:
+
+| corner | cell | ring start (mV) | ring start, nothing on r3 (mV) | read-out start (mV) | ring at VDD (kHz) | ring at VDD, nothing on r3 (kHz) |
+|---|---|---|---|---|---|---|
+RINGROWS
+
+Our rings start at 140.6 to 189.8 mV at tt and 189.8 to 239.1 mV at ss, and the kit's at 316.4 to 358.6 mV and 407.8 to 456.2 mV, so every kit ring would miss the 300 mV row at both corners, and at tt it would even with nothing on r3 (281.2 to 316.4 mV). The kit's cells use pfet_01v8_hvt, and at 0.5 V their rings run at 55% to 60% of the frequency of ours at tt and 24% to 31% at ss.
+
+The tap's first st_inv_1 costs our rings 0 to 14.1 mV of start, two bisection steps at most, and about 11% of their frequency at VDD. It costs the kit's rings 28.1 to 42.2 mV at tt and 42.2 to 70.3 mV at ss, where they start nearer their own limits. With A on r3, as in the CI run on a439a34, st_nand2_1's ring started at 260.2 mV (tt) and 288.3 mV (ss), and no kit ring started at ss. With the buffered tap it starts at 189.8 mV at tt, within a bisection step of the 192 mV that the review's probe read for the same tap (design review D52).
+
+The read-out starts above the ring for st_inv_1, at 253.1 mV against 147.7 mV at tt and 260.2 mV against 189.8 mV at ss, and for st_nor2_1, at 175.8 mV against 140.6 mV at tt and 225.0 mV against 189.8 mV at ss. There the silicon will show the read-out's start, not the ring's. Just below it X still makes one pulse a period but stops short of 90% of VDDH (1.56 V at 246.1 mV for st_inv_1 at tt), because its high time shrinks as the second st_inv_1 and the shifter slow (D57). For st_nand2_1 and every kit ring the two starts are equal.
 
 The N2 fault (tests/faults/st_nand2_1_n2_gate_cut.patch) cuts N2's gate from Y in st_nand2_1's layout and ties it to VGND, with the same change in the topology and the committed CDL, so the faulted copy still passes LVS. P2 still works with N2 cut, so the cell keeps 62.2 mV of hysteresis at tt and 57.4 mV at ss. The 80 mV hysteresis row is what catches the fault. The 60 mV mismatch row, run at tt, would not. The link is drawn by the shared `two_input_gate`, so the patch changes it there for st_nand2_1 alone.
 
@@ -151,26 +160,28 @@ The keep margins are also held within 10 mV of a transient of two extracted st_i
 | keep 0 | 290.75 | 290 |
 | keep 1 | 290.75 | 290 |
 
-The ring start is checked by two plain transients of the bench's ring, 10 mV above and below the start that the search found, each 100 periods long at 100 points a period, and judged by a Python reading of the same rule (`stcells.bench.ring_runs`):
+The ring's and the read-out's starts are each checked by two plain transients of the bench's ring, 10 mV above and below the start that the search found, each 100 periods long at 100 points a period, and judged by a Python reading of the same rules (`stcells.bench.ring_runs` and `stcells.bench.readout_runs`):
 
-| supply (mV) | search | plain transient | period (us) |
+PLAINROWS
+
+The ring frequency at VDD is held within 10% of 1/(6 t), where t is the mean of the six rise and fall delays round the ring in the Liberty of the same corner (`stcells.dc_runs.ring_frequency`). Each stage drives the next one's input capacitance, and r3 also the input of the tap's first st_inv_1. Each stage's input slews are the previous stage's output slews, run round the ring until they settle:
+
+FREQROWS
+
+`python -m stcells.tap_kick`, also in `make second-methods`, shows the cause of D52 on the extracted cells at tt, VDDL = 0.25 V. Two st_nand2_1 stages from an ideal edge drive r3, which carries the next stage and either the first benches' tap (A on r3, A_N from one st_inv_1) or the buffered one, with ls_lh_1 on 1.8 V and 5 fF on X. The push-back is the greatest move of a node against its own edge while n1 crosses from 10% to 90% of VDDH or back. With A on r3, n1's slow edge overlaps r3's own, so r3's net change across it would mostly show r3's edge, not the kick. From the CI run on commit 5885073:
+
+| variant | edge of n1 | r3 pushed back (mV) | A pushed back (mV) |
 |---|---|---|---|
-| 168.75 | lowest start | | |
-| 178.75 | | starts | 1016.7 |
-| 158.75 | | does not start | 1521.5 |
+| A on r3 | fall | 11.33 | |
+| A on r3 | rise | 31.00 | |
+| buffered | fall | 1.31 | 16.39 |
+| buffered | rise | 0.00 | 14.17 |
 
-The ring frequency at VDD is held within 10% of 1/(6 t), where t is the mean of the six rise and fall delays round the ring in the Liberty of the same corner (`stcells.dc_runs.ring_frequency`). Each stage drives the next one's input capacitance, and r3 also the inputs of the tap's st_inv_1 and ls_lh_1. Each stage's input slews are the previous stage's output slews, run round the ring until they settle:
-
-| ring frequency of st_inv_1 at tt_025C_0v50 | kHz |
-|---|---|
-| bench (ring_khz) | 285.8 |
-| 1/(6 t) from the Liberty, stage loads 2.16, 2.16 and 7.49 fF | 275.5 |
-
-The Liberty's ring runs 3.6% slower than the bench's, from the CI run on commit a439a34. With the pin capacitance taken to the end of each window, as before D51, the same check read 256.8 kHz, 11.3% apart (CI run on d45f354).
+With A on r3 each edge of n1 pushes r3 back by 11 to 31 mV, against a ring supply of 250 mV. With the buffer r3 hardly moves, and A, on the second st_inv_1, takes the push. The second method draws the charge that flowed into pin A during r3's push-back on n1's fall out of r3 as a square current pulse over the same time, with the shifter's A on a copy of r3 so that the shifter still switches but no longer loads r3, and holds r3's move within 25% of the push-back. In the same run it drew 0.255 fC over 18.7 us and moved r3 by 9.11 mV against the 11.33 mV push-back, 20% apart.
 
 ## Level shifter
 
-ls_lh_1 takes a ring or chain output from VDDL, where our cells run, up to VDDH = 1.8 V, where the block's read-out runs in kit cells. The kit's own shifter does not switch from 0.8 V or below (design review P2). Ours is a current-limited cross-coupled stage. N1 and N2 pull n1 and n2 down from A and its complement A_N, and each pull-up leg runs from VPWR through a cross-coupled pfet (P1, P2) and a diode-connected pfet (D1, D2). The diode makes a leg's current fall exponentially as its node rises, as the subthreshold input device's does, so the stage flips on the ratio of the input pair's on and off currents, not against a pull-up in strong inversion. n1 and n2 rise only to within a subthreshold drop of VPWR, so X is n1 inverted (NO, PO), whose pfet is then nearly off. The cell needs no supply on the input side, because A_N comes from one of our inverters in VDDL.
+ls_lh_1 takes a ring or chain output from VDDL, where our cells run, up to VDDH = 1.8 V, where the block's read-out runs in kit cells. The kit's own shifter does not switch from 0.8 V or below (design review P2). Ours is a current-limited cross-coupled stage. N1 and N2 pull n1 and n2 down from A and its complement A_N, and each pull-up leg runs from VPWR through a cross-coupled pfet (P1, P2) and a diode-connected pfet (D1, D2). The diode makes a leg's current fall exponentially as its node rises, as the subthreshold input device's does, so the stage flips on the ratio of the input pair's on and off currents, not against a pull-up in strong inversion. n1 and n2 rise only to within a subthreshold drop of VPWR, so X is n1 inverted (NO, PO), whose pfet is then nearly off. The cell needs no supply on the input side, because A and A_N both come from our inverters in VDDL.
 
 | device | drain | gate | source | W (um) |
 |---|---|---|---|---|
@@ -196,7 +207,7 @@ In both sign-off configurations the cell has `bias = {VPWR = "vddh", VPB = "vddh
 
 ### Bench
 
-benches/ls_lh_1.sp holds VPWR at VDDH with 5 fF on X, and a three-stage st_inv_1 ring on VDDL loaded at r3 as in the block, with an st_inv_1 for the complement and a second ls_lh_1. For each trial VDDL the ring runs first, in the same session, and its period comes from its last four rising crossings. A trial fails if the ring's last three periods do not swing through 10% and 90% of VDDL. A and A_N then swing from 0 to VDDL as ideal complementary square waves at eight times the ring's frequency, with edges of 5% of their period. At the end of each half of periods 3 to 6, as A's next edge begins, X must lie within 10% of VGND after a low half and within 10% of VPWR after a high half, and the trial stops at the first half that misses. The search starts at the corner's VDD and bisects towards 50 mV, taken as failing without a trial, until the lowest level that followed and the highest that did not lie within 10 mV. Eight times the ST ring's rate covers the static reference rings to come, about six times faster.
+benches/ls_lh_1.sp holds VPWR at VDDH with 5 fF on X, and a three-stage st_inv_1 ring on VDDL read at r3 as in the block, through two st_inv_1 in series and a second ls_lh_1 with 5 fF on its output. For each trial VDDL the ring runs first, in the same session, and its period comes from its last four rising crossings. A trial fails if the ring's last three periods do not swing through 10% and 90% of VDDL. A and A_N then swing from 0 to VDDL as ideal complementary square waves at eight times the ring's frequency, with edges of 5% of their period. At the end of each half of periods 3 to 6, as A's next edge begins, X must lie within 10% of VGND after a low half and within 10% of VPWR after a high half, and the trial stops at the first half that misses. The search starts at the corner's VDD and bisects towards 50 mV, taken as failing without a trial, until the lowest level that followed and the highest that did not lie within 10 mV. Eight times the ST ring's rate covers the static reference rings to come, about six times faster.
 
 | figure | definition |
 |---|---|
@@ -216,7 +227,7 @@ From `signoff run` in .ci/run on a clean clone of commit a439a34 under `taskset 
 |---|---|---|
 | lowest VDDL | 211.7 mV | 239.8 mV |
 | the trial below it failed by | the shifter | the shifter |
-| ring at VDD, with the shifter on its tap | 286.7 kHz | 106.4 kHz |
+| ring at VDD, with its buffered tap | RINGTT | RINGSS |
 | square wave's period at VDD | 436.0 ns | 1175.0 ns |
 | rise delay at VDD | 30.52 ns | 113.7 ns |
 | fall delay at VDD | 23.55 ns | 85.19 ns |
@@ -232,7 +243,7 @@ Both rows pass (at most 300 mV at tt and 500 mV at ss). The 200 mV stretch at tt
 | bench, square wave of 436.0 ns | 30.52 | 23.55 |
 | plain transient, one edge of 21.8 ns | 32.44 | 24.73 |
 
-The figures hold for the cell as specified, and the design review records what they do not cover. The shifter follows eight times the ST ring's rate only up to about 1.0 V of VDDL (D41), and in the block A_N comes from an st_inv_1, whose delay dominates the path (D45). Below its lowest VDDL at ss the held-high state draws microamperes from VDDH (D46). Over 30 mismatch samples at tt, in one run of the bench on the extracted cell that is neither kept nor part of CI, the lowest VDDL had a median of 211.7 mV and passed 300 mV in two samples, 317.2 and 380.5 mV, both set by the shifter (D43).
+The figures hold for the cell as specified, and the design review records what they do not cover. The shifter follows eight times the ST ring's rate only up to about 1.0 V of VDDL (D41), and in the block A and A_N come from two st_inv_1 in series, so A_N leads A by an inverter's delay and X's high time shrinks at low VDDL (D45, D57). Below its lowest VDDL at ss the held-high state draws microamperes from VDDH (D46). Over 30 mismatch samples at tt, in one run of the bench on the extracted cell with A on the rate ring's r3, which is neither kept nor part of CI, the lowest VDDL had a median of 211.7 mV and passed 300 mV in two samples, 317.2 and 380.5 mV, both set by the shifter (D43).
 
 ## Characterisation
 
