@@ -161,21 +161,21 @@ def plain_ring(cell, corner, supply, period, folder, netlists=EXTRACTED):
     return started, found, follows
 
 
-def ring_misses(start_mv, above, below, side=RING_SIDE, what="ring start", runs="the ring starts"):
-    """Lines naming each plain transient that disagrees with the search's start, given each one's verdict."""
+def ring_misses(start_mv, above, below, side=RING_SIDE, what="ring start"):
+    """Lines naming each plain transient that disagrees with the search's start, given each one's verdict: True
+    where the ring starts, or X follows it."""
     misses = []
     if not above:
-        misses.append(f"{what}: not so {1e3 * side:g} mV above the search's {start_mv:.2f} mV, where {runs}")
+        misses.append(f"{what}: the plain transient {1e3 * side:g} mV above the search's {start_mv:.2f} mV fails")
     if below:
-        misses.append(f"{what}: {runs} {1e3 * side:g} mV below the search's {start_mv:.2f} mV")
+        misses.append(f"{what}: the plain transient {1e3 * side:g} mV below the search's {start_mv:.2f} mV passes")
     return misses
 
 
 def ring_check(cell, corner, figures, log, work, netlists=EXTRACTED, figure="ring_start_mv"):
     """(table lines, misses) of plain transients just above and just below the start that the search found, of the
     ring (ring_start_mv) or of X following it (readout_start_mv)."""
-    what, runs = (("ring start", "the ring starts") if figure == "ring_start_mv" else
-                  ("read-out start", "X follows the ring"))
+    what = "ring start" if figure == "ring_start_mv" else "read-out start"
     if figure not in figures:
         return [], [f"{what}: the search found no {figure} of the {cell} ring at {corner.name}"]
     start = figures[figure] / 1e3
@@ -194,7 +194,7 @@ def ring_check(cell, corner, figures, log, work, netlists=EXTRACTED, figure="rin
         lines.append(f"| {1e3 * supply:.2f} | {'yes' if started else 'no'} | {'yes' if follows else 'no'} | "
                      f"{'' if found is None else f'{1e6 * found:.1f}'} |")
     above, below = (verdict[0] for verdict in verdicts.values())
-    return lines, ring_misses(figures[figure], above, below, what=what, runs=runs)
+    return lines, ring_misses(figures[figure], above, below, what=what)
 
 
 def fresh(folder):

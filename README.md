@@ -95,8 +95,6 @@ Each central cell has one deck, benches/CELL.sp, which `signoff run` simulates o
 | centre_error_mv | largest \|(VT+ + VT-)/2 - VDD/2\| over the inputs |
 | pattern_shift_mv | centre with both inputs ramping together, less the single-input centre farthest from it |
 | snm_keep0_mv, snm_keep1_mv | side of the largest square between the curves of a loop of two cells, the stage holding 0 on its falling-input branch and the other stage on its rising-input branch (the other way round for keep 1), least over the inputs |
-| ring_start_mv | lowest supply at which a three-stage ring of the cell was found to start |
-| ring_khz | the ring's frequency at the corner's VDD |
 
 In a loop of two equal cells the two keep margins are mirror images and come out equal (doc/design_review.rst, D16). benches/mismatch.sp sweeps all three cells in one session, with no ring, for the 30 mismatch samples. Mismatch is drawn for each instance, so every input of a cell is swept on one instance, and a sample's hysteresis is that of one cell (D15).
 
@@ -118,11 +116,22 @@ The same transients also judge the read-out. X follows in a run where the ring s
 
 ### Results
 
-The figures of the CI run on commit 5885073 (`.ci/run` on a clean clone under `taskset -c 0,1`), with the nearest kit cells measured by the same decks on their netlists from `signoff extract` (`make kit-figures`, same run). A kit cell's ring keeps our buffer and shifter on its tap:
+The figures of the CI run on commit ef76522 (`.ci/run` on a clean clone under `taskset -c 2,3`), with the nearest kit cells measured by the same decks on their netlists from `signoff extract` (`make kit-figures`, same run). A kit cell's ring keeps our buffer and shifter on its tap:
 
 | corner | cell | hysteresis (mV) | centre error (mV) | pattern shift (mV) | keep 0 (mV) | keep 1 (mV) |
 |---|---|---|---|---|---|---|
-DCROWS
+| tt_025C_0v50 | st_inv_1 | 117.2 | 7.8 |  | 290.8 | 290.8 |
+| tt_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.0 | 41.2 |  | 186.3 | 186.3 |
+| tt_025C_0v50 | st_nand2_1 | 122.6 | 7.0 | 30.1 | 293.2 | 293.2 |
+| tt_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 0.0 | 40.3 | 30.0 | 185.4 | 185.4 |
+| tt_025C_0v50 | st_nor2_1 | 124.1 | 3.8 | -28.1 | 293.4 | 293.4 |
+| tt_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.0 | 44.0 | -28.0 | 184.5 | 184.5 |
+| ss_025C_0v50 | st_inv_1 | 113.3 | 6.3 |  | 285.5 | 285.5 |
+| ss_025C_0v50 | sky130_fd_sc_hd__inv_1 | 0.1 | 59.7 |  | 167.2 | 167.2 |
+| ss_025C_0v50 | st_nand2_1 | 110.2 | 9.4 | 28.6 | 278.1 | 278.1 |
+| ss_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 0.1 | 62.4 | 36.8 | 160.4 | 160.4 |
+| ss_025C_0v50 | st_nor2_1 | 106.5 | 6.9 | -29.0 | 276.2 | 276.2 |
+| ss_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 0.1 | 65.2 | -29.5 | 159.6 | 159.6 |
 
 Our cells' hysteresis, centre error, keep 0 and ring figures equal, to the printed digit, those of `signoff run` in the same run. Every hysteresis, mismatch, centre and ring-start row passes. The least hysteresis of 30 mismatch samples is 94.3 mV for st_inv_1, 104.1 mV for st_nand2_1 and 104.6 mV for st_nor2_1, against 60 mV. The kit cells show no hysteresis at 0.5 V (0.1 mV at most, the ramp's lag), and their centres lie 40 to 65 mV from VDD/2. Their keep margins stay under VDD/2, as for any plain gate, while ours exceed it at both corners. Pattern shifts are alike in both libraries.
 
@@ -130,11 +139,22 @@ Each ring is also searched with nothing on r3 (`make kit-figures`, in CI), so th
 
 | corner | cell | ring start (mV) | ring start, nothing on r3 (mV) | read-out start (mV) | ring at VDD (kHz) | ring at VDD, nothing on r3 (kHz) |
 |---|---|---|---|---|---|---|
-RINGROWS
+| tt_025C_0v50 | st_inv_1 | 147.7 | 133.6 | 253.1 | 319.4 | 361.1 |
+| tt_025C_0v50 | sky130_fd_sc_hd__inv_1 | 323.4 | 281.2 | 323.4 | 188.3 | 229.2 |
+| tt_025C_0v50 | st_nand2_1 | 189.8 | 175.8 | 189.8 | 250.4 | 279.8 |
+| tt_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 316.4 | 288.3 | 316.4 | 151.4 | 181.7 |
+| tt_025C_0v50 | st_nor2_1 | 140.6 | 140.6 | 175.8 | 146.4 | 163.6 |
+| tt_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 358.6 | 316.4 | 358.6 | 80.1 | 95.1 |
+| ss_025C_0v50 | st_inv_1 | 189.8 | 175.8 | 260.2 | 118.5 | 133.6 |
+| ss_025C_0v50 | sky130_fd_sc_hd__inv_1 | 428.9 | 358.6 | 428.9 | 33.1 | 39.8 |
+| ss_025C_0v50 | st_nand2_1 | 239.1 | 225.0 | 239.1 | 90.8 | 101.2 |
+| ss_025C_0v50 | sky130_fd_sc_hd__nand2_1 | 407.8 | 365.6 | 407.8 | 28.5 | 33.7 |
+| ss_025C_0v50 | st_nor2_1 | 189.8 | 182.8 | 225.0 | 57.6 | 64.2 |
+| ss_025C_0v50 | sky130_fd_sc_hd__nor2_1 | 456.2 | 393.8 | 456.2 | 14.0 | 16.4 |
 
-Our rings start at 140.6 to 189.8 mV at tt and 189.8 to 239.1 mV at ss, and the kit's at 316.4 to 358.6 mV and 407.8 to 456.2 mV, so every kit ring would miss the 300 mV row at both corners, and at tt it would even with nothing on r3 (281.2 to 316.4 mV). The kit's cells use pfet_01v8_hvt, and at 0.5 V their rings run at 55% to 60% of the frequency of ours at tt and 24% to 31% at ss.
+Our rings start at 140.6 to 189.8 mV at tt and 189.8 to 239.1 mV at ss, and the kit's at 316.4 to 358.6 mV and 407.8 to 456.2 mV, so every kit ring would miss the 300 mV row at both corners. With nothing on r3 the kit's inv_1 and nand2_1 rings would start under it at tt, at 281.2 and 288.3 mV. The kit's cells use pfet_01v8_hvt, and at 0.5 V their rings run at 55% to 60% of the frequency of ours at tt and 24% to 31% at ss.
 
-The tap's first st_inv_1 costs our rings 0 to 14.1 mV of start, two bisection steps at most, and about 11% of their frequency at VDD. It costs the kit's rings 28.1 to 42.2 mV at tt and 42.2 to 70.3 mV at ss, where they start nearer their own limits. With A on r3, as in the CI run on a439a34, st_nand2_1's ring started at 260.2 mV (tt) and 288.3 mV (ss), and no kit ring started at ss. With the buffered tap it starts at 189.8 mV at tt, within a bisection step of the 192 mV that the review's probe read for the same tap (design review D52).
+The tap's first st_inv_1 costs our rings 0 to 14.1 mV of start, two bisection steps at most, and 10 to 12% of their frequency at VDD. It costs the kit's rings 28.1 to 42.2 mV at tt and 42.2 to 70.3 mV at ss. With A on r3, as in the CI run on a439a34, st_nand2_1's ring started at 260.2 mV (tt) and 288.3 mV (ss), and no kit ring started at ss. With the buffered tap it starts at 189.8 mV at tt, within a bisection step of the 192 mV that the review's probe read for the same tap (design review D52).
 
 The read-out starts above the ring for st_inv_1, at 253.1 mV against 147.7 mV at tt and 260.2 mV against 189.8 mV at ss, and for st_nor2_1, at 175.8 mV against 140.6 mV at tt and 225.0 mV against 189.8 mV at ss. There the silicon will show the read-out's start, not the ring's. Just below it X still makes one pulse a period but stops short of 90% of VDDH (1.56 V at 246.1 mV for st_inv_1 at tt), because its high time shrinks as the second st_inv_1 and the shifter slow (D57). For st_nand2_1 and every kit ring the two starts are equal.
 
@@ -144,14 +164,14 @@ The N2 fault (tests/faults/st_nand2_1_n2_gate_cut.patch) cuts N2's gate from Y i
 
 | method | VT+ (mV) | VT- (mV) | hysteresis (mV) | centre (mV) |
 |---|---|---|---|---|
-| bench | 316.17 | 199.18 | 116.99 | 257.68 |
+| bench | 316.36 | 199.19 | 117.17 | 257.78 |
 | ramp 10 times slower | 316.53 | 199.30 | 117.23 | 257.92 |
 | DC sweep without hsa | 316.74 | 199.26 | 117.47 | 258.00 |
 
 | keep margin | bench (mV) | ideal steps by hand (mV) |
 |---|---|---|
-| keep 0 | 290.75 | 300.82 |
-| keep 1 | 290.75 | 300.82 |
+| keep 0 | 290.75 | 300.81 |
+| keep 1 | 290.75 | 300.81 |
 
 The keep margins are also held within 10 mV of a transient of two extracted st_inv_1 in a loop. A noise source in series with each input moves it towards its switching point, starting from the held state, and steps up by 1 mV every 2 ms until the loop flips. The keep margin is the last level held. Each level lasts 2 ms, long against a stage delay of a few microseconds, because just past its margin the loop is slow to flip.
 
@@ -162,13 +182,23 @@ The keep margins are also held within 10 mV of a transient of two extracted st_i
 
 The ring's and the read-out's starts are each checked by two plain transients of the bench's ring, 10 mV above and below the start that the search found, each 100 periods long at 100 points a period, and judged by a Python reading of the same rules (`stcells.bench.ring_runs` and `stcells.bench.readout_runs`):
 
-PLAINROWS
+| figure | found by the search (mV) | plain transient (mV) | ring starts | X follows | period (us) |
+|---|---|---|---|---|---|
+| ring_start_mv | 147.66 | 157.66 | yes | no | 1396.9 |
+| ring_start_mv | 147.66 | 137.66 | no | no | 2044.8 |
+| readout_start_mv | 253.12 | 263.12 | yes | yes | 164.9 |
+| readout_start_mv | 253.12 | 243.12 | yes | no | 247.6 |
 
 The ring frequency at VDD is held within 10% of 1/(6 t), where t is the mean of the six rise and fall delays round the ring in the Liberty of the same corner (`stcells.dc_runs.ring_frequency`). Each stage drives the next one's input capacitance, and r3 also the input of the tap's first st_inv_1. Each stage's input slews are the previous stage's output slews, run round the ring until they settle:
 
-FREQROWS
+| ring frequency of st_inv_1 at tt_025C_0v50 | kHz |
+|---|---|
+| bench (ring_khz) | 319.4 |
+| 1/(6 t) from the Liberty, stage loads 2.16, 2.16 and 4.32 fF | 322.8 |
 
-`python -m stcells.tap_kick`, also in `make second-methods`, shows the cause of D52 on the extracted cells at tt, VDDL = 0.25 V. Two st_nand2_1 stages from an ideal edge drive r3, which carries the next stage and either the first benches' tap (A on r3, A_N from one st_inv_1) or the buffered one, with ls_lh_1 on 1.8 V and 5 fF on X. The push-back is the greatest move of a node against its own edge while n1 crosses from 10% to 90% of VDDH or back. With A on r3, n1's slow edge overlaps r3's own, so r3's net change across it would mostly show r3's edge, not the kick. From the CI run on commit 5885073:
+The Liberty's ring runs 1.1% faster than the bench's. With A on r3, as in the CI run on commit a439a34, r3 also carried the shifter's A and the same check read 275.5 kHz against the bench's 285.8 kHz, and with the pin capacitance taken to the end of each window, as before D51, 256.8 kHz (CI run on d45f354).
+
+`python -m stcells.tap_kick`, also in `make second-methods`, shows the cause of D52 on the extracted cells at tt, VDDL = 0.25 V. Two st_nand2_1 stages from an ideal edge drive r3, which carries the next stage and either the first benches' tap (A on r3, A_N from one st_inv_1) or the buffered one, with ls_lh_1 on 1.8 V and 5 fF on X. The push-back is the greatest move of a node against its own edge while n1 crosses from 10% to 90% of VDDH or back. With A on r3, n1's slow edge overlaps r3's own, so r3's net change across it would mostly show r3's edge, not the kick. From the CI run on commit ef76522:
 
 | variant | edge of n1 | r3 pushed back (mV) | A pushed back (mV) |
 |---|---|---|---|
@@ -221,27 +251,27 @@ benches/ls_lh_1.sp holds VPWR at VDDH with 5 fF on X, and a three-stage st_inv_1
 
 ### Results
 
-From `signoff run` in .ci/run on a clean clone of commit a439a34 under `taskset -c 0,1`:
+From `signoff run` in .ci/run on a clean clone of commit ef76522 under `taskset -c 2,3`:
 
 | figure | tt_025C_0v50 | ss_025C_0v50 |
 |---|---|---|
-| lowest VDDL | 211.7 mV | 239.8 mV |
+| lowest VDDL | 225.8 mV | 253.9 mV |
 | the trial below it failed by | the shifter | the shifter |
-| ring at VDD, with its buffered tap | RINGTT | RINGSS |
-| square wave's period at VDD | 436.0 ns | 1175.0 ns |
-| rise delay at VDD | 30.52 ns | 113.7 ns |
-| fall delay at VDD | 23.55 ns | 85.19 ns |
-| duty-cycle error at VDD | -1.60% | -2.43% |
-| energy a cycle from VPWR at VDD | 204.1 fJ | 344.6 fJ |
+| ring at VDD, with its buffered tap | 319.6 kHz | 118.6 kHz |
+| square wave's period at VDD | 391.1 ns | 1054.1 ns |
+| rise delay at VDD | 29.52 ns | 110.9 ns |
+| fall delay at VDD | 22.54 ns | 82.46 ns |
+| duty-cycle error at VDD | -1.79% | -2.70% |
+| energy a cycle from VPWR at VDD | 204.5 fJ | 343.4 fJ |
 
-Both rows pass (at most 300 mV at tt and 500 mV at ss). The 200 mV stretch at tt is missed and stands in signoff/pending. At tt the trials followed at 500, 275, 219 and 212 mV and missed at 205 mV, where X reached only 1.51 V by the end of a high half, and at 191 mV. The ring itself stopped only further down, at 163 mV, and ring_limited is 0 at both corners, so the shifter, not the ring, sets the limit. The cell is 20.02 um2 with 5.80 fF of extracted wiring, against 35.03 um2 for the kit's lpflow_lsbuf_lh_hl_isowell_tap_1, which does not switch from 0.8 V or below.
+Both rows pass (at most 300 mV at tt and 500 mV at ss). The 200 mV stretch at tt is missed and stands in signoff/pending. At tt the trials followed at 500, 275, 247, 233 and 226 mV and missed at 219 mV, where X reached only 1.46 V by the end of a high half, and at 163 mV. The ring ran at every trial, and ring_limited is 0 at both corners, so the shifter, not the ring, sets the limit. With A on the rate ring's r3, as in the CI run on a439a34, r3 carried the shifter's Miller charge, the ring ran at 286.7 kHz (tt) and 106.4 kHz (ss), and the lowest VDDL was 211.7 and 239.8 mV. The buffered tap runs the ring about 11% faster, so the square wave at eight times its rate is harder to follow. The cell is 20.02 um2 with 5.80 fF of extracted wiring, against 35.03 um2 for the kit's lpflow_lsbuf_lh_hl_isowell_tap_1, which does not switch from 0.8 V or below.
 
-`make second-methods` holds the bench's delays at tt, 0.5 V within 10% of plain transients of the extracted cell, each driven by one edge of A and the opposite edge of A_N, with the bench's edge time, from a state held for twenty bench delays. Swapped edges would miss by -19% (rise) and +38% (fall). From the same run:
+`make second-methods` holds the bench's delays at tt, 0.5 V within 10% of plain transients of the extracted cell, each driven by one edge of A and the opposite edge of A_N, with the bench's edge time, from a state held for twenty bench delays. Swapped edges would miss by -19% (rise) and +40% (fall). From the same run:
 
 | ls_lh_1 at tt_025C_0v50, VDDL = VDD | rise (ns) | fall (ns) |
 |---|---|---|
-| bench, square wave of 436.0 ns | 30.52 | 23.55 |
-| plain transient, one edge of 21.8 ns | 32.44 | 24.73 |
+| bench, square wave of 391.1 ns | 29.52 | 22.54 |
+| plain transient, one edge of 19.6 ns | 31.52 | 23.80 |
 
 The figures hold for the cell as specified, and the design review records what they do not cover. The shifter follows eight times the ST ring's rate only up to about 1.0 V of VDDL (D41), and in the block A and A_N come from two st_inv_1 in series, so A_N leads A by an inverter's delay and X's high time shrinks at low VDDL (D45, D57). Below its lowest VDDL at ss the held-high state draws microamperes from VDDH (D46). Over 30 mismatch samples at tt, in one run of the bench on the extracted cell with A on the rate ring's r3, which is neither kept nor part of CI, the lowest VDDL had a median of 211.7 mV and passed 300 mV in two samples, 317.2 and 380.5 mV, both set by the shifter (D43).
 
@@ -409,41 +439,41 @@ st_inv_1 is double height and five sites wide. Its li1 crossings of the middle r
 
 | step | budget on 2 cores | measured |
 |---|---|---|
-| set-up and pytest | 4 min | 161 s |
-| cells, schematics, LEF | 3 min (with own checks and extraction) | 5 s |
-| own checks | | 11 s |
-| extraction | | 5 s |
-| characterisation and Verilog | 10 min | 412 s |
-| kit cells' characterisation | | 280 s |
-| CharLib beside ours | | 107 s, of which the two characterisers take 45 s and the rest mostly installs CharLib's environment |
-| second methods and kit figures | | 289 s |
+| set-up and pytest | 4 min | 188 s |
+| cells, schematics, LEF | 3 min (with own checks and extraction) | 8 s |
+| own checks | | 14 s |
+| extraction | | 6 s |
+| characterisation and Verilog | 10 min | 440 s |
+| kit cells' characterisation | | 351 s |
+| CharLib beside ours | | 114 s |
+| second methods and kit figures | | 566 s |
 | block | 6 min | not built |
-| signoff run | 27 min | 316 s for the three configurations (stcells_0v50: spec 198 s with the eight ring and shifter benches and 30 mismatch runs, arcs 156 s, logic 92 s, faults 74 s, some of them at once; kit: 32 s) |
+| signoff run | 27 min | 390 s for the three configurations (stcells_0v50: spec 263 s with the eight ring and shifter benches and 30 mismatch runs, arcs 189 s, logic 64 s, faults 80 s, some of them at once) |
 
-The measured column is from .ci/run on a clean clone of commit ae5dd07 under `taskset -c 0,1`, with an empty HOME, 26.5 minutes in all. The architecture's budget has no line for the kit's cells or CharLib, so their 387 s are counted against the 10 minutes of margin. The same run on commit 30d569b took 19.7 minutes, each step over a minute 10 to 39% shorter (characterisation 371 s, the kit's cells 197 s, CharLib 71 s, second methods and kit figures 176 s, signoff run 208 s), and on commit 6dae17d 27.0 minutes (311, 289, 128, 338 and 388 s), so a step's time can halve or double between runs of the same code on this machine. The kit figures run our three cells again beside the kit's, so that both come from one runner, which doubles their cost.
+The measured column is from .ci/run on a clean clone of commit 5885073 under `taskset -c 0,1`, with an empty HOME, 34.6 minutes in all, while a second run of the next commit used two other cores of the machine. The architecture's budget has no line for the kit's cells or CharLib, so their 465 s are counted against the 10 minutes of margin. Runs on commits 30d569b and 6dae17d took 19.7 and 27.0 minutes, and a step's time can halve or double between runs of the same code on this machine. The kit figures run our three cells again beside the kit's, so that both come from one runner, and search all twelve rings a second time with nothing on r3. That step took 289 s on commit ae5dd07, before the rings were searched bare, and the ring benches' sessions 32.7 to 62.4 s, before the tap was buffered and the read-out searched.
 
 Characterisation time of each cell and corner in the same run: the pre-run and the main session in ngspice, two sessions at once.
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | tt_025C_0v50 | ss_025C_0v50 |
 |---|---|---|---|---|
-| ls_lh_1 | 27.7 s | 26.1 s | 137.5 s | 132.3 s |
-| st_inv_1 | 7.9 s | 8.7 s | 10.1 s | 8.4 s |
-| st_nand2_1 | 31.5 s | 31.8 s | 33.5 s | 31.0 s |
-| st_nor2_1 | 75.5 s | 64.9 s | 85.5 s | 60.3 s |
-| st_tapvpwrvgnd_1 | 0.3 s | 0.1 s | 0.1 s | 0.3 s |
-| sky130_fd_sc_hd__inv_1 | 6.9 s | 5.4 s | 17.3 s | 33.8 s |
-| sky130_fd_sc_hd__nand2_1 | 15.4 s | 12.2 s | 30.3 s | 61.6 s |
-| sky130_fd_sc_hd__nor2_1 | 23.0 s | 21.9 s | 88.6 s | 144.7 s |
+| ls_lh_1 | 31.5 s | 31.1 s | 123.4 s | 108.8 s |
+| st_inv_1 | 12.2 s | 8.6 s | 12.8 s | 9.2 s |
+| st_nand2_1 | 45.0 s | 36.4 s | 52.4 s | 39.0 s |
+| st_nor2_1 | 80.8 s | 79.6 s | 101.2 s | 63.0 s |
+| st_tapvpwrvgnd_1 | 0.4 s | 0.3 s | 0.3 s | 0.3 s |
+| sky130_fd_sc_hd__inv_1 | 5.4 s | 4.0 s | 15.5 s | 25.6 s |
+| sky130_fd_sc_hd__nand2_1 | 18.9 s | 14.1 s | 27.5 s | 58.7 s |
+| sky130_fd_sc_hd__nor2_1 | 28.6 s | 23.0 s | 94.8 s | 221.6 s |
 
-ls_lh_1 costs most at 0.5 V: its input transitions run to its drivers' slowest, several microseconds, while its fast output sets a short time step, even with one group a load and transition (design review D49). st_nor2_1 follows because its slow rise through the series p-channel devices lengthens every load's window, while its fast fall sets the time step. The kit's nor2_1 at ss_025C_0v50 is the longest single session: eleven input transitions from 237 ns to 248 us, against a fall of a few microseconds at the least load. Each bench session of `signoff run` in the same run, from its deck's writing to its log's end:
+ls_lh_1 costs most of our cells at 0.5 V: its input transitions run to its drivers' slowest, several microseconds, while its fast output sets a short time step, even with one group a load and transition (design review D49). st_nor2_1 follows because its slow rise through the series p-channel devices lengthens every load's window, while its fast fall sets the time step. The kit's nor2_1 at ss_025C_0v50 is the longest single session: eleven input transitions from 237 ns to 248 us, against a fall of a few microseconds at the least load. Each bench session of `signoff run` in the same run, from its deck's writing to its log's end:
 
 | bench | tt_025C_0v50 | ss_025C_0v50 |
 |---|---|---|
-| st_inv_1 | 32.7 s | 32.9 s |
-| st_nand2_1 | 62.4 s | 53.3 s |
-| st_nor2_1 | 38.7 s | 42.4 s |
-| ls_lh_1 | 23.6 s | 20.8 s |
-| mismatch | 2.1 s a sample (1.5 to 4.2 s), 30 samples | |
+| st_inv_1 | 58.1 s | 49.8 s |
+| st_nand2_1 | 63.4 s | 67.1 s |
+| st_nor2_1 | 68.9 s | 51.2 s |
+| ls_lh_1 | 36.5 s | 28.4 s |
+| mismatch | 2.5 s a sample (1.4 to 3.0 s), 30 samples | |
 
  The tests include one reduced point of the channel-length study (L = 0.18 um, three samples) and a reduced sizing run of st_inv_1 (two samples), each held to the committed result. Neither whole study is part of CI: on an eight-core machine the channel-length study took 22 s and the sizing 66 s with six ngspice workers.
 
