@@ -3,15 +3,15 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := $(patsubst cells/%/cell.toml,%,$(wildcard cells/*/cell.toml))
-TOOLS := magic netgen klayout ngspice signoff
+TOOLS := magic netgen klayout ngspice yosys openroad signoff
 CONFIG := signoff/stcells.toml
 KIT_CONFIG := signoff/kit.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 
-.PHONY: all setup tools test cells schematics lef lib liberty verilog views checks extract kit-extract kit-lib second-methods kit-figures peer signoff studies clean
+.PHONY: all setup tools test cells schematics lef lib liberty verilog views checks extract kit-extract kit-lib second-methods kit-figures peer block signoff studies clean
 
-all: setup cells schematics lef checks extract lib verilog kit-lib second-methods kit-figures signoff
+all: setup cells schematics lef checks extract lib verilog kit-lib second-methods kit-figures block signoff
 
 # SET-UP
 setup: tools $(VENV)/installed
@@ -100,6 +100,26 @@ $(PEER_VENV)/bin/python:
 
 peer: kit-extract $(PEER_VENV)/bin/python
 	$(PY) -m stcells.peer --python $(PEER_VENV)/bin/python
+
+# TEST BLOCK
+# The rings' Verilog is written again from the cell list. The flow runs in build/block, so every output, the
+# Yosys cache and the files that its tools leave in their working folder stay there.
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_WORK := $(CURDIR)/build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/block/base
+
+block: cells
+	@test -f $(FLOW_HOME)/Makefile || { echo "missing flow: FLOW_HOME must hold OpenROAD-flow-scripts' flow folder"; exit 1; }
+	$(PY) block/generate.py
+	@mkdir -p $(BLOCK_WORK)/tmp
+	cd $(BLOCK_WORK) && TMPDIR=$(BLOCK_WORK)/tmp $(MAKE) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+	  DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(BLOCK_WORK) finish
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def \
+	  $(BLOCK_RESULTS)/6_final.v $(BLOCK_WORK)/
+	$(PY) -m stcells.checks.block_rails $(BLOCK_WORK)/6_final.def
+	$(PY) -m stcells.checks.ports $(BLOCK_WORK)/6_final.v
+	$(PY) -m stcells.block_area $(BLOCK_WORK)/6_final.def $(BLOCK_WORK)/reports/sky130hd/block/base/synth_stat.txt
+	$(PY) block/render.py $(BLOCK_WORK)/6_final.gds $(BLOCK_WORK)/block.png
 
 # SIGN-OFF
 # Every configuration in signoff/ is run, so none can drop out of the sign-off unseen
