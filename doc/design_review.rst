@@ -19,7 +19,7 @@ the planned devices with the extracted st_inv_1 and its reading of signoff's sou
 repository, D49 to D52 while building the shifter, D53 to D55 while characterising the kit's cells and
 running CharLib beside our characteriser, D56 and D57 while buffering the rings' taps, and D58 to D60 by a fresh
 review of the read-out's rule, whose figures are the reviewer's own ngspice runs on the extracted cells and on
-stand-ins and are not kept in the repository. V rows come from the
+stand-ins and are not kept in the repository, and D61 to D66 while building the first block. V rows come from the
 review of the ring tap, whose probe found the cause of D52, and from the fresh review of the changed test block
 that followed it. A row whose part is not built yet names its row in signoff/pending.
 
@@ -161,7 +161,8 @@ that followed it. A row whose part is not built yet names its row in signoff/pen
        step and hide its trip points, and LVS of the block would still pass.
      - Port buffering off, the measured nets left untouched by repair, and a check of the routed netlist that
        each port meets our cells directly.
-     - Not built: todo:block:port_buffers.
+     - ``python -m stcells.checks.ports`` in ``make block`` on the routed netlist; tests/test_ports.py (a kit
+       buffer on en fails).
    * - S4
      - high
      - An ST merge stage and flip-flop are several times slower than a static reference stage, so they cannot
@@ -219,7 +220,8 @@ that followed it. A row whose part is not built yet names its row in signoff/pen
        addr feeds the synthesised decoder.
      - The port check has rules per port: en, in_a, in_b, in_c and chain_in meet only our cells, sense only
        tgate_1 outputs, addr only decoder cells, div_out and the taps only their buffers behind ls_lh_1.
-     - Not built: todo:block:port_buffers.
+     - tests/test_ports.py (the rules per port, on netlists of the present block and of one with tgate_1 and a
+       decoder added to a copy of our Liberty).
    * - D1
      - high
      - Found by our own flipped-row check, which steps a flipped cell across an upright one a site at a
@@ -708,8 +710,8 @@ that followed it. A row whose part is not built yet names its row in signoff/pen
      - The st_nand2_1 ring takes its enable en, at the ring's supply, on all three B inputs, and the st_nor2_1
        ring its active-low en_n on all three, as the block will. The block's port check is to fail any net from
        a VDDH cell that reaches a VDDL cell other than a tgate_1 select pin.
-     - tests/test_ring_tap.py (a ring with B tied to the supply fails). The port check comes with the block
-       (todo:block:port_buffers).
+     - tests/test_ring_tap.py (a ring with B tied to the supply fails); tests/test_ports.py (a kit tie cell
+       or a constant on a ring's B fails); ``python -m stcells.checks.ports`` in ``make block``.
    * - V4
      - high
      - At VDDL = 0.25 V, tt, a DUT's high output sources a few picoamperes, so a 10 GOhm meter pulls sense and
@@ -783,6 +785,44 @@ that followed it. A row whose part is not built yet names its row in signoff/pen
        supply above it, and the plain transient 10 mV above the figure in ``make second-methods`` checks one
        supply above it.
      - ``make second-methods`` (one point).
+   * - D61
+     - high
+     - The flow's global connections skip every instance marked do-not-touch (ODB-0383), and our cells are
+       marked so that repair leaves the rings alone, so they would have been left with no supply.
+     - The power-grid hook lifts the marks around the connection step and restores them.
+     - ``signoff run`` (routed LVS); ``python -m stcells.checks.block_rails`` in ``make block``.
+   * - D62
+     - high
+     - The grid left the region's VGND apart from the core's, and the final report stopped on PSM-0069.
+     - The met4 straps of VGND fall at the same x in both domains, and a hook carries them across the gap.
+     - ``make block`` (the final report's supply check); ``signoff run`` (routed LVS).
+   * - D63
+     - medium
+     - The flow writes its database before the hook after fill runs, so fillers renamed there kept the VDDH
+       connection.
+     - The fillers in the region are renamed just before the final report.
+     - ``python -m stcells.checks.block_rails`` (every cell's VPWR and VPB on its domain's supply).
+   * - D64
+     - low
+     - The floorplan's 1.84 um gap also applies above the region, so the hd row and the double row next to its
+       top edge are deleted, about 80 um2 with no rows.
+     - None in this block, which meets its 900 um2 goal. The next block's floorplan is to place the region's top
+       edge where that strip costs least.
+     - None yet; todo:stretch:core_area.
+   * - D65
+     - medium
+     - The block's st_inv_1 ring has st_nand2_1 as its enable stage, as the architecture asks, but the ring of
+       benches/st_inv_1.sp is three st_inv_1, as its locked row defines it, so the spec bench's ring is not the
+       block's.
+     - None in the spec bench. The block's ring, with its enable stage and tap, is simulated beside the block by
+       the read-out bench.
+     - The read-out bench (todo:block:readout_bench while it misses or is not in CI).
+   * - D66
+     - low
+     - en[2] enables the st_nor2_1 ring when low, so with every en pin low, as at power-up, that ring runs.
+     - None: only one ring runs then, and the test plan drives en[2] high to stop it. The README's port table
+       says so.
+     - tests/test_block.py (the enable levels).
    * - D53
      - medium
      - With seven input transitions the kit's cells at tt_025C_0v50 stepped 2.86 apart, from 64.4 ns to 35.2 us,

@@ -47,7 +47,7 @@ The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice and `sign
 | ls_lh_1 | 8 (12 fingers) | drc, abutment, lvs, pex, lef, original and logic pass | Liberty at four corners; lowest-VDDL rows at tt and ss pass, the 200 mV stretch does not; no block yet |
 | st_tapvpwrvgnd_1 | 0 | drc, abutment, lvs, pex and lef pass (original does not apply) | listed in the Liberty with its area and leakage |
 
-Every other cell of the specification, the test block, the A1 and B1 fault and the remaining studies are still to come, each with its row in signoff/pending.
+The first test block, with the rings of the central cells, is built and routed (Test block below). Every other cell of the specification, the block's chains, array and decoder, the A1 and B1 fault and the remaining studies are still to come, each with its row in signoff/pending.
 
 The library has two sign-off configurations. signoff/stcells.toml (kind cells) holds the drawn checks and the 1.8 V corners, tt_025C_1v80 and ss_100C_1v60, with the models cells/CELL/CELL.v. signoff/stcells_0v50.toml (kind models, on the netlists that `signoff extract` writes for the first) holds the 0.5 V corners, the specification rows, their benches and the N2 fault, with the models cells/CELL/CELL_0v50.v. A third, signoff/kit.toml (kind models), judges our characteriser's tables of the nearest kit cells against the kit's own (see The kit's cells). `make signoff` runs all three and fails if any fails.
 
@@ -421,6 +421,53 @@ CharLib 1.0.0 pins numpy below 2 and liberty-parser below 0.0.17, so it runs in 
 Both ran on our 9 x 7 grid of the cell at that corner (0.00808 to 1.5 ns, 0.5 to 142 fF). Each relative difference is taken against our value.
 
 Both agree within 2.5 ps, or 4.5% at worst. The 4.5% lies at the lightest load and a fast input, where the output slew is 8.3 ps in ours and 8.7 ps in CharLib's, against CharLib's longest time step of 3.4 ps (a quarter of its fastest input ramp) and ours of 0.8 ps there. CharLib runs 126 transients and one AC analysis one after another in one process, each a simulation of its own, where our characteriser runs two ngspice sessions. Its time counts from the process's start, about 3 s of it Python's imports, and ours only the characterisation. Wall times move between runs of the same commit on this machine: the CI run on commit 30d569b gave 3.9 s and 26.1 s, with the same tables to the printed digit.
+
+## Test block
+
+block/rings.v is written by block/generate.py from the cell list, so a logic cell added to cells/ gets its ring on the next `make block`. Each logic cell has one enable-gated three-stage ring in the VDDL region, wired as the ring benches wire it. Each ring's r3 drives two st_inv_1 in series, and ls_lh_1 takes A_N from the first and A from the second. The three X outputs meet in a kit xor3_1, whose output runs a divide-by-16 ripple of four kit dfxtp_1 toggle flops and a kit buf_8 to div_out. Only one ring runs at a time, and the stopped rings hold their X still, so the XOR passes the running one. No constant is tied anywhere in the block.
+
+| ring | enable | stages |
+|---|---|---|
+| st_inv_1 | en[0], high | st_nand2_1 (A from r3, B on en[0]), then two st_inv_1 |
+| st_nand2_1 | en[1], high | three st_nand2_1, en[1] on every B |
+| st_nor2_1 | en[2], low | three st_nor2_1, en[2] on every B |
+
+| port | direction | level |
+|---|---|---|
+| en[2:0] | input | VDDL; en[2] is active low, so with every pin low the st_nor2_1 ring runs (design review D66) |
+| div_out | output | VDDH, the ring's frequency over 16, 5 pF stated |
+| VDDL, VDDH, VGND | supply | VDDL from 1.8 V down, VDDH 1.8 V |
+
+The block's st_inv_1 ring has st_nand2_1 as its enable stage, as the architecture asks, while benches/st_inv_1.sp keeps the ring of three st_inv_1 that its locked row defines (D65).
+
+`make block` writes the Verilog and runs the flow in $FLOW_HOME on sky130hd from build/block, with TMPDIR there too, to a routed ODB, DEF and GDS. It then runs three checks of our own on the result: the met1 rails and every cell's supply pins per domain (`python -m stcells.checks.block_rails`), the port and crossing rules on the routed netlist (`python -m stcells.checks.ports`), and the core area against its goal (`python -m stcells.block_area`). It also renders the picture below (block/render.py). block/config.mk carries both planning probes' settings, and the hooks in block/hooks carry the rest:
+
+| hook | step | what it does |
+|---|---|---|
+| keep_rings.tcl | before floorplan | marks our cells, the output buffer and their nets do-not-touch, so repair leaves the rings alone |
+| voltage_domain.tcl | after floorplan | makes the VDDL region on the core's bottom edge, puts every vddl_ instance in its region and group, and runs the floorplan again with a 1.84 um gap |
+| hide_region_rows.tcl, region_taps.tcl | around tapcell | hide the region's hd rows from the kit's taps, then place st_tapvpwrvgnd_1, fixed, at both ends of each double row |
+| hide_double_rows.tcl, post_pdn.tcl | around the grid | hide the st_dbl rows from pdngen and restore them, and join VGND across the gap (D62) |
+| pdn.tcl | grid | connects VPWR and VPB by instance name, VDDL for vddl_ instances and VDDH for the rest, lifting the do-not-touch marks around it (D61), and builds one grid over both domains |
+| region_fillers.tcl | before the final report | renames the fillers in the region, so they join VDDL (D63) |
+
+The region holds two double rows of our ring cells, buffers and taps. ls_lh_1, which is double height with VDDH on its middle rail, sits in a double row above the region, and the kit cells in the hd rows above that. The region's second double row is flipped, so its cells meet the first row's top edge to top edge, which is the case signoff's abutment check never lays, and the block's DRC passes there.
+
+![The routed block](doc/block.png)
+
+From the CI run on commit BLOCKRUN, `signoff run` passes routed (8 of 8 items: every row cell used as now drawn, LVS with 309 devices matching, Magic's and KLayout's DRC clean), and the flow reports 0 routing violations. The picture is block/render.py's rendering of that run's GDS with the kit's layer colours. The core is 29.44 by 27.20 um, 800.8 um2, under the 900 um2 goal and over the 600 um2 stretch, which stands in signoff/pending. The cells by structure, from the routed DEF, whose synthesised cells sum to Yosys's `stat` (416.6 um2):
+
+| structure | cells | area (um2) |
+|---|---|---|
+| rings | 9 | 147.6 |
+| tap buffers | 6 | 75.1 |
+| shifters | 3 | 60.1 |
+| our taps | 4 | 10.0 |
+| kit taps | 7 | 8.8 |
+| kit read-out | 10 | 133.9 |
+| fill | 68 | 285.3 |
+
+The full block of the architecture would need far more at these densities. Our rings here take 1.80 um2 a device (147.6 um2 for 82 devices), a tap buffer 25.0 um2 and a shifter 20.0 um2 a ring. On the review's counts (260 devices in nine rings, 126 in the DUTs and their switches, a buffer and a shifter for each ring and each of two chain taps, 84 um2 of chain) that is about 468 um2 of rings, 275 of buffers, 220 of shifters, 227 of DUTs and switches and 84 of chain, against 900 um2 of core for everything, before the kit's read-out and decoder (133.9 um2 for this read-out alone) and fill. Merging the rings inside VDDL ahead of one buffer and one shifter would save about 360 um2 of that (design review V6). These are estimates from this block's cells, not a layout.
 
 ## Figures
 
