@@ -9,7 +9,7 @@ KIT_CONFIG := signoff/kit.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 
-.PHONY: all setup tools test cells schematics lef lib liberty verilog views checks extract kit-extract kit-lib second-methods kit-figures peer block signoff studies clean
+.PHONY: all setup tools test cells schematics lef lib liberty verilog views checks extract kit-extract kit-lib second-methods kit-figures peer block readout signoff studies clean
 
 all: setup cells schematics lef checks extract lib verilog kit-lib second-methods kit-figures block signoff
 
@@ -120,6 +120,11 @@ block: cells
 	$(PY) -m stcells.checks.ports $(BLOCK_WORK)/6_final.v
 	$(PY) -m stcells.block_area $(BLOCK_WORK)/6_final.def $(BLOCK_WORK)/reports/sky130hd/block/base/synth_stat.txt
 	$(PY) block/render.py $(BLOCK_WORK)/6_final.gds $(BLOCK_WORK)/block.png
+
+# Each ring enabled in turn on the routed block, extracted with its wiring, and div_out against the ring; not part
+# of all, since a run takes tens of minutes and its misses stand in signoff/pending
+readout: block extract
+	$(PY) -m stcells.readout $(if $(JOBS),--jobs $(JOBS))
 
 # SIGN-OFF
 # Every configuration in signoff/ is run, so none can drop out of the sign-off unseen
