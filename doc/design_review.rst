@@ -19,7 +19,7 @@ the planned devices with the extracted st_inv_1 and its reading of signoff's sou
 repository, D49 to D52 while building the shifter, D53 to D55 while characterising the kit's cells and
 running CharLib beside our characteriser, D56 and D57 while buffering the rings' taps, and D58 to D60 by a fresh
 review of the read-out's rule, whose figures are the reviewer's own ngspice runs on the extracted cells and on
-stand-ins and are not kept in the repository, and D61 to D66 while building the first block. V rows come from the
+stand-ins and are not kept in the repository, and D61 to D68 while building the first block. V rows come from the
 review of the ring tap, whose probe found the cause of D52, and from the fresh review of the changed test block
 that followed it. A row whose part is not built yet names its row in signoff/pending.
 
@@ -823,6 +823,24 @@ that followed it. A row whose part is not built yet names its row in signoff/pen
      - None: only one ring runs then, and the test plan drives en[2] high to stop it. The README's port table
        says so.
      - tests/test_block.py (the enable levels).
+   * - D67
+     - high
+     - On the routed block extracted with its wiring, div_out counts three to six times too fast at VDDL = 0.5 V
+       for every ring at both corners (div_out x 16 over the ring 3.37 to 5.82, and no ring span for st_inv_1
+       at tt), while at 1.8 V it divides by 16 exactly. The first flop miscounts while the merge's output
+       switches once a ring period, and at one point its Q fell with its clock held high. Cutting the time step
+       from 40 ns to 5 ns did not change it. The kit's own netlist of the same flops, clocked by a 1 ns edge,
+       divided by 16 in a probe that is not kept.
+     - None yet: the cause is not found. X's edges at 0.5 V are slow (D58), which points at the path from X
+       through the merge to the first flop.
+     - ``make readout`` (run on b433324); todo:block:readout_bench.
+   * - D68
+     - medium
+     - The block's routed wiring slows every ring by 22 to 35% against the same ring, enable stage and tap on
+       its cells alone, at all three corners. The ring benches, which judge the ring-start rows, carry no wiring.
+     - None yet. The benches are to take each ring's extracted wiring from the block, or the rows are to be
+       judged on the block's own rings.
+     - ``make readout`` (run on b433324); todo:block:ring_wiring.
    * - D53
      - medium
      - With seven input transitions the kit's cells at tt_025C_0v50 stepped 2.86 apart, from 64.4 ns to 35.2 us,

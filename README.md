@@ -41,10 +41,10 @@ The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice and `sign
 
 | cell | devices | drawn checks | status |
 |---|---|---|---|
-| st_inv_1 | 6 | drc, abutment, lvs, pex, lef, original and logic pass | Liberty at four corners; hysteresis, mismatch, centre and ring-start rows pass; no block yet |
-| st_nand2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | Liberty at four corners; hysteresis, mismatch, centre and ring-start rows pass; no block yet |
-| st_nor2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | Liberty at four corners; hysteresis, mismatch, centre and ring-start rows pass; no block yet |
-| ls_lh_1 | 8 (12 fingers) | drc, abutment, lvs, pex, lef, original and logic pass | Liberty at four corners; lowest-VDDL rows at tt and ss pass, the 200 mV stretch does not; no block yet |
+| st_inv_1 | 6 | drc, abutment, lvs, pex, lef, original and logic pass | Liberty at four corners; hysteresis, mismatch, centre and ring-start rows pass; in the routed block |
+| st_nand2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | Liberty at four corners; hysteresis, mismatch, centre and ring-start rows pass; in the routed block |
+| st_nor2_1 | 10 | drc, abutment, lvs, pex, lef, original and logic pass | Liberty at four corners; hysteresis, mismatch, centre and ring-start rows pass; in the routed block |
+| ls_lh_1 | 8 (12 fingers) | drc, abutment, lvs, pex, lef, original and logic pass | Liberty at four corners; lowest-VDDL rows at tt and ss pass, the 200 mV stretch does not; in the routed block |
 | st_tapvpwrvgnd_1 | 0 | drc, abutment, lvs, pex and lef pass (original does not apply) | listed in the Liberty with its area and leakage |
 
 The first test block, with the rings of the central cells, is built and routed (Test block below). Every other cell of the specification, the block's chains, array and decoder, the A1 and B1 fault and the remaining studies are still to come, each with its row in signoff/pending.
@@ -468,6 +468,24 @@ From the CI run on commit BLOCKRUN, `signoff run` passes routed (8 of 8 items: e
 | fill | 68 | 285.3 |
 
 The full block of the architecture would need far more at these densities. Our rings here take 1.80 um2 a device (147.6 um2 for 82 devices), a tap buffer 25.0 um2 and a shifter 20.0 um2 a ring. On the review's counts (260 devices in nine rings, 126 in the DUTs and their switches, a buffer and a shifter for each ring and each of two chain taps, 84 um2 of chain) that is about 468 um2 of rings, 275 of buffers, 220 of shifters, 227 of DUTs and switches and 84 of chain, against 900 um2 of core for everything, before the kit's read-out and decoder (133.9 um2 for this read-out alone) and fill. Merging the rings inside VDDL ahead of one buffer and one shifter would save about 360 um2 of that (design review V6). These are estimates from this block's cells, not a layout.
+
+### Read-out bench
+
+`make readout` (outside CI, 646 s on six cores) extracts the routed GDS with Magic, wiring capacitance included, and runs the block once for each ring and corner with that ring's enable asserted, the others off, VDDH at 1.8 V and 5 pF on div_out (`python -m stcells.readout`). It skips two divider periods, since the ripple starts in an unknown state, and reads the ring at its r3 and div_out over the next four. The same ring, with its enable stage, buffer, shifter and the merge gate on X, is also run on the extracted cells without the block's wiring. From the run on commit b433324:
+
+| corner | ring | ring in the block | ring on its cells alone | wiring's change | div_out x 16 / ring |
+|---|---|---|---|---|---|
+| tt_025C_0v50 | st_inv_1 | no span | | | the ring's span measure failed |
+| tt_025C_0v50 | st_nand2_1 | 187.3 kHz | 251.3 kHz | -25.5% | 4.446 |
+| tt_025C_0v50 | st_nor2_1 | 106.7 kHz | 146.5 kHz | -27.2% | 3.368 |
+| ss_025C_0v50 | st_inv_1 | 71.06 kHz | 109 kHz | -34.8% | 5.167 |
+| ss_025C_0v50 | st_nand2_1 | 67.5 kHz | 91.05 kHz | -25.9% | 5.822 |
+| ss_025C_0v50 | st_nor2_1 | 41.56 kHz | 57.61 kHz | -27.9% | 3.926 |
+| tt_025C_1v80 | st_inv_1 | 387.9 MHz | 545.9 MHz | -29.0% | 1.00000 |
+| tt_025C_1v80 | st_nand2_1 | 342 MHz | 438.3 MHz | -22.0% | 1.00000 |
+| tt_025C_1v80 | st_nor2_1 | 199.8 MHz | 261.2 MHz | -23.5% | 1.00001 |
+
+At VDDL = 1.8 V div_out is the ring's frequency over 16 exactly. At VDDL = 0.5 V the divider counts three to six times too fast at both corners, so the read-out fails its 1% bar at every 0.5 V point, and the silicon would not report these rings' frequencies there (design review D67). The first flop miscounts while its clock, the merge's output, switches once a ring period. In a separate run of the st_nand2_1 point at tt with the time step cut from 40 ns to 5 ns, the divider still counted 1 to 8 ring periods a period, so the miss is not the time step alone. Its cause is not found yet, and the miss stands in signoff/pending. The wiring slows every ring by 22 to 35%, which the ring benches, run on the cells alone, do not show (D68).
 
 ## Figures
 
