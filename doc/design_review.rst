@@ -829,7 +829,7 @@ that followed it. A row whose part is not built yet names its row in signoff/pen
        for every ring at both corners (div_out x 16 over the ring 3.37 to 5.82, and no ring span for st_inv_1
        at tt), while at 1.8 V it divides by 16 exactly. The first flop miscounts while the merge's output
        switches once a ring period, and at one point its Q fell with its clock held high. Cutting the time step
-       from 40 ns to 5 ns did not change it. The kit's own netlist of the same flops, clocked by a 1 ns edge,
+       from 40 ns to 5 ns or 2 ns did not change it. The kit's own netlist of the same flops, clocked by a 1 ns edge,
        divided by 16 in a probe that is not kept.
      - None yet: the cause is not found. X's edges at 0.5 V are slow (D58), which points at the path from X
        through the merge to the first flop.

@@ -455,7 +455,7 @@ The region holds two double rows of our ring cells, buffers and taps. ls_lh_1, w
 
 ![The routed block](doc/block.png)
 
-From the CI run on commit BLOCKRUN, `signoff run` passes routed (8 of 8 items: every row cell used as now drawn, LVS with 309 devices matching, Magic's and KLayout's DRC clean), and the flow reports 0 routing violations. The picture is block/render.py's rendering of that run's GDS with the kit's layer colours. The core is 29.44 by 27.20 um, 800.8 um2, under the 900 um2 goal and over the 600 um2 stretch, which stands in signoff/pending. The cells by structure, from the routed DEF, whose synthesised cells sum to Yosys's `stat` (416.6 um2):
+From the CI run on commit b433324 (`.ci/run` on a clean clone under `taskset -c 0,1`), `signoff run` passes routed (8 of 8 items: every row cell used as now drawn, LVS with 309 devices matching, Magic's and KLayout's DRC clean), and the flow reports 0 routing violations. The picture is block/render.py's rendering of that run's GDS with the kit's layer colours. The core is 29.44 by 27.20 um, 800.8 um2, under the 900 um2 goal and over the 600 um2 stretch, which stands in signoff/pending. The cells by structure, from the routed DEF, whose synthesised cells sum to Yosys's `stat` (416.6 um2):
 
 | structure | cells | area (um2) |
 |---|---|---|
@@ -485,7 +485,7 @@ The full block of the architecture would need far more at these densities. Our r
 | tt_025C_1v80 | st_nand2_1 | 342 MHz | 438.3 MHz | -22.0% | 1.00000 |
 | tt_025C_1v80 | st_nor2_1 | 199.8 MHz | 261.2 MHz | -23.5% | 1.00001 |
 
-At VDDL = 1.8 V div_out is the ring's frequency over 16 exactly. At VDDL = 0.5 V the divider counts three to six times too fast at both corners, so the read-out fails its 1% bar at every 0.5 V point, and the silicon would not report these rings' frequencies there (design review D67). The first flop miscounts while its clock, the merge's output, switches once a ring period. In a separate run of the st_nand2_1 point at tt with the time step cut from 40 ns to 5 ns, the divider still counted 1 to 8 ring periods a period, so the miss is not the time step alone. Its cause is not found yet, and the miss stands in signoff/pending. The wiring slows every ring by 22 to 35%, which the ring benches, run on the cells alone, do not show (D68).
+At VDDL = 1.8 V div_out is the ring's frequency over 16 exactly. At VDDL = 0.5 V the divider counts three to six times too fast at both corners, so the read-out fails its 1% bar at every 0.5 V point, and the silicon would not report these rings' frequencies there (design review D67). The first flop miscounts while its clock, the merge's output, switches once a ring period. In separate runs of the st_nand2_1 point at tt with the time step cut from 40 ns to 5 ns and to 2 ns, the divider still counted 1 to 8 ring periods a period, so the miss is not the time step. Its cause is not found yet, and the miss stands in signoff/pending. The wiring slows every ring by 22 to 35%, which the ring benches, run on the cells alone, do not show (D68).
 
 ## Figures
 
@@ -512,10 +512,10 @@ st_inv_1 is double height and five sites wide. Its li1 crossings of the middle r
 | kit cells' characterisation | | 351 s |
 | CharLib beside ours | | 114 s |
 | second methods and kit figures | | 566 s |
-| block | 6 min | not built |
+| block | 6 min | 97 s on commit b433324, with its own checks and the picture |
 | signoff run | 27 min | 390 s for the three configurations (stcells_0v50: spec 263 s with the eight ring and shifter benches and 30 mismatch runs, arcs 189 s, logic 64 s, faults 80 s, some of them at once) |
 
-The measured column is from .ci/run on a clean clone of commit 5885073 under `taskset -c 0,1`, with an empty HOME, 34.6 minutes in all, while a second run of the next commit used two other cores of the machine. The architecture's budget has no line for the kit's cells or CharLib, so their 465 s are counted against the 10 minutes of margin. Runs on commits 30d569b and 6dae17d took 19.7 and 27.0 minutes, and a step's time can halve or double between runs of the same code on this machine. The kit figures run our three cells again beside the kit's, so that both come from one runner, and search all twelve rings a second time with nothing on r3. That step took 289 s on commit ae5dd07, before the rings were searched bare, and the ring benches' sessions 32.7 to 62.4 s, before the tap was buffered and the read-out searched.
+The measured column is from .ci/run on a clean clone of commit 5885073 under `taskset -c 0,1`, with an empty HOME, 34.6 minutes in all, while a second run of the next commit used two other cores of the machine. The architecture's budget has no line for the kit's cells or CharLib, so their 465 s are counted against the 10 minutes of margin. The run on commit b433324, the first with the block, took 43.8 minutes while the read-out bench used other cores (tests 316 s, characterisation 583 s, kit cells 391 s, second methods and kit figures 620 s, signoff run 459 s), and `signoff run` of stcells.toml passed whole, routed included. Runs on commits 30d569b and 6dae17d took 19.7 and 27.0 minutes, and a step's time can halve or double between runs of the same code on this machine. The kit figures run our three cells again beside the kit's, so that both come from one runner, and search all twelve rings a second time with nothing on r3. That step took 289 s on commit ae5dd07, before the rings were searched bare, and the ring benches' sessions 32.7 to 62.4 s, before the tap was buffered and the read-out searched.
 
 Characterisation time of each cell and corner in the same run: the pre-run and the main session in ngspice, two sessions at once.
 
