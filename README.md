@@ -500,7 +500,7 @@ st_inv_1 is double height and five sites wide. Its li1 crossings of the middle r
 
 ## CI and budgets
 
-.ci/run installs what it uses, runs `make test`, rebuilds every view, runs our own checks, extraction, the characterisation of our cells and of the kit's, CharLib beside ours, the second methods and kit figures and the whole `signoff run` on the three configurations, prints signoff/pending and each step's wall time. It fails when any step fails.
+.ci/run installs what it uses, runs `make test`, rebuilds every view, runs our own checks, extraction, the characterisation of our cells and of the kit's, CharLib beside ours, the second methods and kit figures, the test block with its own checks and the whole `signoff run` on the three configurations, prints signoff/pending and each step's wall time. It fails when any step fails.
 
 | step | budget on 2 cores | measured |
 |---|---|---|
