@@ -3,6 +3,7 @@ import sys
 from itertools import product
 from pathlib import Path
 
+from stcells.characterise import evaluate
 from stcells.circuits import CircuitError, cell_names, load_cell, parse
 
 BUFFER = "st_inv_1"
@@ -10,20 +11,6 @@ ENABLE_STAGE = "st_nand2_1"
 OUTPUT_BUFFER = "sky130_fd_sc_hd__buf_8"
 DIVIDER_STAGES = 4
 LOW_PREFIX = "vddl_"  # the flow puts VPWR and VPB of every instance named so on VDDL
-
-
-def value(tree, levels):
-    if isinstance(tree, str):
-        return levels[tree]
-    operator, *parts = tree
-    if operator == "!":
-        return 1 - value(parts[0], levels)
-    results = [value(part, levels) for part in parts]
-    if operator == "&":
-        return int(all(results))
-    if operator == "|":
-        return int(any(results))
-    return sum(results) % 2
 
 
 def enable_level(cell):
@@ -34,8 +21,8 @@ def enable_level(cell):
         return None
     for level in (1, 0):
         levels = dict.fromkeys(sides, level)
-        inverts = all(value(tree, {**levels, ring_input: bit}) == 1 - bit for bit in (0, 1))
-        stops = {value(tree, {**dict.fromkeys(sides, 1 - level), ring_input: bit}) for bit in (0, 1)}
+        inverts = all(evaluate(tree, {**levels, ring_input: bit}) == 1 - bit for bit in (0, 1))
+        stops = {evaluate(tree, {**dict.fromkeys(sides, 1 - level), ring_input: bit}) for bit in (0, 1)}
         if inverts and len(stops) == 1:
             return level
     raise CircuitError(f"{cell.name}: no one level of {', '.join(sides)} both runs and stops its ring")
@@ -46,7 +33,7 @@ def check_role(cell, function, inputs):
     tree = parse(cell.function, cell.name, cell.inputs, "!&^|")
     want = parse(function, cell.name, inputs, "!&^|")
     if tuple(cell.inputs) != inputs or any(
-            value(tree, dict(zip(inputs, bits))) != value(want, dict(zip(inputs, bits)))
+            evaluate(tree, dict(zip(inputs, bits))) != evaluate(want, dict(zip(inputs, bits)))
             for bits in product((0, 1), repeat=len(inputs))):
         raise CircuitError(f"{cell.name}: the block needs it to be {function}")
 

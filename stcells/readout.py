@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from stcells import bench, spice
+from stcells.characterise import evaluate
 from stcells.circuits import CircuitError, load_cell, parse
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -92,27 +93,13 @@ def read_verilog(path):
     return found
 
 
-def value(tree, levels):
-    if isinstance(tree, str):
-        return levels[tree]
-    operator, *parts = tree
-    results = [value(part, levels) for part in parts]
-    if operator == "!":
-        return 1 - results[0]
-    if operator == "&":
-        return int(all(results))
-    if operator == "|":
-        return int(any(results))
-    return sum(results) % 2
-
-
 def asserted_level(cell_name, enable_pin):
     """The level of enable_pin, with every other side input on it too, at which the cell inverts input A."""
     cell = load_cell(cell_name, ROOT)
     tree = parse(cell.function, cell.name, cell.inputs, "!&^|")
     for level in (1, 0):
         levels = dict.fromkeys(cell.inputs, level)
-        if all(value(tree, {**levels, "A": bit}) == 1 - bit for bit in (0, 1)):
+        if all(evaluate(tree, {**levels, "A": bit}) == 1 - bit for bit in (0, 1)):
             return level
     raise ReadoutError(f"{cell_name}: no level of {enable_pin} makes it invert A")
 
