@@ -597,6 +597,9 @@ def main(argv=None):
         rings = find_rings(instances)
         merge = merge_cell(instances, rings)
         block, ports, extra = extract_block(rings, instances, WORK / "extract")
+
+        # Once, before the pool: two signoff extractions at once refuse to share their folder
+        kit_netlist(merge.cell)
     except (ReadoutError, CircuitError, spice.SpiceError, OSError, subprocess.SubprocessError) as error:
         sys.exit(f"stcells.readout: {error}")
     print(f"block extracted with capacitance in {time.monotonic() - start:.0f} s")
