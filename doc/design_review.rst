@@ -831,8 +831,11 @@ that followed it. A row whose part is not built yet names its row in signoff/pen
        switches once a ring period, and at one point its Q fell with its clock held high. Cutting the time step
        from 40 ns to 5 ns or 2 ns did not change it. The kit's own netlist of the same flops, clocked by a 1 ns edge,
        divided by 16 in a probe that is not kept.
-     - None yet: the cause is not found. X's edges at 0.5 V are slow (D58), which points at the path from X
-       through the merge to the first flop.
+     - None yet. A second run on cc93a18 gave the same ring frequencies and other counts (3.56 and 4.92 at tt),
+       and a probe of it found the first flop's Q rising at two consecutive rises of its clock, so it toggles
+       on some falling edges too. The merge's edges take 11 to 26 ns there, as X's do (D58), against the 1.5 ns
+       to which the kit characterises a flop's clock. A kit buffer ahead of the first flop is the next thing to
+       try.
      - ``make readout`` (run on b433324); todo:block:readout_bench.
    * - D68
      - medium
