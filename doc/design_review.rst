@@ -834,8 +834,8 @@ that followed it. A row whose part is not built yet names its row in signoff/pen
      - None yet. A second run on cc93a18 gave the same ring frequencies and other counts (3.56 and 4.92 at tt),
        and a probe of it found the first flop's Q rising at two consecutive rises of its clock, so it toggles
        on some falling edges too. The merge's edges take 11 to 26 ns there, as X's do (D58), against the 1.5 ns
-       to which the kit characterises a flop's clock. A kit buffer ahead of the first flop is the next thing to
-       try.
+       to which the kit characterises a flop's clock. A probe with a kit buf_2 ahead of the first flop, not
+       kept, still miscounted (3.20 and 2.46), so the slow clock edge alone does not explain it.
      - ``make readout`` (run on b433324); todo:block:readout_bench.
    * - D68
      - medium

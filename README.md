@@ -485,7 +485,7 @@ The full block of the architecture would need far more at these densities. Our r
 | tt_025C_1v80 | st_nand2_1 | 342 MHz | 438.3 MHz | -22.0% | 1.00000 |
 | tt_025C_1v80 | st_nor2_1 | 199.8 MHz | 261.2 MHz | -23.5% | 1.00001 |
 
-At VDDL = 1.8 V div_out is the ring's frequency over 16 exactly. At VDDL = 0.5 V the divider counts three to six times too fast at both corners, so the read-out fails its 1% bar at every 0.5 V point, and the silicon would not report these rings' frequencies there (design review D67). The first flop miscounts while its clock, the merge's output, switches once a ring period. In separate runs of the st_nand2_1 point at tt with the time step cut from 40 ns to 5 ns and to 2 ns, the divider still counted 1 to 8 ring periods a period, so the miss is not the time step. A second run of the tt point on commit cc93a18 gave the same ring frequencies and different counts (3.555 for st_nand2_1 and 4.923 for st_nor2_1). In a probe of that st_nand2_1 run the merge's output rose once a ring period, 21 times in 120 us, while the first flop's Q rose 15 times, at two consecutive rises of its clock at one point, so the flop toggled on some falling edges too. The merge's edges take 11 to 26 ns from 10% to 90% there (read at the run's 40 ns print step), ten times the 1.5 ns to which the kit's Liberty characterises a flop's clock, as X's do (D58). Its cause is not settled, and a kit buffer ahead of the first flop is the next thing to try. The miss stands in signoff/pending. The wiring slows every ring by 22 to 35%, which the ring benches, run on the cells alone, do not show (D68).
+At VDDL = 1.8 V div_out is the ring's frequency over 16 exactly. At VDDL = 0.5 V the divider counts three to six times too fast at both corners, so the read-out fails its 1% bar at every 0.5 V point, and the silicon would not report these rings' frequencies there (design review D67). The first flop miscounts while its clock, the merge's output, switches once a ring period. In separate runs of the st_nand2_1 point at tt with the time step cut from 40 ns to 5 ns and to 2 ns, the divider still counted 1 to 8 ring periods a period, so the miss is not the time step. A second run of the tt point on commit cc93a18 gave the same ring frequencies and different counts (3.555 for st_nand2_1 and 4.923 for st_nor2_1). In a probe of that st_nand2_1 run the merge's output rose once a ring period, 21 times in 120 us, while the first flop's Q rose 15 times, at two consecutive rises of its clock at one point, so the flop toggled on some falling edges too. The merge's edges take 11 to 26 ns from 10% to 90% there (read at the run's 40 ns print step), ten times the 1.5 ns to which the kit's Liberty characterises a flop's clock, as X's do (D58). A probe with a kit buf_2 between the merge and the first flop, kept from repair, still miscounted (3.200 for st_nand2_1 and 2.462 for st_nor2_1 at tt), so the clock's slow edge alone does not explain it. The probe is not kept. The cause is not found, and the miss stands in signoff/pending. The wiring slows every ring by 22 to 35%, which the ring benches, run on the cells alone, do not show (D68).
 
 ## Figures
 
