@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from stcells import bench, spice
+from stcells import bench, block_area, spice
 from stcells.characterise import evaluate
 from stcells.circuits import CircuitError, load_cell, parse
 
@@ -140,15 +140,6 @@ def merge_cell(instances, rings):
 
 
 # EXTRACTION OF THE ROUTED BLOCK
-
-def lef_sizes(paths):
-    sizes = {}
-    for path in paths:
-        text = Path(path).read_text()
-        for name, width, height in re.findall(r"MACRO\s+(\S+).*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S):
-            sizes.setdefault(name, (float(width), float(height)))
-    return sizes
-
 
 def def_components(path):
     """{name: (cell, x, y, orientation)} in um, from a DEF's COMPONENTS."""
@@ -288,8 +279,12 @@ def extract_block(rings, instances, folder):
             if (ROOT / "cells" / cell / f"{cell}.lef").is_file()]
     lefs.append(Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef")
     named = [name for ring in rings for name in (f"vddl_{ring.name}_r3", f"ls_{ring.name}")]
+    try:
+        sizes = block_area.sizes(lefs)
+    except block_area.AreaError as error:
+        raise ReadoutError(str(error)) from None
     uses = match_uses(def_components(folder / "6_final.def"), ext_uses(folder / f"{top}.ext", float(unit[1])),
-                      lef_sizes(lefs), named)
+                      sizes, named)
 
     aliases = Aliases((folder / f"{top}.ext").read_text())
     netlist = (folder / f"{top}.spice").read_text()

@@ -6,8 +6,6 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from stcells import kit, liberty
 from stcells.checks import CheckFailed, report
 from stcells.circuits import CircuitError, cell_names, load_cell
@@ -99,23 +97,16 @@ def read_ours(path):
 
 def read_kit(path, names):
     """The kit cells among names, each cut out of the kit's Liberty and parsed alone; missing ones are left out."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CheckFailed(f"cannot read the kit's Liberty {path}: {error}") from None
+    if not Path(path).is_file():
+        raise CheckFailed(f"cannot read the kit's Liberty {path}")
     cells = {}
     for name in sorted(names):
         try:
-            group_text = kit.cell_text(text, name)
+            group = kit.read_cell(name, path)
         except kit.KitError as error:
             if "no cell of that name" in str(error):
                 continue
             raise CheckFailed(f"{path}: {error}") from None
-        try:
-            group = parse_liberty(f"library (kit) {{\n{group_text}\n}}\n").get_groups("cell")[0]
-        except Exception as error:  # the parser raises lark's own errors, and assertions
-            raise CheckFailed(f"{path}: the group of {name} is not Liberty: {str(error).splitlines()[0][:200]}") \
-                from None
         cells[name] = cell_pins(group, True, path)
     return cells
 
