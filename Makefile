@@ -9,7 +9,7 @@ KIT_CONFIG := signoff/kit.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 
-.PHONY: all setup tools test cells schematics lef lib liberty verilog views checks extract kit-extract kit-lib second-methods kit-figures peer block readout signoff studies clean
+.PHONY: all setup tools test cells schematics lef lib liberty verilog views checks extract kit-extract kit-lib second-methods kit-figures peer analysis block readout signoff studies clean
 
 all: setup cells schematics lef checks extract lib verilog kit-lib second-methods kit-figures block signoff
 
@@ -100,6 +100,13 @@ $(PEER_VENV)/bin/python:
 
 peer: kit-extract $(PEER_VENV)/bin/python
 	$(PY) -m stcells.peer --python $(PEER_VENV)/bin/python
+
+# The weak-inversion model at n = 1 and at the slope factors fitted here, beside the extracted st_inv_1's and kit
+# inv_1's lowest supplies with hysteresis and at unity gain. CI writes it to build/ with ANALYSIS_OUT.
+ANALYSIS_OUT ?= doc/analysis.md
+
+analysis: extract kit-extract
+	$(PY) -m stcells.analysis --out $(ANALYSIS_OUT) $(if $(JOBS),--jobs $(JOBS))
 
 # TEST BLOCK
 # The rings' Verilog is written again from the cell list. The flow runs in build/block, so every output, the

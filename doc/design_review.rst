@@ -19,7 +19,7 @@ the planned devices with the extracted st_inv_1 and its reading of signoff's sou
 repository, D49 to D52 while building the shifter, D53 to D55 while characterising the kit's cells and
 running CharLib beside our characteriser, D56 and D57 while buffering the rings' taps, and D58 to D60 by a fresh
 review of the read-out's rule, whose figures are the reviewer's own ngspice runs on the extracted cells and on
-stand-ins and are not kept in the repository, and D61 to D68 while building the first block. V rows come from the
+stand-ins and are not kept in the repository, D61 to D68 while building the first block, and D69 and D70 while building the weak-inversion analysis. V rows come from the
 review of the ring tap, whose probe found the cause of D52, and from the fresh review of the changed test block
 that followed it. A row whose part is not built yet names its row in signoff/pending.
 
@@ -844,6 +844,24 @@ that followed it. A row whose part is not built yet names its row in signoff/pen
      - None yet. The benches are to take each ring's extracted wiring from the block, or the rows are to be
        judged on the block's own rings.
      - ``make readout`` (run on b433324); todo:block:ring_wiring.
+   * - D69
+     - medium
+     - The slope-factor fit of pfet_01v8 (0.42/0.18 um, tt, 27 C) read -i(vd) from VGS = 0 up. The drain terminal
+       carries gmin's 0.2 pA, which flattened the pfet's rising local n into a 62 mV window that looked straight at
+       n = 1.62, and the gm/ID second method read 1.545 there, 4.6% off, over its 3% limit. The pfet's channel
+       current has no straight range above VGS = 0: its local n rises from 1.44 at 0 V to 1.54 at 100 mV and 2.06 at
+       250 mV.
+     - The sweep reads the channel current at the model card and runs from VGS = -0.3 V, where the pfet's log ID is
+       straight (n = 1.406 from -300 to -22 mV, gm/ID within 0.2%). The analysis states the pfet's local n over the
+       range our cells use, and that the constant-n model understates it there.
+     - tests/test_slope_factor.py (both devices' real sweeps and operating points). ``make analysis`` in .ci/run.
+   * - D70
+     - low
+     - Near the onset of hysteresis part of what the benches' 5 s ramp reads is lag. At 150 mV and tt it reads
+       1.26 mV, where a ramp ten times slower reads 0.69 mV, so the lowest supply with 1 mV of hysteresis moves
+       from 150 to 155 mV at tt and from 205 to 215 mV at ss.
+     - None in the figure, which keeps the benches' ramp. The analysis reports the search on both ramps.
+     - ``make analysis`` in .ci/run (Weak-inversion analysis, The cells beside the model).
    * - D53
      - medium
      - With seven input transitions the kit's cells at tt_025C_0v50 stepped 2.86 apart, from 64.4 ns to 35.2 us,
