@@ -852,7 +852,7 @@ that followed it. A row whose part is not built yet names its row in signoff/pen
        current has no straight range above VGS = 0: its local n rises from 1.44 at 0 V to 1.54 at 100 mV and 2.06 at
        250 mV.
      - The sweep reads the channel current at the model card and runs from VGS = -0.3 V, where the pfet's log ID is
-       straight (n = 1.406 from -300 to -22 mV, gm/ID within 0.2%). The analysis states the pfet's local n over the
+       straight (n = 1.406 from -300 to -22 mV, gm/ID within 0.2%, run on 7efe3a7). The analysis states the pfet's local n over the
        range our cells use, and that the constant-n model understates it there.
      - tests/test_slope_factor.py (both devices' real sweeps and operating points). ``make analysis`` in .ci/run.
    * - D70
@@ -861,7 +861,8 @@ that followed it. A row whose part is not built yet names its row in signoff/pen
        1.26 mV, where a ramp ten times slower reads 0.69 mV, so the lowest supply with 1 mV of hysteresis moves
        from 150 to 155 mV at tt and from 205 to 215 mV at ss.
      - None in the figure, which keeps the benches' ramp. The analysis reports the search on both ramps.
-     - ``make analysis`` in .ci/run (Weak-inversion analysis, The cells beside the model).
+     - ``make analysis`` in .ci/run; the figures are from its run on 7efe3a7 (Weak-inversion analysis, The cells
+       beside the model).
    * - D53
      - medium
      - With seven input transitions the kit's cells at tt_025C_0v50 stepped 2.86 apart, from 64.4 ns to 35.2 us,

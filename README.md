@@ -35,6 +35,7 @@ The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice and `sign
 | `kit-figures` | the kit's inv_1, nand2_1 and nor2_1 measured by our decks, rings included, at both 0.5 V corners, and each central cell's tables at one point beside the kit cell's |
 | `peer` | CharLib beside our characteriser on the kit's inv_1 at tt_025C_1v80, in an environment of its own under build/peer; not part of `make` |
 | `signoff` | build/signoff/stcells/report.json and build/signoff/stcells_0v50/report.json |
+| `analysis` | doc/analysis.md: the weak-inversion model's figures at n = 1 and at the fitted slope factors, beside the extracted cells' lowest supplies with hysteresis and at unity gain (CI writes build/analysis.md) |
 | `studies` | doc/channel_length.md, then cells/sizes.toml and doc/sizing.md, not part of `make` (set `JOBS=N` for N ngspice sessions at once) |
 
 ## Where the library stands
@@ -487,6 +488,29 @@ The full block of the architecture would need far more at these densities. Our r
 
 At VDDL = 1.8 V div_out is the ring's frequency over 16 exactly. At VDDL = 0.5 V the divider counts three to six times too fast at both corners, so the read-out fails its 1% bar at every 0.5 V point, and the silicon would not report these rings' frequencies there (design review D67). The first flop miscounts while its clock, the merge's output, switches once a ring period. In separate runs of the st_nand2_1 point at tt with the time step cut from 40 ns to 5 ns and to 2 ns, the divider still counted 1 to 8 ring periods a period, so the miss is not the time step. A second run of the tt point on commit cc93a18 gave the same ring frequencies and different counts (3.555 for st_nand2_1 and 4.923 for st_nor2_1). In a probe of that st_nand2_1 run the merge's output rose once a ring period, 21 times in 120 us, while the first flop's Q rose 15 times, at two consecutive rises of its clock at one point, so the flop toggled on some falling edges too. The merge's edges take 11 to 26 ns from 10% to 90% there (read at the run's 40 ns print step), ten times the 1.5 ns to which the kit's Liberty characterises a flop's clock, as X's do (D58). A probe with a kit buf_2 between the merge and the first flop, kept from repair, still miscounted (3.200 for st_nand2_1 and 2.462 for st_nor2_1 at tt), so the clock's slow edge alone does not explain it. The probe is not kept. The cause is not found, and the miss stands in signoff/pending. The wiring slows every ring by 22 to 35%, which the ring benches, run on the cells alone, do not show (D68).
 
+## Weak-inversion analysis
+
+stcells/analysis.py rebuilds the model of the thesis on the CMOS Schmitt trigger in weak inversion (Section 2.1) and solves it for the whole transfer curve, metastable arc included. The closed forms that the text lost were derived again from the same model and are held against the solver. Every figure appears three times in doc/analysis.md: as the thesis gives it at n = 1, as we recompute it at n = 1 with its UT of 25.9 mV, and with the slope factors fitted to our devices. The extracted cells' own figures stand beside them. None of these figures is a pass mark.
+
+The slope factor is fitted to a DC sweep of each device as drawn in st_inv_1 (tt, 27 C, |VDS| = 0.2 V). The nfet_01v8_lvt gives n = 1.463 and the pfet_01v8 n = 1.406, each within 0.2% of its gm/ID at one point. The pfet's log ID is straight only below VGS = 0, and its local n rises from 1.44 at 0 V to 1.54 at 100 mV (design review D69).
+
+| figure | thesis, n = 1 | ours, n = 1 | ours, fitted n |
+|---|---|---|---|
+| least supply with hysteresis, equation (21) | 74.8 mV | 74.8 mV | 92.0 mV |
+| least supply at unity gain, ST, equation (41) | 31.5 mV | 31.5 mV | 41.2 mV |
+| least supply at unity gain, inverter, equation (39) | 35.9 mV | 35.9 mV | 46.1 mV |
+
+Our optimum feedback ratios at n = 1 miss Table III's in the third decimal at 40 to 75 mV, although they round to the thesis's from 40 to 70 mV at UT = 26.0 mV. That gap is listed in signoff/pending.
+
+| cell | corner | lowest supply with 1 mV of hysteresis | lowest supply at unity gain |
+|---|---|---|---|
+| st_inv_1 | tt_025C_0v50 | 150 mV (155 mV on a ramp ten times slower) | 71 mV |
+| st_inv_1 | ss_025C_0v50 | 205 mV (215 mV) | 110 mV |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v50 | | 196 mV |
+| sky130_fd_sc_hd__inv_1 | ss_025C_0v50 | | 297 mV |
+
+The model of st_inv_1, with its drawn widths and the fitted currents and slope factors, puts the onset of hysteresis at 106.9 mV and unity gain at 52.5 mV. The kit's inv_1 needs 2.8 times st_inv_1's supply for a gain of 1 at tt. The gain read from the ramp agrees with a small-signal AC run within 0.5% at st_inv_1's unity-gain point. All of these figures are from `python -m stcells.analysis` on commit 7efe3a7, which took 34 s under `taskset -c 0,1`. `make analysis` writes doc/analysis.md. CI runs the same analysis into build/analysis.md.
+
 ## Figures
 
 | figure | st_inv_1 | st_nand2_1 | st_nor2_1 | kit | run |
@@ -500,7 +524,7 @@ st_inv_1 is double height and five sites wide. Its li1 crossings of the middle r
 
 ## CI and budgets
 
-.ci/run installs what it uses, runs `make test`, rebuilds every view, runs our own checks, extraction, the characterisation of our cells and of the kit's, CharLib beside ours, the second methods and kit figures, the test block with its own checks and the whole `signoff run` on the three configurations, prints signoff/pending and each step's wall time. It fails when any step fails.
+.ci/run installs what it uses, runs `make test`, rebuilds every view, runs our own checks, extraction, the characterisation of our cells and of the kit's, CharLib beside ours, the second methods and kit figures, the weak-inversion analysis, the test block with its own checks and the whole `signoff run` on the three configurations, prints signoff/pending and each step's wall time. It fails when any step fails.
 
 | step | budget on 2 cores | measured |
 |---|---|---|
@@ -512,6 +536,7 @@ st_inv_1 is double height and five sites wide. Its li1 crossings of the middle r
 | kit cells' characterisation | | 351 s |
 | CharLib beside ours | | 114 s |
 | second methods and kit figures | | 566 s |
+| weak-inversion analysis | 2 min | 34 s on commit 7efe3a7 under `taskset -c 0,1`, run by hand |
 | block | 6 min | 97 s on commit b433324, with its own checks and the picture |
 | signoff run | 27 min | 390 s for the three configurations (stcells_0v50: spec 263 s with the eight ring and shifter benches and 30 mismatch runs, arcs 189 s, logic 64 s, faults 80 s, some of them at once) |
 
@@ -545,5 +570,6 @@ ls_lh_1 costs most of our cells at 0.5 V: its input transitions run to its drive
 ## Documents
 
 - doc/design_review.rst: the review table, with the test or run that covers each case.
+- doc/analysis.md: the weak-inversion analysis, written by `make analysis`.
 - doc/channel_length.md: the channel-length study's table, written by `make studies`.
 - doc/sizing.md: the sizing's record of every option it simulated, written by `make studies` with cells/sizes.toml.
