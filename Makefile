@@ -9,7 +9,7 @@ KIT_CONFIG := signoff/kit.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 
-.PHONY: all setup tools test cells schematics lef lib liberty verilog views checks extract kit-extract kit-lib second-methods kit-figures peer analysis block readout signoff studies clean
+.PHONY: all setup tools test cells schematics lef lib liberty verilog views checks extract kit-extract kit-lib second-methods kit-figures peer analysis block readout signoff studies noise-margin clean
 
 all: setup cells schematics lef checks extract lib verilog kit-lib second-methods kit-figures block signoff
 
@@ -25,7 +25,8 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e .
 	touch $@
 
-test: setup
+# Some tests run our extracted cells and the kit's
+test: setup extract kit-extract
 	$(PY) -m pytest -q tests
 
 # VIEWS
@@ -144,6 +145,11 @@ signoff: setup
 studies: setup
 	$(PY) -m stcells.studies.channel_length $(if $(JOBS),--jobs $(JOBS))
 	$(PY) -m stcells.sizing $(if $(JOBS),--jobs $(JOBS))
+	$(MAKE) noise-margin
+
+# On the cells as the sizing left them, extracted again, and the kit's
+noise-margin: extract kit-extract
+	$(PY) -m stcells.studies.noise_margin $(if $(JOBS),--jobs $(JOBS))
 
 clean:
 	rm -rf build

@@ -19,7 +19,7 @@ the planned devices with the extracted st_inv_1 and its reading of signoff's sou
 repository, D49 to D52 while building the shifter, D53 to D55 while characterising the kit's cells and
 running CharLib beside our characteriser, D56 and D57 while buffering the rings' taps, and D58 to D60 by a fresh
 review of the read-out's rule, whose figures are the reviewer's own ngspice runs on the extracted cells and on
-stand-ins and are not kept in the repository, D61 to D68 while building the first block, and D69 and D70 while building the weak-inversion analysis. V rows come from the
+stand-ins and are not kept in the repository, D61 to D68 while building the first block, D69 and D70 while building the weak-inversion analysis, and D71 and D72 while building the noise-margin study. V rows come from the
 review of the ring tap, whose probe found the cause of D52, and from the fresh review of the changed test block
 that followed it. A row whose part is not built yet names its row in signoff/pending.
 
@@ -863,6 +863,28 @@ that followed it. A row whose part is not built yet names its row in signoff/pen
      - None in the figure, which keeps the benches' ramp. The analysis reports the search on both ramps.
      - ``make analysis`` in .ci/run; the figures are from its run on 7efe3a7 (Weak-inversion analysis, The cells
        beside the model).
+   * - D71
+     - high
+     - The keep margin was the greatest square over every point of the holding stage's branch. Past the loop's
+       metastable point those points belong to the other state, and on a curve of low gain they read more than the
+       held state's own square. The kit's inv_1 at tt and 200 mV read 6.6 and 33.6 mV for keep 0 and keep 1, where
+       the held state's own squares are 3.7 mV each. A loop with no metastable point holds neither level, but the
+       kit's inv_1 at ss and 250 mV, whose gain there is under 1, read 15.2 and 74.7 mV. A loop transient of the
+       first case, 2 ms a level, read 12 and 9 mV, because such a loop is slow to flip near its margin.
+     - The square is taken only from the stable point, where the margin first reaches 0 from the held end, to the
+       metastable point, where it falls below 0 again. A loop without a metastable point keeps 0 mV. In the study's
+       nominal runs at 0.5 V every cell reads as before but st_nand2_1 at tt, whose keep 0 falls from 293.5 to
+       293.3 mV, because input A's old 304.7 mV came from its ringing snap (D72).
+     - tests/test_bench.py (a curve of gain near 1 and short of the rails reads equal margins). ``make studies``
+       (Noise-margin study).
+   * - D72
+     - low
+     - An output that rings past a rail at the snap shifts the other curve's B(t) - t for every later t. Input A of
+       st_nand2_1 at tt and 0.5 V dips to -44 mV as its falling input snaps it high, and reads 293.3 mV for keep 0
+       and 304.7 mV for keep 1. The cell's keep 1 is the least over its inputs, 293.5 mV from input B, so it is not
+       raised here. Holding both curves within the rails brought keep 1 only to 300.7 mV.
+     - None yet. Listed as a miss in tests/test_bench.py.
+     - tests/test_bench.py (a ringing snap against a clean one, failing as listed).
    * - D53
      - medium
      - With seven input transitions the kit's cells at tt_025C_0v50 stepped 2.86 apart, from 64.4 ns to 35.2 us,

@@ -142,7 +142,17 @@ def keep_margin(holder, other, sense):
     for index in range(1, len(lead)):  # the solver's noise must not turn B(t) - t back up
         lead[index] = min(lead[index], lead[index - 1])
     rising = [-value for value in lead]
-    return max(sense * (_solve(xs, lead, rising, x0 - y0) - y0) for x0, y0 in holder)
+    margins = [sense * (_solve(xs, lead, rising, x0 - y0) - y0) for x0, y0 in sorted(holder, reverse=sense > 0)]
+
+    # From the held end the margin first reaches 0 at the stable point and falls below 0 again at the metastable
+    # one. Beyond that the holder's points belong to the other state, and on a curve of low gain they can read
+    # more than the held state's own square. Without a metastable point the loop has one state, midway, and
+    # holds neither level.
+    start = next((index for index, margin in enumerate(margins) if margin >= 0), None)
+    if start is None:
+        return max(margins)
+    end = next((index for index in range(start, len(margins)) if margins[index] < 0), None)
+    return 0.0 if end is None else max(margins[start:end])
 
 
 def _solve(xs, lead, rising, target):

@@ -47,7 +47,7 @@ def netlist(cell, folder=EXTRACTED):
     return path
 
 
-def bench_deck(cell, corner, instead=None, netlists=EXTRACTED, sweeps=True, search=True, tap=True):
+def bench_deck(cell, corner, instead=None, netlists=EXTRACTED, sweeps=True, search=True, tap=True, seed=None):
     """benches/CELL.sp with the corner's models and the extracted cell, which may be another cell of the same ports.
 
     Without sweeps the deck drops its own .control block, and without search the ring search. Without tap the ring
@@ -75,7 +75,7 @@ def bench_deck(cell, corner, instead=None, netlists=EXTRACTED, sweeps=True, sear
         body = "\n".join(line if line.startswith("xtap") else re.sub(rf"\b{re.escape(cell)}\b", instead, line)
                          for line in body.splitlines())
     includes = "".join(f".include {netlist(name, netlists)}\n" for name in dict.fromkeys((used, *TAP_LOADS)))
-    return spice.deck(title.lstrip("* "), corner, includes + body)
+    return spice.deck(title.lstrip("* "), corner, includes + body, seed)
 
 
 def run_bench(cell, corner, folder, instead=None, netlists=EXTRACTED, search=True, tap=True):

@@ -270,3 +270,34 @@ def test_post_runs_on_the_standard_library_alone():
     # signoff calls the post script with the python3 on PATH, which need not hold the package's dependencies
     done = subprocess.run([sys.executable, "-S", "-m", "stcells.bench", "--help"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
+
+
+def test_keep_margin_of_a_low_gain_curve_stays_in_its_lobe():
+    # As the kit's inv_1 at 200 mV: a gain near 1 and an output short of the rails. Taken over the whole curve,
+    # the holder's far end would read the other state's solutions, 6.6 mV for keep 0 and 33.6 mV for keep 1 there.
+    points = [(x / 1000, 0.085 - 0.08 * math.tanh((x / 1000 - 0.09) / 0.065)) for x in range(201)]
+    keep0, keep1 = bench.keep_margins(Sweep(points, list(reversed(points))))
+    assert keep0 == pytest.approx(keep1, abs=1e-4)
+    assert 0 < keep0 < 0.01
+
+
+def snapping_branch(threshold, rising, snap, steps=2000):
+    """A hysteretic branch that bends by 50 mV towards its snap at threshold, the snap's outputs all at one input."""
+    points = []
+    for index in range(steps + 1):
+        x = VDD * (index if rising else steps - index) / steps
+        bend = 0.05 * math.exp(-abs(x - threshold) / 0.03)
+        if abs(x - threshold) < 1e-9:
+            points += [(x, y) for y in snap]
+        else:
+            points.append((x, VDD - bend if x < threshold else bend))
+    return points
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: an output ringing past a rail at the snap raises keep 1 (D72)")
+def test_keep_margins_ignore_an_output_that_rings_past_a_rail():
+    # As st_nand2_1's input A at tt, 0.5 V, whose output dips to -44 mV as the falling input snaps it high
+    up = snapping_branch(0.31, True, [0.45, 0.3, 0.1])
+    clean = snapping_branch(0.2, False, [0.05, 0.14, 0.3, 0.45])
+    ringing = snapping_branch(0.2, False, [0.05, 0.14, 0.48, -0.044, 0.45])
+    assert bench.keep_margins(Sweep(up, ringing)) == pytest.approx(bench.keep_margins(Sweep(up, clean)), abs=1e-3)

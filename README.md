@@ -15,9 +15,9 @@ A fresh machine needs the tools listed below. Then:
 | command | does |
 |---|---|
 | `make` | the main job: set-up, every view rebuilt from source, our own checks, extraction, characterisation of our cells and the kit's, the second methods and kit figures, and `signoff run` on every configuration in signoff/, then prints signoff/pending |
-| `make test` | set-up and the tests |
+| `make test` | set-up, our cells and the kit's extracted, and the tests |
 
-Set-up makes a virtual environment in .venv with the package and its dependencies (klayout, liberty-parser, numpy, pytest) from PyPI. It fails with the name of a missing tool.
+Set-up makes a virtual environment in .venv with the package and its dependencies (klayout, liberty-parser, matplotlib, numpy, pytest) from PyPI. It fails with the name of a missing tool.
 
 The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice and `signoff`, with `PDK_ROOT` holding sky130A. `signoff` is the project's sign-off. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also holds a `todo:` row for every part of the specification not built yet.
 
