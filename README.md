@@ -36,7 +36,7 @@ The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice and `sign
 | `peer` | CharLib beside our characteriser on the kit's inv_1 at tt_025C_1v80, in an environment of its own under build/peer; not part of `make` |
 | `signoff` | build/signoff/stcells/report.json and build/signoff/stcells_0v50/report.json |
 | `analysis` | doc/analysis.md: the weak-inversion model's figures at n = 1 and at the fitted slope factors, beside the extracted cells' lowest supplies with hysteresis and at unity gain (CI writes build/analysis.md) |
-| `studies` | doc/channel_length.md, then cells/sizes.toml and doc/sizing.md, not part of `make` (set `JOBS=N` for N ngspice sessions at once) |
+| `studies` | doc/channel_length.md, then cells/sizes.toml and doc/sizing.md, then doc/noise_margin.md with its plot and samples (`noise-margin` alone), not part of `make` (set `JOBS=N` for N ngspice sessions at once) |
 
 ## Where the library stands
 
@@ -511,6 +511,29 @@ Our optimum feedback ratios at n = 1 miss Table III's in the third decimal at 40
 
 The model of st_inv_1, with its drawn widths and the fitted currents and slope factors, puts the onset of hysteresis at 106.9 mV and unity gain at 52.5 mV. The kit's inv_1 needs 2.8 times st_inv_1's supply for a gain of 1 at tt. The gain read from the ramp agrees with a small-signal AC run within 0.5% at st_inv_1's unity-gain point. All of these figures are from `python -m stcells.analysis` on commit 7efe3a7, which took 34 s under `taskset -c 0,1`. `make analysis` writes doc/analysis.md. CI runs the same analysis into build/analysis.md.
 
+## Noise-margin study
+
+The study answers the shuttle's question in simulation, down to 0.2 V. Each central ST cell and its nearest kit cell run on the ST cell's own bench, extracted from their layouts, at VDD of 0.5, 0.4, 0.3, 0.25 and 0.2 V, at tt and ss (25 C), nominal and over 30 mismatch samples (seeds 1 to 30). The keep margins are the benches' own (Benches above). doc/noise_margin.md holds every figure, the plot and the answer, from `make studies` on commit 92491cf. The least keep margin over the samples, the lesser of keep 0 and keep 1, in mV:
+
+| cell | corner | 500 mV | 400 mV | 300 mV | 250 mV | 200 mV |
+|---|---|---|---|---|---|---|
+| st_inv_1 | tt_025C_0v50 | 278.0 | 211.3 | 142.4 | 107.2 | 70.8 |
+| st_inv_1 | ss_025C_0v50 | 276.6 | 198.9 | 116.4 | 75.3 | 36.0 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v50 | 158.9 | 108.4 | 38.6 | 0.0 | 0.0 |
+| sky130_fd_sc_hd__inv_1 | ss_025C_0v50 | 140.2 | 70.6 | 0.0 | 0.0 | no curve |
+| st_nand2_1 | tt_025C_0v50 | 278.5 | 206.3 | 131.9 | 93.5 | 53.9 |
+| st_nand2_1 | ss_025C_0v50 | 266.4 | 185.0 | 100.4 | 59.8 | 20.7 |
+| sky130_fd_sc_hd__nand2_1 | tt_025C_0v50 | 155.0 | 104.9 | 30.0 | 0.0 | 0.0 |
+| sky130_fd_sc_hd__nand2_1 | ss_025C_0v50 | 138.3 | 64.7 | 0.0 | no curve | no curve |
+| st_nor2_1 | tt_025C_0v50 | 279.1 | 208.4 | 134.3 | 96.0 | 57.1 |
+| st_nor2_1 | ss_025C_0v50 | 264.7 | 180.6 | 95.2 | 54.0 | 15.8 |
+| sky130_fd_sc_hd__nor2_1 | tt_025C_0v50 | 154.6 | 102.3 | 14.2 | 0.0 | no curve |
+| sky130_fd_sc_hd__nor2_1 | ss_025C_0v50 | 135.8 | 44.3 | no curve | no curve | no curve |
+
+A margin of 0.0 is a sample whose loop of two has no metastable point, so it holds neither level (design review D71). "No curve" means that some sample's output no longer crosses VDD/2 for some input. Every ST cell keeps at least 1.3 times its kit cell's least margin at every supply and both corners, and it still keeps a margin where every kit cell has lost it. The ST cells' margins are thin at ss and 0.2 V, 15.8 to 36.0 mV. The keep margin of st_inv_1 at 250 mV and tt is also held against a loop transient of two cells (116 mV against the study's 115.8 mV). The long-L reference cells join the study when they are built.
+
+The whole study took 443 s with eight ngspice workers on the eight cores of this machine.
+
 ## Figures
 
 | figure | st_inv_1 | st_nand2_1 | st_nor2_1 | kit | run |
@@ -565,11 +588,12 @@ ls_lh_1 costs most of our cells at 0.5 V: its input transitions run to its drive
 | ls_lh_1 | 36.5 s | 28.4 s |
 | mismatch | 2.5 s a sample (1.4 to 3.0 s), 30 samples | |
 
- The tests include one reduced point of the channel-length study (L = 0.18 um, three samples) and a reduced sizing run of st_inv_1 (two samples), each held to the committed result. Neither whole study is part of CI: on an eight-core machine the channel-length study took 22 s and the sizing 66 s with six ngspice workers.
+ The tests include one reduced point of the channel-length study (L = 0.18 um, three samples), a reduced sizing run of st_inv_1 (two samples) and a reduced point of the noise-margin study (every cell at 250 mV and tt, three samples), each held to the committed result. No whole study is part of CI: on an eight-core machine the channel-length study took 22 s and the sizing 66 s with six ngspice workers, and the noise-margin study 443 s with eight (Noise-margin study above).
 
 ## Documents
 
 - doc/design_review.rst: the review table, with the test or run that covers each case.
 - doc/analysis.md: the weak-inversion analysis, written by `make analysis`.
+- doc/noise_margin.md: the noise-margin study, with doc/noise_margin.png and doc/noise_margin_samples.csv, written by `make studies`.
 - doc/channel_length.md: the channel-length study's table, written by `make studies`.
 - doc/sizing.md: the sizing's record of every option it simulated, written by `make studies` with cells/sizes.toml.
