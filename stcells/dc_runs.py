@@ -117,6 +117,15 @@ def dc_sweep(cell, corner, folder):
 
 # COMPARISONS
 
+def share_misses(value, reference, limit, beyond, undecided):
+    """[beyond(share)] when value lies more than limit, as a share of reference, from it; [undecided] when either
+    is not a positive finite number."""
+    if not (math.isfinite(value) and math.isfinite(reference) and value > 0 and reference > 0):
+        return [undecided]
+    share = value / reference - 1
+    return [beyond(share)] if abs(share) > limit else []
+
+
 def trip_misses(figures, method, limit=TRIP_LIMIT):
     """Lines naming each of hysteresis and centre on which a method differs from the bench by more than limit mV."""
     plus, minus = figures["vt_plus_a_mv"], figures["vt_minus_a_mv"]
@@ -253,13 +262,10 @@ def ring_loads(library_group, cell, where):
 
 
 def frequency_misses(bench_khz, liberty_khz, limit=FREQUENCY_LIMIT):
-    if not (bench_khz > 0 and liberty_khz > 0):
-        return [f"ring frequency: cannot compare {bench_khz} kHz with {liberty_khz} kHz"]
-    share = bench_khz / liberty_khz - 1
-    if abs(share) > limit:
-        return [f"ring frequency: the bench's {bench_khz:.1f} kHz lies {share:+.1%} from the Liberty's "
-                f"{liberty_khz:.1f} kHz (limit {limit:.0%})"]
-    return []
+    return share_misses(bench_khz, liberty_khz, limit,
+                        lambda share: f"ring frequency: the bench's {bench_khz:.1f} kHz lies {share:+.1%} from the "
+                                      f"Liberty's {liberty_khz:.1f} kHz (limit {limit:.0%})",
+                        f"ring frequency: cannot compare {bench_khz} kHz with {liberty_khz} kHz")
 
 
 def ring_frequency(cell, corner_name, figures, folder=LIBERTY):

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from stcells import spice
-from stcells.dc_runs import ROOT, fresh, netlist
+from stcells.dc_runs import ROOT, fresh, netlist, share_misses
 
 WORK = ROOT / "build" / "tap_kick"
 CORNER = "tt_025C_0v50"
@@ -215,13 +215,11 @@ def injection(edge, rows):
 
 def second_misses(ours, injected, limit=LIMIT):
     """Lines naming a push-back by the injected charge that lies more than limit from n1's own."""
-    if not (math.isfinite(ours) and math.isfinite(injected) and ours > 0):
-        return [f"second method: cannot compare n1's push-back of {ours} mV with the injected charge's {injected} mV"]
-    share = injected / ours - 1
-    if abs(share) > limit:
-        return [f"second method: the injected charge pushes r3 back {injected:.2f} mV against n1's {ours:.2f} mV, "
-                f"{share:+.1%} apart (limit {limit:.0%})"]
-    return []
+    return share_misses(injected, ours, limit,
+                        lambda share: f"second method: the injected charge pushes r3 back {injected:.2f} mV against "
+                                      f"n1's {ours:.2f} mV, {share:+.1%} apart (limit {limit:.0%})",
+                        f"second method: cannot compare n1's push-back of {ours} mV with the injected charge's "
+                        f"{injected} mV")
 
 
 # TABLE

@@ -9,6 +9,7 @@ import pytest
 
 from stcells import bench, circuits, dc_runs, spice
 from stcells.bench import BenchError, Sweep, Trips
+from sweeps import write_ramp
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -22,13 +23,7 @@ def curve(threshold, width=0.002):
 
 def write_sweep(path, plus, minus, steps=1000, peak=VDD):
     """A ramp sweep as the deck's wrdata writes it: up through VT+ = plus, down through VT- = minus."""
-    up, down = curve(plus), curve(minus)
-    lines = [" time v(a) v(y)"]
-    for step in range(2 * steps + 1):
-        rising = step <= steps
-        x = peak * (step if rising else 2 * steps - step) / steps
-        lines.append(f" {step * 5e-3:.10e} {x:.10e} {(up if rising else down)(x):.10e}")
-    Path(path).write_text("\n".join(lines) + "\n")
+    write_ramp(path, curve(plus), curve(minus), peak, steps)
 
 
 def step_sweep(plus, minus, steps=2000):

@@ -1,3 +1,4 @@
+import functools
 import math
 from pathlib import Path
 
@@ -7,27 +8,17 @@ from stcells import bench, spice
 from stcells.bench import BenchError, Trips
 from stcells.studies import low_supply as study
 from stcells.studies.low_supply import Reading, Search, StudyError
+from sweeps import write_ramp as write_any_ramp
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.071
+write_ramp = functools.partial(write_any_ramp, vdd=VDD)
 
 
 @pytest.fixture
 def simulator(tmp_path):
     with spice.Simulator(tmp_path / "runs", jobs=2) as simulator:
         yield simulator
-
-
-def write_ramp(path, up, down=None, vdd=VDD, steps=1000):
-    """A ramp as wrdata writes it, the input from 0 to vdd and back, the output up(x) going up and down(x) back."""
-    down = down or up
-    lines = [" time              v(a)              v(y)"]
-    for step in range(2 * steps + 1):
-        rising = step <= steps
-        x = vdd * (step if rising else 2 * steps - step) / steps
-        lines.append(f" {step * 5e-3:.10e}  {x:.10e}  {(up if rising else down)(x):.10e}")
-    Path(path).write_text("\n".join(lines) + "\n")
-    return Path(path)
 
 
 def line(level, gain, vdd=VDD):

@@ -7,6 +7,7 @@ import pytest
 from stcells import dc_runs
 from stcells.studies import noise_margin as study
 from stcells.studies.noise_margin import NoCurve, Point, StudyError
+from sweeps import write_ramp
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -14,18 +15,15 @@ TT, SS = study.CORNERS
 KIT_INV = dc_runs.KIT["st_inv_1"]
 
 
-def write_sweep(path, vdd, plus, minus, steps=400, crosses=True):
+def write_sweep(path, vdd, plus, minus, crosses=True):
     """A ramp sweep as the bench's wrdata writes it; without crosses the output never leaves the top half."""
-    def output(x, threshold):
-        swing = vdd / 2 * (1 - math.tanh((x - threshold) / 0.004))
-        return swing if crosses else vdd / 2 + swing / 2 + 0.01
+    def output(threshold):
+        def level(x):
+            swing = vdd / 2 * (1 - math.tanh((x - threshold) / 0.004))
+            return swing if crosses else vdd / 2 + swing / 2 + 0.01
+        return level
 
-    lines = [" time v(a) v(y)"]
-    for step in range(2 * steps + 1):
-        rising = step <= steps
-        x = vdd * (step if rising else 2 * steps - step) / steps
-        lines.append(f" {step * 5e-3:.10e} {x:.10e} {output(x, plus if rising else minus):.10e}")
-    Path(path).write_text("\n".join(lines) + "\n")
+    write_ramp(path, output(plus), output(minus), vdd, 400)
 
 
 def margins(keep0, keep1=None):

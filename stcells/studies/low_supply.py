@@ -249,13 +249,11 @@ def second_method(simulator, search, cell, name):
 
 
 def gain_misses(ramp_gain, small_signal_gain, limit=GAIN_LIMIT):
-    if not (ramp_gain > 0 and small_signal_gain > 0):
-        return [f"gain: cannot compare the ramp's {ramp_gain} with the small-signal {small_signal_gain}"]
-    share = ramp_gain / small_signal_gain - 1
-    if abs(share) > limit:
-        return [f"gain: the ramp's {ramp_gain:.4f} lies {share:+.1%} from the small-signal {small_signal_gain:.4f} "
-                f"(limit {limit:.0%})"]
-    return []
+    return dc_runs.share_misses(ramp_gain, small_signal_gain, limit,
+                                lambda share: f"gain: the ramp's {ramp_gain:.4f} lies {share:+.1%} from the "
+                                              f"small-signal {small_signal_gain:.4f} (limit {limit:.0%})",
+                                f"gain: cannot compare the ramp's {ramp_gain} with the small-signal "
+                                f"{small_signal_gain}")
 
 
 def second_misses(point, band=GAIN_WINDOW):

@@ -11,6 +11,7 @@ import numpy as np
 
 from stcells import spice, tech
 from stcells.bench import BenchError, wrdata_rows
+from stcells.dc_runs import share_misses
 
 COMMAND = "python -m stcells.studies.slope_factor"
 CORNER = dataclasses.replace(spice.CORNERS["tt_025C_0v50"], name="tt_027C", temp=27.0)
@@ -168,13 +169,10 @@ def local_at(vgs, current, temperature_c, levels=LEVELS):
 
 def second_method_misses(fit_n, op_n, limit=LIMIT):
     """Misses of the gm/ID n against the fit's n, as lines; none when they agree within limit."""
-    if not (math.isfinite(fit_n) and math.isfinite(op_n) and fit_n > 0 and op_n > 0):
-        return [f"undecided: fit n {fit_n:g}, gm/ID n {op_n:g}"]
-    difference = (op_n - fit_n) / fit_n
-    if abs(difference) > limit:
-        return [f"gm/ID gives n = {op_n:.4f}, {difference:+.2%} from the fit's {fit_n:.4f}, "
-                f"beyond {limit:.0%}"]
-    return []
+    return share_misses(op_n, fit_n, limit,
+                        lambda share: f"gm/ID gives n = {op_n:.4f}, {share:+.2%} from the fit's {fit_n:.4f}, "
+                                      f"beyond {limit:.0%}",
+                        f"undecided: fit n {fit_n:g}, gm/ID n {op_n:g}")
 
 
 # DECKS
