@@ -532,7 +532,7 @@ The study answers the shuttle's question in simulation, down to 0.2 V. Each cent
 
 A margin of 0.0 is a sample whose loop of two has no metastable point, so it holds neither level (design review D71). "No curve" means that some sample's output no longer crosses VDD/2 for some input. Every ST cell keeps at least 1.3 times its kit cell's least margin at every supply and both corners, and it still keeps a margin where every kit cell has lost it. The ST cells' margins are thin at ss and 0.2 V, 15.8 to 36.0 mV. The keep margin of st_inv_1 at 250 mV and tt is also held against a loop transient of two cells (116 mV against the study's 115.8 mV). The long-L reference cells join the study when they are built.
 
-The whole study took 443 s with eight ngspice workers on the eight cores of this machine.
+The whole study took 443 s with eight ngspice workers on the eight cores of this machine (the run that wrote doc/noise_margin.md), and 22 minutes (1331 s) with two workers under `taskset -c 0,1` on commit 118ea85, which wrote the same tables and samples.
 
 ## Figures
 
@@ -559,7 +559,7 @@ st_inv_1 is double height and five sites wide. Its li1 crossings of the middle r
 | kit cells' characterisation | | 351 s |
 | CharLib beside ours | | 114 s |
 | second methods and kit figures | | 566 s |
-| weak-inversion analysis | 2 min | 34 s on commit 7efe3a7 under `taskset -c 0,1`, run by hand |
+| weak-inversion analysis | 2 min | 45 s in .ci/run on commit f0cd6c5 under `taskset -c 0,1` (34 s by hand on commit 7efe3a7) |
 | block | 6 min | 97 s on commit b433324, with its own checks and the picture |
 | signoff run | 27 min | 390 s for the three configurations (stcells_0v50: spec 263 s with the eight ring and shifter benches and 30 mismatch runs, arcs 189 s, logic 64 s, faults 80 s, some of them at once) |
 
