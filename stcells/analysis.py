@@ -150,19 +150,26 @@ def gain(cell, vdd, step=1e-6):
     return 2 * step / float(vi[1] - vi[0])
 
 
-def first_separation(cell, low, high, resolution=1e-6):
-    """The lowest supply at which the solver's two branches part, bisected between a low and a high supply."""
-    if trip_points(cell, high) is None:
-        raise AnalysisError(f"no hysteresis at the search's top, {high * 1e3:.2f} mV")
-    if trip_points(cell, low) is not None:
-        raise AnalysisError(f"hysteresis already at the search's bottom, {low * 1e3:.2f} mV")
+def lowest_supply(holds, low, high, resolution, top_miss, bottom_miss):
+    """The lowest supply at which holds(supply) is true, bisected between a low and a high supply; the two misses
+    name a bracket that does not hold."""
+    if not holds(high):
+        raise AnalysisError(f"{top_miss} at the search's top, {high * 1e3:.2f} mV")
+    if holds(low):
+        raise AnalysisError(f"{bottom_miss} already at the search's bottom, {low * 1e3:.2f} mV")
     while high - low > resolution:
         middle = (low + high) / 2
-        if trip_points(cell, middle) is None:
-            low = middle
-        else:
+        if holds(middle):
             high = middle
+        else:
+            low = middle
     return high
+
+
+def first_separation(cell, low, high, resolution=1e-6):
+    """The lowest supply at which the solver's two branches part."""
+    return lowest_supply(lambda vdd: trip_points(cell, vdd) is not None, low, high, resolution, "no hysteresis",
+                         "hysteresis")
 
 
 def unity_gain_supply(cell, low, high, resolution=1e-6):
@@ -171,17 +178,7 @@ def unity_gain_supply(cell, low, high, resolution=1e-6):
         value = gain(cell, vdd)
         return value > 0 or value <= -1
 
-    if not steep(high):
-        raise AnalysisError(f"gain under 1 at the search's top, {high * 1e3:.2f} mV")
-    if steep(low):
-        raise AnalysisError(f"gain of 1 or more already at the search's bottom, {low * 1e3:.2f} mV")
-    while high - low > resolution:
-        middle = (low + high) / 2
-        if steep(middle):
-            high = middle
-        else:
-            low = middle
-    return high
+    return lowest_supply(steep, low, high, resolution, "gain under 1", "gain of 1 or more")
 
 
 # CLOSED FORMS OF THE SYMMETRIC CELL

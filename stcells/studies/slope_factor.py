@@ -1,7 +1,6 @@
 import argparse
 import dataclasses
 import math
-import shutil
 import sys
 import time
 from dataclasses import dataclass
@@ -11,7 +10,7 @@ import numpy as np
 
 from stcells import spice, tech
 from stcells.bench import BenchError, wrdata_rows
-from stcells.dc_runs import share_misses
+from stcells.dc_runs import fresh, share_misses
 
 COMMAND = "python -m stcells.studies.slope_factor"
 CORNER = dataclasses.replace(spice.CORNERS["tt_025C_0v50"], name="tt_027C", temp=27.0)
@@ -237,10 +236,7 @@ def measure_device(work, device, corner=CORNER):
 
 def measure(work, devices=DEVICES, corner=CORNER):
     """{model: Result} of each device, every ngspice run in a new folder under work, which is cleared first."""
-    work = Path(work)
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
+    work = fresh(Path(work))
     return {device.model: measure_device(work, device, corner) for device in devices}
 
 
