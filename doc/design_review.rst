@@ -749,12 +749,11 @@ that followed it. A row whose part is not built yet names its row in signoff/pen
        in Python); ``make second-methods``.
    * - D57
      - medium
-     - The read-out starts above the ring for st_inv_1 (253.1 mV against 147.7 mV at tt, 260.2 mV against
-       189.8 mV at ss) and st_nor2_1 (175.8 against 140.6 mV, 225.0 against 189.8 mV), so the silicon will show
-       the read-out's start there. Just below it X still makes one pulse a period but no longer reaches 90% of
-       VDDH (1.56 V at 246.1 mV for st_inv_1 at tt), since its high time shrinks as the second st_inv_1 and the
-       shifter slow. The review's probe read X following the st_inv_1 ring down to 152 mV by a rule it did not
-       state.
+     - In the ring benches the read-out starts above the ring for st_inv_1 (253.1 mV against 147.7 mV at tt,
+       260.2 mV against 189.8 mV at ss) and st_nor2_1 (175.8 against 140.6 mV, 225.0 against 189.8 mV). Just
+       below the read-out's start X still makes one pulse a period but no longer reaches 90% of VDDH (1.56 V at
+       246.1 mV for st_inv_1 at tt), since its high time shrinks as the second st_inv_1 and the shifter slow.
+       The review's probe read X following the st_inv_1 ring down to 152 mV by a rule it did not state.
      - None in the cells: every ring and read-out starts below 300 mV at both corners. The README gives both
        starts for every ring and corner, and the block's read-out bench is to carry the same buffer
        (todo:block:readout_bench).

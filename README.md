@@ -107,7 +107,7 @@ The ring is read at r3 as the block will read it. r3 drives two st_inv_1 in seri
 
 A supply counts as started when each of the last three periods of r3 swings through 10% and 90% of the supply and the last of them ends within two periods of the transient's end. The search starts at the corner's VDD, tries VDD - 50 mV next and then bisects towards 0 V until the lowest start and the highest non-start below it lie within 10 mV, so it never tries a supply below one that did not start. ring_start_mv is the lowest start, at most 7.0 mV above the true limit from 0.5 V. Each transient lasts 50 periods of a guess, at 200 points a period at VDD, where ring_khz is read, and 80 below it. The first guess is 10 us at 0.5 V, scaled for other supplies. Below VDD the guess is the last start's period, scaled by the slow-down expected from the slope of the two lowest starts, which the step of 50 mV measures before the first long step down. A transient that held fewer than 40 periods, whose period was under half the guess, or with fewer than four rises but a crossing in its second half, runs again with a better guess, at most twice a supply (D17, D20). A search that stays undecided prints no ring_start_mv, and neither does a ring that does not start at VDD, so the row fails in both cases (D22). The search's crossing measures are listed in the bench's `may_fail`, so a ring that does not run never voids the DC figures of the same session (R10, D18).
 
-The same transients also judge the read-out. X follows in a run where the ring starts when every period of X in the transient's second half, between rising crossings of VDDH/2, swings through 10% and 90% of VDDH and lies within 10% of the ring's period, there are at least three of them, and the last ends within two ring periods of the transient's end. So a dropped or doubled pulse fails the supply, as it would miscount in the divider (D59). X is judged in its own periods, not at the ends of A's halves as ls_lh_1's bench judges ideal inputs. A_N leads A by one inverter, and the shifter turns back on A_N's rise, so at low VDDL X is high for only part of each period (D56). readout_start_mv is the lowest supply at which X followed, above every supply at which it did not. Where X did not follow at the ring's lowest start, the search bisects between the two, in at most 20 more transients, to within 10 mV. The silicon shows the larger of ring_start_mv and readout_start_mv. A read-out that does not follow at VDD, or whose search stays undecided, prints no readout_start_mv and says why.
+The same transients also judge the read-out. X follows in a run where the ring starts when every period of X in the transient's second half, between rising crossings of VDDH/2, swings through 10% and 90% of VDDH and lies within 10% of the ring's period, there are at least three of them, and the last ends within two ring periods of the transient's end. So a dropped or doubled pulse fails the supply, as it would miscount in the divider (D59). X is judged in its own periods, not at the ends of A's halves as ls_lh_1's bench judges ideal inputs. A_N leads A by one inverter, and the shifter turns back on A_N's rise, so at low VDDL X is high for only part of each period (D56). readout_start_mv is the lowest supply at which X followed, above every supply at which it did not. Where X did not follow at the ring's lowest start, the search bisects between the two, in at most 20 more transients, to within 10 mV. X is judged only where the ring starts, so readout_start_mv never lies below ring_start_mv. Below ring_start_mv a ring can still run short of 10% and 90% of its supply while X follows it, so the silicon can show a lower start than either figure. A read-out that does not follow at VDD, or whose search stays undecided, prints no readout_start_mv and says why.
 
 | figure | definition |
 |---|---|
@@ -157,7 +157,7 @@ Our rings start at 140.6 to 189.8 mV at tt and 189.8 to 239.1 mV at ss, and the 
 
 The tap's first st_inv_1 costs our rings 0 to 14.1 mV of start, two bisection steps at most, and 10 to 12% of their frequency at VDD. It costs the kit's rings 28.1 to 42.2 mV at tt and 42.2 to 70.3 mV at ss. With A on r3, as in the CI run on a439a34, st_nand2_1's ring started at 260.2 mV (tt) and 288.3 mV (ss), and no kit ring started at ss. With the buffered tap it starts at 189.8 mV at tt, within a bisection step of the 192 mV that the review's probe read for the same tap (design review D52).
 
-The read-out starts above the ring for st_inv_1, at 253.1 mV against 147.7 mV at tt and 260.2 mV against 189.8 mV at ss, and for st_nor2_1, at 175.8 mV against 140.6 mV at tt and 225.0 mV against 189.8 mV at ss. There the silicon will show the read-out's start, not the ring's. Just below it X still makes one pulse a period but stops short of 90% of VDDH (1.56 V at 246.1 mV for st_inv_1 at tt), because its high time shrinks as the second st_inv_1 and the shifter slow (D57). For st_nand2_1 and every kit ring the two starts are equal.
+The read-out starts above the ring for st_inv_1, at 253.1 mV against 147.7 mV at tt and 260.2 mV against 189.8 mV at ss, and for st_nor2_1, at 175.8 mV against 140.6 mV at tt and 225.0 mV against 189.8 mV at ss. Just below the read-out's start X still makes one pulse a period but stops short of 90% of VDDH (1.56 V at 246.1 mV for st_inv_1 at tt), because its high time shrinks as the second st_inv_1 and the shifter slow (D57). The st_inv_1 figures are those of the bench's ring of three st_inv_1, not of the block's ring, whose enable stage is st_nand2_1 (D65). For st_nand2_1 and every kit ring the two starts are equal.
 
 The N2 fault (tests/faults/st_nand2_1_n2_gate_cut.patch) cuts N2's gate from Y in st_nand2_1's layout and ties it to VGND, with the same change in the topology and the committed CDL, so the faulted copy still passes LVS. P2 still works with N2 cut, so the cell keeps 62.2 mV of hysteresis at tt and 57.4 mV at ss. The 80 mV hysteresis row is what catches the fault. The 60 mV mismatch row, run at tt, would not. The link is drawn by the shared `two_input_gate`, so the patch changes it there for st_nand2_1 alone.
 
@@ -337,11 +337,11 @@ The arc from A to the output at each of our cells' middle table point, beside th
 
 At 1.8 V our cells are 1.6 to 5.6 times slower than the kit's at the same point and draw 4 to 9 times the energy. ls_lh_1 rises faster than the kit's shifter and falls 2.5 times slower at tt, 1.8 V, because its n1 rises through the diode-limited leg, and it draws 41% of the kit shifter's energy.
 
-At 0.5 V the order of the rising edge turns over. The kit's cells pull up through pfet_01v8_hvt and ours through pfet_01v8, so at tt_025C_0v50 the kit's inv_1, nand2_1 and nor2_1 rise 1.3 to 1.5 times slower than st_inv_1, st_nand2_1 and st_nor2_1 at the same point, and at ss_025C_0v50 2.9 to 3.7 times slower. The falls are within 23% of each other, ours the faster at tt. Our cells draw 3.4 to 4.1 times the kit cells' energy a transition and 5 to 6 times their leakage. Leakage at 0.5 V is taken at ngspice's default gmin for both, which carries most of ours (design review D35). The kit cells' 0.5 V tables are ours, held to signoff's own ngspice runs by the arcs check of kit.toml, since the kit ships none.
+At 0.5 V the order of the rising edge turns over. The kit's cells pull up through pfet_01v8_hvt and ours through pfet_01v8, so at tt_025C_0v50 the kit's inv_1, nand2_1 and nor2_1 rise 1.3 to 1.5 times slower than st_inv_1, st_nand2_1 and st_nor2_1 at the same point, and at ss_025C_0v50 2.9 to 3.7 times slower. The falls are within 23% of each other, ours the faster at tt. Our cells draw 3.4 to 4.1 times the kit cells' energy a transition. Leakage at 0.5 V is taken at ngspice's default gmin, which carries most of it in both libraries, so the two are not compared (design review D35). The kit cells' 0.5 V tables are ours, held to signoff's own ngspice runs by the arcs check of kit.toml, since the kit ships none.
 
 ### Checks of the tables
 
-In `signoff run` of the CI run on commit 5c36296, the arcs check re-simulated a table point of every delay and slew table, and a point between grid points at the 0.5 V corners, within 0.72% at the 1.8 V corners and 1.25% at the 0.5 V corners, and 3.87% at the point between grid points (st_inv_1's fall slew at ss_025C_0v50). Energies lay within 0.99% and 4.89% of its own runs, where the bound is a factor of 1.35. Each input's capacitance lies at the top of signoff's range over the side states, since we keep the greatest. Leakage is taken at ngspice's default gmin of 1e-12, which carries most of it at 0.5 V: st_inv_1 with A low gives 1.68 pW at tt, 0.5 V, and 0.44 pW at a gmin of 1e-15 in the same check (design review D35). `make second-methods` holds st_inv_1's leakage in state !A and its rise and fall energies at the middle table point, at tt, 0.5 V, within 10% of runs of their own (stcells.liberty_methods). The leakage comes from a separate operating point, and each energy from a separate transient whose window runs on until two doublings each move the energy by less than 1% (design review D31). From the same run:
+In `signoff run` of the CI run on commit 5c36296, the arcs check re-simulated a table point of every delay and slew table, and a point between grid points at the 0.5 V corners, within 0.72% at the 1.8 V corners and 1.25% at the 0.5 V corners, and 3.87% at the point between grid points (st_inv_1's fall slew at ss_025C_0v50). Energies lay within 0.99% and 4.89% of its own runs, where the bound is a factor of 1.35. Each input's capacitance lies at the top of signoff's range over the side states, since we keep the greatest. Leakage is taken at ngspice's default gmin of 1e-12, which carries most of it at tt_025C_1v80 as well as at 0.5 V: st_inv_1 with A low gives 1.68 pW at tt, 0.5 V, and 0.44 pW at a gmin of 1e-15 in the same check (design review D35). In `signoff run` of the CI run on commit 69c56c7, for every input state of st_inv_1, st_nand2_1 and st_nor2_1 that the arcs check ran at tt_025C_1v80, the Liberty's leakage is 2.3 to 4.1 times the figure at a gmin of 1e-15 (26.08 pW against 8.88 pW for st_inv_1 with A high). At ss_100C_1v60 the devices leak more, and the states that the check ran there give 1.05 to 1.56 times. `make second-methods` holds st_inv_1's leakage in state !A and its rise and fall energies at the middle table point, at tt, 0.5 V, within 10% of runs of their own (stcells.liberty_methods). The leakage comes from a separate operating point, and each energy from a separate transient whose window runs on until two doublings each move the energy by less than 1% (design review D31). From the CI run on commit 5c36296:
 
 | figure | second method | Liberty | difference |
 |---|---|---|---|
